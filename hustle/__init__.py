@@ -1,0 +1,1 @@
+"""HUSTLE level-shifter cell library for IHP SG13G2."""

@@ -1,0 +1,78 @@
+"""Pieces shared by the cell generators."""
+
+import math
+
+from hustle import library, router, rules, schematic, template
+from hustle.layout import Layout
+
+
+class CellError(Exception):
+    pass
+
+
+def new_layout(name, tap=False):
+    cell = library.get(name)
+    layout = Layout(name, cell.width, template.HEIGHT)
+    template.draw_frame(layout, tap=tap)
+    return layout
+
+
+def devices(name, folder=schematic.SCHEMATICS):
+    """The schematic's devices of a cell, keyed by instance name."""
+    _, found = schematic.read(name, folder)
+    return found
+
+
+def finger_width(device, limit):
+    if device.width > limit + 1e-9:
+        raise CellError(f"{device.name} has {device.width} um fingers, more than the band's {limit} um")
+    return device.width
+
+
+def to_rail(layout, terminal, net):
+    """Run a diffusion strap straight to its supply: VSS down, VDD up, VDDH to the stripe."""
+    kit_rules = rules.get()
+    half = kit_rules["Cnt.a"] / 2
+    x = terminal.x
+    if net == "VSS":
+        layout.add("Metal1", x - half, template.VSS_RAIL.y0, x + half, terminal.y1, net)
+    elif net == "VDD":
+        layout.add("Metal1", x - half, terminal.y0, x + half, template.VDD_RAIL.y1, net)
+    elif net == "VDDH":
+        via = kit_rules["V1.a"]
+        side = kit_rules["V1.c"]
+        endcap = kit_rules["V1.c1"]
+        middle = (template.VDDH_STRIPE.y0 + template.VDDH_STRIPE.y1) / 2
+        layout.add("Metal1", x - half, terminal.y0, x + half, middle, net)
+        layout.add("Metal1", x - via / 2 - side, middle - via / 2 - endcap,
+                   x + via / 2 + side, middle + via / 2 + endcap, net)
+        layout.add("Via1", x - via / 2, middle - via / 2, x + via / 2, middle + via / 2, net)
+    else:
+        raise CellError(f"no rail for net {net}")
+
+
+def levels(low, high):
+    """Metal1 track heights (multiples of the track pitch) from low to high."""
+    first = math.ceil(low / template.TRACK - 1e-9)
+    last = math.floor(high / template.TRACK + 1e-9)
+    return [round(index * template.TRACK, 3) for index in range(first, last + 1)]
+
+
+def obstacles(layout):
+    """Shapes already drawn that channel wiring must keep its distance from."""
+    return [rect for rect in layout.rects if rect.layer in ("Activ", "Metal1", "GatPoly", "Cont")]
+
+
+def route(layout, name, low, high, columns):
+    """Route one channel over the shapes drawn so far and add its wiring."""
+    channel = router.Channel(name, levels(low, high), columns, obstacles(layout))
+    routing = router.route(channel)
+    router.draw(layout, routing)
+    return routing
+
+
+def pin(layout, net, x0, y0, x1, y1, layer="Metal1"):
+    """Draw a pin shape on metal with its label."""
+    layout.add(layer, x0, y0, x1, y1, net)
+    layout.add(layer + ".pin", x0, y0, x1, y1, net)
+    layout.label(layer + ".pin", net, (x0 + x1) / 2, (y0 + y1) / 2)

@@ -1,0 +1,52 @@
+"""GDS layer numbers read from the kit's layer properties."""
+
+import re
+
+from hustle import kit
+
+
+class LayerError(Exception):
+    pass
+
+
+def load(kit_name=kit.KIT, path=None):
+    """Map 'Layer.purpose' names to (layer, datatype) from the kit's .lyp file."""
+    if path is None:
+        try:
+            path = kit.layer_properties(kit_name)
+        except kit.KitError as error:
+            raise LayerError(str(error)) from error
+    try:
+        text = open(path, encoding="utf-8").read()
+    except OSError as error:
+        raise LayerError(f"cannot read layer map {path}: {error.strerror}") from error
+    table = {}
+    for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
+        name = re.search(r"<name>\s*([^<]+?)\s*</name>", block)
+        source = re.search(r"<source>\s*(\d+)/(\d+)", block)
+        if name and source:
+            table[name.group(1)] = (int(source.group(1)), int(source.group(2)))
+    if not table:
+        raise LayerError(f"layer map {path} names no layers")
+    return LayerMap(table, path)
+
+
+class LayerMap:
+    def __init__(self, table, source):
+        self._table = table
+        self.source = source
+
+    def __getitem__(self, name):
+        key = name if "." in name else name + ".drawing"
+        if key not in self._table:
+            raise LayerError(f"layer {key} is not in {self.source}")
+        return self._table[key]
+
+
+_cache = {}
+
+
+def get():
+    if "layers" not in _cache:
+        _cache["layers"] = load()
+    return _cache["layers"]

@@ -1,0 +1,78 @@
+"""Cell layouts as rectangles on named kit layers."""
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from hustle import layers
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str = None
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty rectangle on {self.layer}: {self}")
+
+    def grown(self, margin):
+        return Rect(self.layer, self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin, self.net)
+
+    def overlaps(self, other, margin=0.0):
+        return (self.x0 < other.x1 + margin and other.x0 < self.x1 + margin
+                and self.y0 < other.y1 + margin and other.y0 < self.y1 + margin)
+
+
+@dataclass
+class Label:
+    layer: str
+    text: str
+    x: float
+    y: float
+
+
+@dataclass
+class Layout:
+    name: str
+    width: float
+    height: float
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1, net=None):
+        rect = Rect(layer, snap(x0), snap(y0), snap(x1), snap(y1), net)
+        self.rects.append(rect)
+        return rect
+
+    def label(self, layer, text, x, y):
+        self.labels.append(Label(layer, text, snap(x), snap(y)))
+
+    def on(self, layer):
+        return [rect for rect in self.rects if rect.layer == layer]
+
+    def to_gdstk(self):
+        layer_map = layers.get()
+        cell = gdstk.Cell(self.name)
+        for rect in self.rects:
+            number, datatype = layer_map[rect.layer]
+            cell.add(gdstk.rectangle((rect.x0, rect.y0), (rect.x1, rect.y1), layer=number, datatype=datatype))
+        for label in self.labels:
+            number, datatype = layer_map[label.layer]
+            cell.add(gdstk.Label(label.text, (label.x, label.y), layer=number, texttype=datatype))
+        return cell
+
+    def write_gds(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.to_gdstk())
+        library.write_gds(str(path))

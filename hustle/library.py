@@ -1,0 +1,64 @@
+"""Cells of the library and their logic."""
+
+from dataclasses import dataclass, field
+
+from hustle import template
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    supply: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    sites: int
+    kind: str
+    pins: tuple = ()
+    functions: dict = field(default_factory=dict)
+    level_shifter: bool = False
+    about: str = ""
+
+    @property
+    def width(self):
+        return template.width(self.sites)
+
+    @property
+    def area(self):
+        return round(self.width * template.HEIGHT, 4)
+
+    @property
+    def ports(self):
+        """Port order of the schematic, LEF and extracted netlist."""
+        return [pin.name for pin in self.pins] + ["VDD", "VDDH", "VSS"]
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KeyError(f"{self.name} has no pin {name}")
+
+
+SUPPLIES = {"VDD": "vdd", "VDDH": "vddh", "VSS": "vss"}
+
+CELLS = [
+    Cell("INV_LV_X1", 3, "logic",
+         (Pin("A", "input", "VDD"), Pin("Y", "output", "VDD")),
+         {"Y": "!A"}, about="inverter on the 1.2 V supply"),
+    Cell("LS_DCVSL_X1", 14, "logic",
+         (Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
+         {"X": "A"}, level_shifter=True, about="1.2 V to 3.3 V shifter with a cross-coupled load"),
+    Cell("TAP", 4, "tap", about="substrate and NWell ties, clean alone at a row end"),
+    Cell("FILL", 2, "fill", about="continues rails, wells, implants and ties"),
+    Cell("FILL3", 3, "fill", about="fills an odd gap together with FILL"),
+]
+
+
+def get(name):
+    for cell in CELLS:
+        if cell.name == name:
+            return cell
+    raise KeyError(f"no cell {name} in the library")

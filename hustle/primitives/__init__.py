@@ -1,0 +1,1 @@
+"""Device primitives: MOS strips and well and substrate ties."""

@@ -1,0 +1,95 @@
+"""Device sizes read from the hand-written schematics."""
+
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+SCHEMATICS = Path(__file__).resolve().parent.parent / "cells"
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+
+
+class SchematicError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    width: float
+    length: float
+    fingers: int
+    ratioed: bool
+
+
+def _value(text):
+    """Read a SPICE number in metres (with a u or n suffix) and return it in um."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([unm]?)", text.lower())
+    if not match:
+        raise SchematicError(f"cannot read the number {text!r}")
+    number = float(match.group(1))
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6}[match.group(2)]
+    return round(number * scale, 4)
+
+
+def read(cell, folder=SCHEMATICS):
+    """Return the ports and devices of cell's subcircuit, checking the file as it goes."""
+    path = Path(folder) / f"{cell}.spice"
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise SchematicError(f"cannot read {path}: {error.strerror}") from error
+
+    # join continuation lines
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports = None
+    devices = {}
+    ratioed = set()
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[:2] == ["*", "ratioed"] or words[:1] == ["*ratioed"]:
+            ratioed.update(word.strip(",") for word in words[1:] if word.lower() != "ratioed")
+            continue
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if len(words) < 2 or words[1] != cell:
+                raise SchematicError(f"{path}: expected .subckt {cell}")
+            ports = words[2:]
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            model = next((word for word in words[1:] if word in MODELS), None)
+            if model is None:
+                raise SchematicError(f"{path}: {words[0]} is not a kit MOS device")
+            nodes = words[1:words.index(model)]
+            if len(nodes) != 4:
+                raise SchematicError(f"{path}: {words[0]} has {len(nodes)} nodes, not 4")
+            parameters = dict(word.split("=", 1) for word in words[words.index(model) + 1:] if "=" in word)
+            if "w" not in parameters or "l" not in parameters:
+                raise SchematicError(f"{path}: {words[0]} has no w or l")
+            devices[words[0]] = Device(words[0], *nodes, model, _value(parameters["w"]),
+                                       _value(parameters["l"]), int(parameters.get("m", "1")), False)
+        elif inside:
+            raise SchematicError(f"{path}: cannot read the line {line!r}")
+    if ports is None:
+        raise SchematicError(f"{path} has no .subckt {cell}")
+    unknown = ratioed - set(devices)
+    if unknown:
+        raise SchematicError(f"{path}: ratioed names unknown devices {sorted(unknown)}")
+    devices = {name: replace(device, ratioed=name in ratioed) for name, device in devices.items()}
+    return ports, devices

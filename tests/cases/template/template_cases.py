@@ -1,0 +1,259 @@
+"""Template check cases."""
+
+from hustle import layout as layout_module
+from hustle import rules, template
+from hustle.layout import Layout, Rect
+
+STEP = layout_module.GRID
+
+
+def frame(name, sites=None, width=None, tap=False, hv_tie=True):
+    cell_width = template.SITE * sites if width is None else width
+    cell = Layout(name, round(cell_width, 3), template.HEIGHT)
+    template.draw_frame(cell, tap=tap)
+    if hv_tie:
+        if tap:
+            template.draw_hv_tie(cell, template.TAP_HV_TIE_INSET, cell.width - template.TAP_HV_TIE_INSET)
+        else:
+            centre_tie(cell, template.HV_TIE_MIN_WIDTH)
+    return cell
+
+
+def centre_tie(cell, tie_width):
+    x0 = layout_module.snap((cell.width - tie_width) / 2)
+    template.draw_hv_tie(cell, x0, x0 + tie_width)
+
+
+def replace(cell, layer, match, **changes):
+    """Swap the one rect on layer that match accepts for a copy with changes."""
+    found = [rect for rect in cell.rects if rect.layer == layer and match(rect)]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} rects on {layer} match in {cell.name}")
+    old = found[0]
+    values = {key: getattr(old, key) for key in ("layer", "x0", "y0", "x1", "y1", "net")}
+    values.update(changes)
+    cell.rects[cell.rects.index(old)] = Rect(**values)
+    return old
+
+
+def on_band(band):
+    return lambda rect: rect.y0 == band.y0 and rect.y1 == band.y1
+
+
+def write(cell, folder):
+    path = folder / f"{cell.name}.gds"
+    cell.write_gds(path)
+    return path
+
+
+# clean cells
+
+def clean(folder, name="FILL", sites=2):
+    return write(frame(name, sites), folder)
+
+
+def clean_tap(folder):
+    return write(frame("TAP", 4, tap=True), folder)
+
+
+# one limit just passed each
+
+def rail_short(folder):
+    cell = frame("FILL", 2)
+    replace(cell, "Metal1", on_band(template.VSS_RAIL), x1=cell.width - STEP)
+    return write(cell, folder)
+
+
+def vss_rail_thin(folder):
+    cell = frame("FILL", 2)
+    replace(cell, "Metal1", on_band(template.VSS_RAIL), y1=template.VSS_RAIL.y1 - STEP)
+    return write(cell, folder)
+
+
+def oxide_high(folder):
+    cell = frame("FILL", 2)
+    replace(cell, "ThickGateOx", on_band(template.THICK_OXIDE), y1=template.THICK_OXIDE.y1 + STEP)
+    return write(cell, folder)
+
+
+def nwell_one_side(folder):
+    cell = frame("FILL", 2)
+    cell.add("NWell", cell.width - template.SITE, template.HV_NWELL.y1, cell.width, template.HV_NWELL.y1 + STEP)
+    return write(cell, folder)
+
+
+def one_site(folder):
+    return write(frame("FILL", 1, hv_tie=False), folder)
+
+
+def part_site(folder):
+    return write(frame("FILL", width=template.SITE * 2 + STEP), folder)
+
+
+def vddh_on_rail(folder):
+    cell = frame("FILL", 2)
+    cell.rects = [rect for rect in cell.rects if rect.layer not in ("Metal2", "Metal2.pin")]
+    cell.labels = [label for label in cell.labels if label.text != "VDDH"]
+    rail = template.VDD_RAIL
+    cell.add("Metal1.pin", 0, rail.y0, cell.width, rail.y1, "VDDH")
+    cell.label("Metal1.pin", "VDDH", cell.width / 4, (rail.y0 + rail.y1) / 2)
+    return write(cell, folder)
+
+
+def no_hv_tie(folder):
+    return write(frame("FILL", 2, hv_tie=False), folder)
+
+
+def hv_tie_narrow(folder):
+    cell = frame("FILL", 2)
+    band = template.HV_NWELL_TIE
+    replace(cell, "Activ", on_band(band), x1=cell.width / 2 + template.HV_TIE_MIN_WIDTH / 2 - STEP)
+    return write(cell, folder)
+
+
+def tap_tie_near_side(folder):
+    cell = frame("TAP", 4, tap=True, hv_tie=False)
+    inset = template.TAP_HV_TIE_INSET
+    template.draw_hv_tie(cell, inset - STEP, cell.width - inset)
+    return write(cell, folder)
+
+
+def metal1_near_side(folder, clearances=(template.SIDE_CLEARANCE - STEP,)):
+    cell = frame("FILL3", 3)
+    bottom = template.CHANNELS["C1"][0]
+    for index, clearance in enumerate(clearances):
+        y0 = bottom + 0.1 + index * 0.4
+        cell.add("Metal1", clearance, y0, clearance + 0.16, y0 + 0.2)
+    return write(cell, folder)
+
+
+def activ_near_oxide(folder, gaps=None):
+    cell = frame("FILL3", 3)
+    limit = rules.get()["TGO.d"]
+    gaps = (limit - STEP,) if gaps is None else gaps
+    edge = template.THICK_OXIDE.y1
+    for index, gap in enumerate(gaps):
+        x0 = 0.3 + index * 0.45
+        cell.add("Activ", x0, edge + gap, x0 + 0.3, edge + gap + 0.5)
+    return write(cell, folder)
+
+
+def hv_ties(folder, widths):
+    """Two HV ties side by side, widths in drawing order."""
+    cell = frame("LS_DCVSL_X1", 12, hv_tie=False)
+    x0 = 1.0
+    for tie_width in widths:
+        cell.add("Activ", x0, template.HV_NWELL_TIE.y0, x0 + tie_width, template.HV_NWELL_TIE.y1)
+        contact = rules.get()["Cnt.a"]
+        middle = (template.HV_NWELL_TIE.y0 + template.HV_NWELL_TIE.y1) / 2
+        centre = x0 + tie_width / 2
+        cell.add("Cont", centre - contact / 2, middle - contact / 2, centre + contact / 2, middle + contact / 2)
+        x0 += 2.0
+    return write(cell, folder)
+
+
+def devices(folder, shift=None):
+    """One finger in each device band, and one band's Activ moved by shift."""
+    cell = frame("INV_LV_X1", 8)
+    draw_devices(cell, shift)
+    return write(cell, folder)
+
+
+def draw_devices(cell, shift=None):
+    overhang = rules.get()["Gat.c"]
+    for index, band in enumerate((template.HV_NMOS, template.HV_PMOS, template.LV_NMOS, template.LV_PMOS)):
+        y0, y1 = band.y0, band.y1
+        if shift and shift[0] is band:
+            y0, y1 = y0 + shift[1], y1 + shift[1]
+        x0 = 0.4 + index * 0.9
+        cell.add("Activ", x0, y0, x0 + 0.6, y1)
+        cell.add("GatPoly", x0 + 0.22, y0 - overhang, x0 + 0.38, y1 + overhang)
+
+
+def nmos_under_psd(folder):
+    """The clean devices with pSD over the HV NMOS finger."""
+    cell = frame("INV_LV_X1", 8)
+    draw_devices(cell)
+    finger = [rect for rect in cell.on("Activ") if rect.y0 == template.HV_NMOS.y0][0]
+    cell.add("pSD", finger.x0 - 0.2, finger.y0 - 0.1, finger.x1 + 0.2, finger.y1 + 0.1)
+    return write(cell, folder)
+
+
+def tap_strip_near_side(folder):
+    cell = frame("TAP", 4, tap=True)
+    inset = template.TAP_STRIP_INSET
+    replace(cell, "Activ", on_band(template.SUBSTRATE_TIE), x0=inset - STEP)
+    return write(cell, folder)
+
+
+def tie_strip_short(folder):
+    cell = frame("FILL", 2)
+    replace(cell, "Activ", on_band(template.LV_NWELL_TIE), x0=STEP)
+    return write(cell, folder)
+
+
+def no_strip_contacts(folder):
+    cell = frame("FILL", 2)
+    middle = (template.LV_NWELL_TIE.y0 + template.LV_NWELL_TIE.y1) / 2
+    cell.rects = [rect for rect in cell.rects
+                  if not (rect.layer == "Cont" and rect.y0 < middle < rect.y1)]
+    return write(cell, folder)
+
+
+def no_vss_label(folder):
+    cell = frame("FILL", 2)
+    cell.labels = [label for label in cell.labels if label.text != "VSS"]
+    return write(cell, folder)
+
+
+def boundary_high(folder):
+    cell = frame("FILL", 2)
+    replace(cell, "prBoundary.boundary", lambda rect: True, y1=template.HEIGHT + STEP)
+    return write(cell, folder)
+
+
+def no_boundary(folder):
+    cell = frame("FILL", 2)
+    cell.rects = [rect for rect in cell.rects if rect.layer != "prBoundary.boundary"]
+    return write(cell, folder)
+
+
+def label_on_vss_rail(folder, layer, text):
+    cell = frame("FILL", 2)
+    cell.label(layer, text, cell.width / 4, 0.0)
+    return write(cell, folder)
+
+
+def shape_near_side(folder, layer, right):
+    cell = frame("FILL3", 3)
+    clearance = template.SIDE_CLEARANCE - STEP
+    x0 = cell.width - clearance - 0.2 if right else clearance
+    y0 = template.CHANNELS["C1"][0] + 0.3
+    cell.add(layer, x0, y0, x0 + 0.2, y0 + 0.2)
+    return write(cell, folder)
+
+
+def empty_top(folder):
+    return write(Layout("FILL", 0.96, template.HEIGHT), folder)
+
+
+def missing(folder):
+    return folder / "FILL.gds"
+
+
+def garbled(folder):
+    path = folder / "FILL.gds"
+    path.write_bytes(b"this is not a GDS stream\n" * 8)
+    return path
+
+
+def truncated(folder):
+    path = clean(folder)
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) // 2])
+    return path
+
+
+def wrong_top(folder):
+    path = write(frame("FILL3", 3), folder)
+    return path.rename(folder / "FILL.gds")

@@ -1,0 +1,174 @@
+"""Channel router."""
+
+import pytest
+
+from hustle import router
+from hustle.layout import Rect
+from hustle.router import Channel, Column, Pin, RouteError
+
+# Levels half a micron apart leave room for poly pads of two nets in one column.
+LEVELS = [1.0, 1.5, 2.0, 2.5, 3.0]
+BOTTOM = 0.4
+TOP = 3.6
+
+
+def gate(net, side):
+    return Pin(net, "gate", BOTTOM if side == "bottom" else TOP)
+
+
+def strap(net, side):
+    return Pin(net, "sd", BOTTOM if side == "bottom" else TOP)
+
+
+def level_of(routing, name):
+    return next(item.level for item in routing.items if item.name == name)
+
+
+def test_top_pin_lands_above_bottom_pin():
+    print("routing two nets that share a column")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("b", "bottom"), gate("a", "top")),
+        Column(1.44, gate("a", "bottom"), None),
+        Column(2.40, None, gate("b", "top")),
+    ])
+    routing = router.route(channel)
+    assert level_of(routing, "a") > level_of(routing, "b")
+
+
+def test_order_of_nets_does_not_matter():
+    print("routing the mirror image of the same channel")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), gate("b", "top")),
+        Column(1.44, gate("b", "bottom"), None),
+        Column(2.40, None, gate("a", "top")),
+    ])
+    routing = router.route(channel)
+    assert level_of(routing, "b") > level_of(routing, "a")
+
+
+def test_vertical_constraint_cycle_is_broken_by_a_dogleg():
+    print("routing a cycle of two nets, one with a middle pin")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("b", "bottom"), gate("a", "top")),
+        Column(1.44, gate("a", "bottom"), None),
+        Column(2.40, gate("a", "bottom"), gate("b", "top")),
+    ])
+    routing = router.route(channel)
+    names = sorted(item.name for item in routing.items)
+    assert names == ["a.1", "a.2", "b"]
+    assert level_of(routing, "a.1") > level_of(routing, "b") > level_of(routing, "a.2")
+
+
+def test_three_net_cycle_needs_a_dogleg():
+    print("routing a cycle through three nets")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("b", "bottom"), gate("a", "top")),
+        Column(1.44, gate("a", "bottom"), None),
+        Column(2.40, gate("c", "bottom"), gate("b", "top")),
+        Column(3.36, gate("a", "bottom"), gate("c", "top")),
+    ])
+    routing = router.route(channel)
+    order = [level_of(routing, name) for name in ("a.1", "b", "c", "a.2")]
+    assert order == sorted(order, reverse=True)
+
+
+def test_cycle_of_two_pin_nets_is_unroutable():
+    print("routing a cycle that no dogleg can break")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("b", "bottom"), gate("a", "top")),
+        Column(2.40, gate("a", "bottom"), gate("b", "top")),
+    ])
+    with pytest.raises(RouteError, match="a, b"):
+        router.route(channel)
+
+
+def test_too_few_levels_names_the_nets():
+    print("routing three stacked nets over two levels")
+    channel = Channel("test", [1.0, 2.0], [
+        Column(0.48, gate("b", "bottom"), gate("a", "top")),
+        Column(1.44, gate("c", "bottom"), gate("b", "top")),
+        Column(2.40, gate("c", "bottom"), gate("a", "top")),
+        Column(3.36, None, gate("c", "top")),
+    ])
+    with pytest.raises(RouteError, match="no level left for nets c"):
+        router.route(channel)
+
+
+def test_strap_keeps_crossing_nets_above_it():
+    print("routing a net over another net's Metal1 strap")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), None),
+        Column(1.44, strap("b", "bottom"), None),
+        Column(2.40, gate("a", "bottom"), None),
+        Column(3.36, None, gate("b", "top")),
+    ])
+    routing = router.route(channel)
+    assert level_of(routing, "a") > level_of(routing, "b")
+
+
+def test_straight_strap_cannot_be_crossed():
+    print("routing a net across a straight Metal1 column")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), None),
+        Column(1.44, strap("s", "bottom"), strap("s", "top")),
+        Column(2.40, gate("a", "bottom"), None),
+    ])
+    with pytest.raises(RouteError, match="straight Metal1 of net s"):
+        router.route(channel)
+
+
+def test_straight_poly_column_needs_no_level():
+    print("routing a gate straight through")
+    channel = Channel("test", LEVELS, [Column(0.48, gate("g", "bottom"), gate("g", "top"))])
+    routing = router.route(channel)
+    assert routing.items == []
+    assert [shape.layer for shape in routing.shapes] == ["GatPoly"]
+
+
+def test_obstacle_pushes_trunk_to_a_free_level():
+    print("routing around a Metal1 obstacle on the top level")
+    blocker = Rect("Metal1", 0.0, 2.9, 3.0, 3.1, "other")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), None),
+        Column(1.44, gate("a", "bottom"), None),
+    ], [blocker])
+    routing = router.route(channel)
+    assert LEVELS[level_of(routing, "a")] <= 2.5
+
+
+def test_no_free_level_fails_without_wiring():
+    print("routing where every level is blocked")
+    blocker = Rect("Metal1", 0.0, 0.8, 3.0, 3.2, "other")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), None),
+        Column(1.44, gate("a", "bottom"), None),
+    ], [blocker])
+    with pytest.raises(RouteError, match="no level left for nets a"):
+        router.route(channel)
+
+
+def test_pads_too_close_in_x_fail():
+    print("routing pads of two nets 0.3 um apart")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), None),
+        Column(0.78, gate("b", "bottom"), None),
+        Column(1.44, gate("a", "bottom"), None),
+        Column(2.40, gate("b", "bottom"), None),
+    ])
+    with pytest.raises(RouteError):
+        router.route(channel)
+
+
+def test_unknown_pin_kind_fails():
+    channel = Channel("test", LEVELS, [Column(0.48, Pin("a", "via", BOTTOM), None)])
+    with pytest.raises(RouteError, match="unknown kind"):
+        router.route(channel)
+
+
+def test_columns_out_of_order_fail():
+    channel = Channel("test", LEVELS, [
+        Column(1.44, gate("a", "bottom"), None),
+        Column(0.48, gate("a", "bottom"), None),
+    ])
+    with pytest.raises(RouteError, match="increasing"):
+        router.route(channel)

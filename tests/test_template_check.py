@@ -1,0 +1,281 @@
+"""Template check tests."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+from hustle import layers, template_check
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "template"))
+import template_cases as cases  # noqa: E402
+
+
+def run(path, **options):
+    failures = template_check.check(path, **options)
+    print(f"checked {path.name}: {'FAIL' if failures else 'PASS'}")
+    for line in failures:
+        print(f"  {line}")
+    return failures
+
+
+def items(failures):
+    return {line.split(": ")[1] for line in failures}
+
+
+def has(failures, item, *parts):
+    return any(line.split(": ")[1] == item and all(part in line for part in parts) for line in failures)
+
+
+# clean cells
+
+@pytest.mark.parametrize("name, sites", [("FILL", 2), ("FILL3", 3)])
+def test_clean_frame_passes(tmp_path, name, sites):
+    assert run(cases.clean(tmp_path, name, sites)) == []
+
+
+def test_clean_tap_passes(tmp_path):
+    assert run(cases.clean_tap(tmp_path)) == []
+
+
+def test_clean_devices_pass(tmp_path):
+    assert run(cases.devices(tmp_path)) == []
+
+
+def test_metal1_at_the_clearance_passes(tmp_path):
+    assert run(cases.metal1_near_side(tmp_path, (0.11,))) == []
+
+
+# one limit just passed
+
+def test_rail_short_of_the_side_fails(tmp_path):
+    failures = run(cases.rail_short(tmp_path))
+    assert items(failures) == {"rails"}
+    assert has(failures, "rails", "FILL: ", "VSS rail", "misses x 0.955 to 0.960")
+
+
+def test_thin_vss_rail_fails(tmp_path):
+    failures = run(cases.vss_rail_thin(tmp_path))
+    assert items(failures) == {"rails"}
+    assert has(failures, "rails", "VSS rail", "y 0.215 to 0.220")
+
+
+def test_high_oxide_edge_fails(tmp_path):
+    failures = run(cases.oxide_high(tmp_path))
+    assert has(failures, "thick oxide", "reaches y 5.345", "belongs at 5.340")
+    assert has(failures, "edges", "ThickGateOx at x = 0.000", "-0.420 to 5.345")
+
+
+def test_nwell_off_at_one_side_fails(tmp_path):
+    failures = run(cases.nwell_one_side(tmp_path))
+    assert items(failures) == {"edges"}
+    assert has(failures, "edges", "NWell at x = 0.960", "2.200 to 5.375")
+    assert not has(failures, "edges", "x = 0.000")
+
+
+def test_one_site_cell_fails(tmp_path):
+    failures = run(cases.one_site(tmp_path))
+    assert has(failures, "size", "width 0.480 is 1 site(s), fewer than 2")
+
+
+def test_part_site_width_fails(tmp_path):
+    failures = run(cases.part_site(tmp_path))
+    assert items(failures) == {"size"}
+    assert has(failures, "size", "width 0.965 is not a whole number of 0.480 sites")
+
+
+def test_vddh_on_the_vdd_rail_fails(tmp_path):
+    failures = run(cases.vddh_on_rail(tmp_path))
+    assert items(failures) == {"VDDH"}
+    assert has(failures, "VDDH", "VDDH stripe Metal2 must cover")
+    assert has(failures, "VDDH", "no VDDH label on Metal2.pin")
+    assert has(failures, "VDDH", "VDDH label on Metal1.pin", "on the VDD rail")
+
+
+def test_missing_hv_tie_fails(tmp_path):
+    failures = run(cases.no_hv_tie(tmp_path))
+    assert items(failures) == {"ties"}
+    assert has(failures, "ties", "no HV NWell tie")
+
+
+def test_narrow_hv_tie_fails(tmp_path):
+    failures = run(cases.hv_tie_narrow(tmp_path))
+    assert items(failures) == {"ties"}
+    assert has(failures, "ties", "is 0.415 wide, less than 0.420")
+
+
+def test_tap_hv_tie_inside_its_inset_fails(tmp_path):
+    failures = run(cases.tap_tie_near_side(tmp_path))
+    assert items(failures) == {"ties"}
+    assert has(failures, "ties", "TAP HV NWell tie", "is 0.615 from x = 0.000, its inset is 0.620")
+
+
+def test_metal1_inside_the_side_clearance_fails(tmp_path):
+    failures = run(cases.metal1_near_side(tmp_path))
+    assert items(failures) == {"sides"}
+    assert has(failures, "sides", "Metal1", "is 0.105 from x = 0.000, closer than 0.110")
+
+
+def test_activ_near_the_oxide_fails(tmp_path):
+    failures = run(cases.activ_near_oxide(tmp_path))
+    assert items(failures) == {"thick oxide"}
+    assert has(failures, "thick oxide", "1 Activ shape(s)", "TGO.d 0.340", "the closest 0.335")
+
+
+def test_device_out_of_its_band_fails(tmp_path):
+    failures = run(cases.devices(tmp_path, shift=(cases.template.LV_PMOS, cases.STEP)))
+    assert items(failures) == {"devices"}
+    assert has(failures, "devices", "LV PMOS Activ", "y 7.485 to 8.485", "band y 7.480 to 8.480")
+
+
+def test_device_of_no_band_fails(tmp_path):
+    failures = run(cases.nmos_under_psd(tmp_path))
+    assert items(failures) == {"devices"}
+    assert has(failures, "devices", "thick oxide, outside NWell and with pSD")
+
+
+def test_tap_strip_inside_its_inset_fails(tmp_path):
+    failures = run(cases.tap_strip_near_side(tmp_path))
+    assert items(failures) == {"ties"}
+    assert has(failures, "ties", "TAP substrate tie strip", "is 0.265 from x = 0.000, its inset is 0.270")
+
+
+def test_row_cell_strip_short_of_a_side_fails(tmp_path):
+    failures = run(cases.tie_strip_short(tmp_path))
+    assert items(failures) == {"ties"}
+    assert has(failures, "ties", "LV NWell tie strip", "misses x 0.000 to 0.005")
+
+
+def test_strip_without_contacts_fails(tmp_path):
+    failures = run(cases.no_strip_contacts(tmp_path))
+    assert items(failures) == {"ties"}
+    assert has(failures, "ties", "LV NWell tie strip", "holds no Cont")
+
+
+def test_missing_vss_label_fails(tmp_path):
+    failures = run(cases.no_vss_label(tmp_path))
+    assert items(failures) == {"rails"}
+    assert has(failures, "rails", "no VSS label on Metal1.pin")
+
+
+def test_vdd_label_on_the_vss_rail_fails(tmp_path):
+    failures = run(cases.label_on_vss_rail(tmp_path, "Metal1.pin", "VDD"))
+    assert items(failures) == {"rails"}
+    assert has(failures, "rails", "VDD label on Metal1.pin at x 0.240, y 0.000 lies on the VSS rail")
+
+
+def test_vddh_label_over_the_vss_rail_fails(tmp_path):
+    failures = run(cases.label_on_vss_rail(tmp_path, "Metal2.pin", "VDDH"))
+    assert items(failures) == {"VDDH"}
+    assert has(failures, "VDDH", "VDDH label on Metal2.pin at x 0.240, y 0.000, on the VSS rail")
+
+
+@pytest.mark.parametrize("right", [False, True])
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2", "Via1", "Cont", "GatPoly", "Activ"])
+def test_shape_inside_the_side_clearance_fails(tmp_path, layer, right):
+    failures = run(cases.shape_near_side(tmp_path, layer, right))
+    side = "1.440" if right else "0.000"
+    assert items(failures) == {"sides"}
+    assert has(failures, "sides", f"{layer} at", f"is 0.105 from x = {side}")
+
+
+def test_tall_boundary_fails(tmp_path):
+    failures = run(cases.boundary_high(tmp_path))
+    assert items(failures) == {"size"}
+    assert has(failures, "size", "y 0.000 to 9.245")
+
+
+def test_missing_boundary_fails(tmp_path):
+    failures = run(cases.no_boundary(tmp_path))
+    assert has(failures, "size", "no prBoundary.boundary box")
+    assert has(failures, "size", "no other item is checked")
+
+
+def test_empty_top_cell_fails(tmp_path):
+    failures = run(cases.empty_top(tmp_path))
+    assert has(failures, "size", "no prBoundary.boundary box")
+
+
+# least and worst in both orders
+
+@pytest.mark.parametrize("gaps", [(0.335, 0.32), (0.32, 0.335)])
+def test_closest_activ_is_named_in_either_order(tmp_path, gaps):
+    failures = run(cases.activ_near_oxide(tmp_path, gaps))
+    assert has(failures, "thick oxide", "2 Activ shape(s)", "the closest 0.320")
+
+
+@pytest.mark.parametrize("clearances", [(0.105, 0.1), (0.1, 0.105)])
+def test_closest_metal1_is_named_in_either_order(tmp_path, clearances):
+    failures = run(cases.metal1_near_side(tmp_path, clearances))
+    assert len(failures) == 1
+    assert has(failures, "sides", "is 0.100 from x = 0.000")
+
+
+@pytest.mark.parametrize("widths", [(0.415, 0.5), (0.5, 0.415)])
+def test_narrow_tie_is_named_in_either_order(tmp_path, widths):
+    failures = run(cases.hv_ties(tmp_path, widths))
+    assert len(failures) == 1
+    assert has(failures, "ties", "is 0.415 wide")
+
+
+# files that can't be checked
+
+def test_missing_gds_fails(tmp_path):
+    failures = run(cases.missing(tmp_path))
+    assert items(failures) == {"file"}
+    assert has(failures, "file", "does not exist")
+
+
+def test_garbled_gds_fails(tmp_path):
+    failures = run(cases.garbled(tmp_path))
+    assert has(failures, "file", "cannot be read")
+
+
+def test_truncated_gds_fails(tmp_path):
+    failures = run(cases.truncated(tmp_path))
+    assert has(failures, "file", "cannot be read")
+
+
+def test_top_cell_named_unlike_the_file_fails(tmp_path):
+    failures = run(cases.wrong_top(tmp_path))
+    assert has(failures, "file", "the top cell is FILL3")
+
+
+def test_cell_not_in_the_library_fails(tmp_path):
+    failures = run(cases.clean(tmp_path, "NOCELL", 2))
+    assert items(failures) == {"library"}
+
+
+def test_missing_layer_map_fails(tmp_path, monkeypatch):
+    path = cases.clean(tmp_path)
+
+    def refuse():
+        raise layers.LayerError("kit 'nokit' has no layer map")
+
+    monkeypatch.setattr(layers, "get", refuse)
+    failures = run(path)
+    assert has(failures, "kit", "nokit")
+
+
+# command line
+
+def test_command_line_exits_1_on_a_failing_cell(tmp_path, capsys):
+    (tmp_path / "clean").mkdir()
+    clean = cases.clean(tmp_path / "clean")
+    broken = cases.no_hv_tie(tmp_path)
+    status = template_check.main([str(clean), str(broken), str(tmp_path / "GONE.gds")])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1
+    assert "FILL: PASS" in output
+    assert "FILL: FAIL" in output
+    assert "GONE: FAIL" in output
+    assert "1 of 3 cells pass the template" in output
+
+
+def test_command_line_exits_0_when_every_cell_passes(tmp_path, capsys):
+    status = template_check.main([str(cases.clean_tap(tmp_path)), str(cases.clean(tmp_path, "FILL3", 3))])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 0
+    assert "2 of 2 cells pass the template" in output
