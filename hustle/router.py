@@ -327,7 +327,10 @@ def _pin_shapes(column, pin, y, geometry):
     low, high = sorted((pin.y, y))
     shapes = []
     if high - low > 1e-9:
-        shapes.append(Rect("GatPoly", snap(x - half_poly), snap(low), snap(x + half_poly), snap(high), pin.net))
+        # a neck shorter than the poly spacing would leave a notch between the gate and the pad
+        neck = high - low - pad
+        width = pad if 0 < neck < geometry.poly_space else half_poly
+        shapes.append(Rect("GatPoly", snap(x - width), snap(low), snap(x + width), snap(high), pin.net))
     shapes.append(Rect("GatPoly", snap(x - pad), snap(y - pad), snap(x + pad), snap(y + pad), pin.net))
     shapes.append(Rect("Cont", snap(x - half_contact), snap(y - half_contact),
                        snap(x + half_contact), snap(y + half_contact), pin.net))

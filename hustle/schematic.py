@@ -28,7 +28,7 @@ class Device:
 
 def _value(text):
     """Read a SPICE number in metres (with a u or n suffix) and return it in um."""
-    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([unm]?)", text.lower())
+    match = re.fullmatch(r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([unm]?)", text.lower())
     if not match:
         raise SchematicError(f"cannot read the number {text!r}")
     number = float(match.group(1))
@@ -44,24 +44,24 @@ def read(cell, folder=SCHEMATICS):
     except OSError as error:
         raise SchematicError(f"cannot read {path}: {error.strerror}") from error
 
-    # join continuation lines
+    # join continuation lines and keep the ratioed marks of trailing comments
     lines = []
+    ratioed = set()
     for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
+        line, _, comment = raw.partition("$")
+        line = line.rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+        if comment.strip() == "ratioed" and lines[-1].split():
+            ratioed.add(lines[-1].split()[0])
 
     ports = None
     devices = {}
-    ratioed = set()
     inside = False
     for line in lines:
         words = line.split()
-        if words[:2] == ["*", "ratioed"] or words[:1] == ["*ratioed"]:
-            ratioed.update(word.strip(",") for word in words[1:] if word.lower() != "ratioed")
-            continue
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()

@@ -22,8 +22,9 @@ SIDE_CLEARANCE = 0.11
 TIE_CONTACT_PITCH = SITE
 TIE_CONTACT_OFFSET = SITE / 2
 
-# Ties at a row end stop short of the cell's outer side; only TAP ends a row.
-TAP_STRIP_INSET = 0.27
+# Only TAP ends a row. Its wells, oxide and implants reach past its sides, so the tie
+# strips that run to its sides keep their enclosures at a row end.
+TAP_EXTENSION = 0.27
 TAP_HV_TIE_INSET = 0.62
 
 
@@ -80,16 +81,16 @@ def edge_rules():
         ("NW.d", "HV NWell to the LV NMOS", LV_NMOS.y0 - HV_NWELL.y1),
         ("NW.d", "LV NWell to the LV NMOS", LV_NWELL.y0 - LV_NMOS.y1),
         ("NW.e", "LV NWell above the LV tie strip", LV_NWELL.y1 - LV_NWELL_TIE.y1),
-        ("NW.e", "tie strips inside TAP's sides", TAP_STRIP_INSET),
+        ("NW.e", "LV NWell beyond TAP's sides", TAP_EXTENSION),
         ("NW.e1", "HV ties inside TAP's sides", TAP_HV_TIE_INSET),
         ("TGO.a", "ThickGateOx beyond the substrate tie", SUBSTRATE_TIE.y0 - THICK_OXIDE.y0),
         ("TGO.a", "ThickGateOx beyond the HV ties", THICK_OXIDE.y1 - HV_NWELL_TIE.y1),
-        ("TGO.a", "tie strips inside TAP's sides", TAP_STRIP_INSET),
+        ("TGO.a", "ThickGateOx beyond TAP's sides", TAP_EXTENSION),
         ("TGO.b", "ThickGateOx to the LV NMOS", LV_NMOS.y0 - THICK_OXIDE.y1),
         ("TGO.d", "ThickGateOx to an LV NMOS gate", LV_NMOS.y0 - THICK_OXIDE.y1),
         ("TGO.e", "ThickGateOx to the next row's", 2 * (HEIGHT - THICK_OXIDE.y1)),
         ("pSD.c1", "pSD beyond the substrate tie", SUBSTRATE_TIE.y0 - SUBSTRATE_TIE_PSD.y0),
-        ("pSD.c1", "tie strips inside TAP's sides", TAP_STRIP_INSET),
+        ("pSD.c1", "pSD beyond TAP's sides", TAP_EXTENSION),
         ("pSD.i1", "pSD around an HV PMOS gate, below", HV_PMOS.y0 - HV_PMOS_PSD.y0),
         ("pSD.i1", "pSD around an HV PMOS gate, above", HV_PMOS_PSD.y1 - HV_PMOS.y1),
         ("pSD.j1", "pSD to an HV NMOS gate", HV_NMOS.y0 - SUBSTRATE_TIE_PSD.y1),
@@ -100,7 +101,6 @@ def edge_rules():
         ("pSD.d1", "LV PMOS pSD to the LV tie strip", LV_NWELL_TIE.y0 - LV_PMOS_PSD.y1),
         ("Act.b", "HV NMOS to the substrate tie", HV_NMOS.y0 - SUBSTRATE_TIE.y1),
         ("Act.b", "LV PMOS to the LV tie strip", LV_NWELL_TIE.y0 - LV_PMOS.y1),
-        ("Act.b", "tie strips of TAP and its neighbour", TAP_STRIP_INSET),
         ("Act.d", "the smallest HV tie", HV_TIE_MIN_WIDTH * (HV_NWELL_TIE.y1 - HV_NWELL_TIE.y0)),
     ]
     return [(rule, what, round(drawn, 4)) for rule, what, drawn in edges]
@@ -147,14 +147,13 @@ def draw_frame(layout, tap=False):
     layout.label("Metal2.pin", "VDDH", cell_width / 2, (VDDH_STRIPE.y0 + VDDH_STRIPE.y1) / 2)
 
     # wells, oxide and implants
+    reach = TAP_EXTENSION if tap else 0.0
     for band in (THICK_OXIDE, HV_NWELL, LV_NWELL, SUBSTRATE_TIE_PSD, HV_PMOS_PSD, LV_PMOS_PSD):
-        layout.add(band.layer, 0, band.y0, cell_width, band.y1)
+        layout.add(band.layer, -reach, band.y0, cell_width + reach, band.y1)
 
     # tie strips under the rails
-    inset = TAP_STRIP_INSET if tap else 0.0
     for band, net in ((SUBSTRATE_TIE, "VSS"), (LV_NWELL_TIE, "VDD")):
-        ties.strip(layout, inset, cell_width - inset, band.y0, band.y1, net,
-                   tie_contact_xs(inset, cell_width - inset))
+        ties.strip(layout, 0, cell_width, band.y0, band.y1, net, tie_contact_xs(0, cell_width))
 
 
 def draw_hv_tie(layout, x0, x1):

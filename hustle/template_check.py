@@ -173,8 +173,14 @@ class CellCheck:
         for name, bands in EDGE_BANDS:
             expected = merge_ranges([(self.dbu_of(band.y0), self.dbu_of(band.y1)) for band in bands])
             region = self.regions[name]
-            for x, slice_box in ((0, db.Box(0, self.low, 1, self.high)),
-                                 (self.width, db.Box(self.width - 1, self.low, self.width, self.high))):
+            slices = [(0, db.Box(0, self.low, 1, self.high)),
+                      (self.width, db.Box(self.width - 1, self.low, self.width, self.high))]
+            if self.tap:
+                reach = self.dbu_of(template.TAP_EXTENSION)
+                slices += [(-reach, db.Box(-reach, self.low, 1 - reach, self.high)),
+                           (self.width + reach, db.Box(self.width + reach - 1, self.low,
+                                                       self.width + reach, self.high))]
+            for x, slice_box in slices:
                 found = sorted((polygon.bbox().bottom, polygon.bbox().top)
                                for polygon in (region & db.Region(slice_box)).merged().each())
                 if found != expected:
@@ -188,11 +194,10 @@ class CellCheck:
         nwell = self.regions["NWell"]
         psd = self.regions["pSD"]
         cont = self.regions["Cont"]
-        inset = self.dbu_of(template.TAP_STRIP_INSET) if self.tap else 0
 
         # substrate and LV NWell strips
         for band, in_nwell in ((template.SUBSTRATE_TIE, False), (template.LV_NWELL_TIE, True)):
-            box = self.band_box(band, inset, self.width - inset)
+            box = self.band_box(band)
             missing = db.Region(box) - activ
             if not missing.is_empty():
                 failures.append(f"{band.name} Activ must cover {self.span(box)}, "
@@ -215,9 +220,6 @@ class CellCheck:
                     problems.append("holds no Cont")
                 if problems:
                     failures.append(f"{band.name} at {self.span(bounds)} " + ", ".join(problems))
-            if self.tap:
-                failures += self.tap_inset(activ & db.Region(self.across(band)), band.name,
-                                           template.TAP_STRIP_INSET)
 
         # HV NWell ties
         band = template.HV_NWELL_TIE

@@ -134,10 +134,10 @@ def test_device_of_no_band_fails(tmp_path):
     assert has(failures, "devices", "thick oxide, outside NWell and with pSD")
 
 
-def test_tap_strip_inside_its_inset_fails(tmp_path):
-    failures = run(cases.tap_strip_near_side(tmp_path))
-    assert items(failures) == {"ties"}
-    assert has(failures, "ties", "TAP substrate tie strip", "is 0.265 from x = 0.000, its inset is 0.270")
+def test_tap_extension_short_of_its_reach_fails(tmp_path):
+    failures = run(cases.tap_extension_short(tmp_path))
+    assert items(failures) == {"edges"}
+    assert has(failures, "edges", "pSD at x = -0.270")
 
 
 def test_row_cell_strip_short_of_a_side_fails(tmp_path):

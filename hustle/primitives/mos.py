@@ -138,3 +138,22 @@ def draw_strip(layout, kind, flavour, width, slots, edge, align="bottom"):
             terminals.append(Terminal("gate", slot.net, slot.x, gate_y0, gate_y1,
                                       snap(slot.x - length / 2), snap(slot.x + length / 2)))
     return Strip(kind, flavour, width, (snap(x0), snap(y0), snap(x1), snap(y1)), terminals)
+
+
+def join_gates(layout, strip, net, side):
+    """Join the strip's gates of one net with a poly bar beyond their end caps, below or above."""
+    kit_rules = rules.get()
+    gates = strip.gates(net)
+    if len(gates) < 2:
+        raise DeviceError(f"net {net} has {len(gates)} gate in the strip, nothing to join")
+    others = [gate for gate in strip.gates() if gate.net != net]
+    x0, x1 = gates[0].x0, gates[-1].x1
+    for other in others:
+        if x0 - kit_rules["Gat.b"] < other.x1 and other.x0 < x1 + kit_rules["Gat.b"]:
+            raise DeviceError(f"a bar for net {net} would touch the gate of net {other.net} at {other.x}")
+    height = kit_rules["Gat.a"]
+    if side == "below":
+        edge = min(gate.y0 for gate in gates)
+        return layout.add("GatPoly", x0, edge - height, x1, edge, net)
+    edge = max(gate.y1 for gate in gates)
+    return layout.add("GatPoly", x0, edge, x1, edge + height, net)

@@ -179,10 +179,9 @@ def nmos_under_psd(folder):
     return write(cell, folder)
 
 
-def tap_strip_near_side(folder):
+def tap_extension_short(folder):
     cell = frame("TAP", 4, tap=True)
-    inset = template.TAP_STRIP_INSET
-    replace(cell, "Activ", on_band(template.SUBSTRATE_TIE), x0=inset - STEP)
+    replace(cell, "pSD", on_band(template.SUBSTRATE_TIE_PSD), x0=-template.TAP_EXTENSION + STEP)
     return write(cell, folder)
 
 

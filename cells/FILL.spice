@@ -1,0 +1,3 @@
+* FILL schematic
+.subckt FILL VDD VDDH VSS
+.ends

@@ -1,0 +1,3 @@
+* FILL3 schematic
+.subckt FILL3 VDD VDDH VSS
+.ends

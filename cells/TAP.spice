@@ -1,0 +1,3 @@
+* TAP schematic
+.subckt TAP VDD VDDH VSS
+.ends

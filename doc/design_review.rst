@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn, by working concrete cases through
+it at the worst corner with real loads. A second set of cases was found later by reading the plan
+against the specification. Each finding below names its failing case, how it was fixed, and the
+test or run that now covers it. Where the part is not built yet, the row names the open item in
+``signoff/pending`` that holds it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - ThickGateOx ended at 5.37 um with the LV NMOS Activ at 5.68 um, leaving 0.31 um to every
+       thin gate where TGO.d asks 0.34 um.
+     - blocking
+     - ThickGateOx ends at 5.34 um while the HV NWell still ends at 5.37 um.
+     - signoff drc on INV_LV_X1 and LS_DCVSL_X1; the template check measures TGO.d from every
+       Activ outside the oxide; the template's edge table (``tests/test_template.py``).
+   * - DR2
+     - Tie strips ran to the cell's sides flush with ThickGateOx, pSD and NWell, so every row end
+       broke TGO.a, pSD.c1 and NW.e.
+     - blocking
+     - The plan's fix stopped every strip 0.27 um short of each side. The kit's DRC on abutted
+       rows then found Act.b slivers and overlapping tie contacts (CntB.a1, CntB.b) wherever the
+       cell edges of two rows do not line up, TAP over an offset TAP included. Strips now run the
+       full width with a contact at the middle of every site, and only TAP, which ends each row,
+       extends its wells, oxide and implants 0.27 um past its sides.
+     - signoff drc of each cell between TAPs; signoff abutment in every pair and flip; the
+       template check (full-width strips, TAP's extension).
+   * - DR3
+     - A one-site FILL cannot hold an HV NWell tie (Act.d needs 0.41 um of width), and a one-site
+       gap cuts rails, stripe and wells.
+     - major
+     - No cell is narrower than 2 sites. The block places with
+       ``detailed_placement -disallow_one_site_gaps``.
+     - the template check (width, a tie in each well); signoff drc on FILL and FILL3. The block
+       part is open under ``todo:block``.
+   * - DR4
+     - LSDN_X1's thick PMOS inputs in the VDDH NWell pass about a thousandth of the needed current.
+     - blocking for LSDN_X1
+     - Thick NMOS inputs with thin cross-coupled PMOS on VDD, so every thick device stays in the
+       thick-oxide band.
+     - not built: ``todo:LSDN_X1`` and ``todo:fault:lsdn_device_type``.
+   * - DR5
+     - A switch-level model taken literally from the DCVSL schematic holds X at StX, because the
+       on cross-coupled PMOS and the pull-down are equally strong.
+     - major
+     - Devices marked ``$ ratioed`` in the schematic become ``rpmos`` in the switch-level model.
+       LS_DCVSL_X1 marks XMP1 and XMP2.
+     - not built: ``todo:equivalence``.
+   * - DR6
+     - Energy taken over a whole input cycle counted a current-mirror shifter's bias current, and
+       counted it again in leakage.
+     - major
+     - energy_fj is taken in the 10 ns after each A edge less the settled static power, and static
+       power, bias current included, is reported only in leak_nw.
+     - the hand check of the load's C V^2 / 2 share on the ls_dcvsl_x1 bench
+       (``tests/test_benches.py``). LS_CM_X1's bench is open under ``todo:LS_CM_X1``.
+   * - DR7
+     - ``signoff extract`` takes kit cells only from sg13g2_stdcell, so it cannot extract
+       sg13g2_LevelUp.
+     - major
+     - The LevelUp reference is measured on the kit's I/O schematic and marked schematic-only.
+     - not built: ``todo:study:topology``.
+   * - DR8
+     - The PMOS sweep found two balance points for a DCVSL, and the upper one does not switch at ss.
+     - major
+     - Sweep upward from the minimum width and take the first sign change. Accept a size only if
+       it translates at ss and the first width failing at ss is at least 1.3 times the chosen one.
+     - LS_DCVSL_X1's loads (0.34 um) are the first sign change of a sweep from 0.30 um in 0.01 um
+       steps with ``signoff sim --schematic`` at tt, and 0.60 um still translates at ss in the same
+       way. The sizing study as product code is open under ``todo:study:sizing``.
+   * - DR9
+     - The topology table was built before sign-off had written its report, and a shifter that
+       does not translate voided the run instead of being listed.
+     - blocking
+     - The table is built by ``make test`` after ``signoff run``. Benches print ``translates`` and
+       list their delays under ``may_fail``.
+     - the ls_dcvsl_x1 bench's ``may_fail`` and a stand-in that never switches
+       (``tests/test_benches.py``). The table, the ranking and ``misses.csv`` are open under
+       ``todo:study:topology`` and ``todo:liberty``.
+   * - DR10
+     - The lowest VDDL followed the bench's period, not the circuit.
+     - major
+     - The 10 ns window is part of the criterion, with 5 mV steps and bisection to 1 mV.
+     - not built: ``todo:study:vddl``.
+   * - DR11
+     - ngspice takes about two threads a run, so a pool of one worker per core oversubscribes.
+     - minor
+     - Every deck sets ``set num_threads=1``.
+     - the bench decks (``tests/test_benches.py``). The characteriser is open under
+       ``todo:liberty``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RC1
+     - A plain current mirror conducts from VDDH to VSS while A is held high. An ngspice probe of
+       such a shifter's schematic at the smallest legal mirror (0.30 um devices) drew 17.5 uA at
+       tt (57.8 uW, about 100,000 times the 0.5 nW limit) and moved its inner node 1.65 V in
+       0.66 ns, so no size meets both rows.
+     - blocking for LS_CM_X1
+     - LS_CM_X1 must cut its reference branch once the output has switched (a Wilson-type mirror
+       with a keeper holding the inner node at VDDH).
+     - not built: ``todo:LS_CM_X1``.
+   * - RC2
+     - FILL is 2 sites wide, so a gap of an odd number of sites cannot be filled.
+     - major
+     - FILL3 (3 sites) is added. FILL and FILL3 together fill every gap of 2 sites or more.
+     - signoff drc, abutment and lvs on FILL3. A 3-site gap in the block is open under
+       ``todo:block``.
+   * - RC3
+     - Isolation is never simulated with the 1.2 V supply off, the state it exists for.
+     - major
+     - Each shifter is benched with its isolation cell, and LSEN_X1 with EN low, at VDD = 0 until
+       settled, with a limit on VDDH power and a check of X. An ngspice probe of LS_DCVSL_X1's
+       schematic alone, with VDDH at 3.3 V and VDD ramped to 0 V and held for 10 us, showed the
+       latch keeping its state at tt and ss with at most 43 pA from VDDH.
+     - not built: ``todo:bench:isolation_vdd_off``.
+   * - RC4
+     - LS_BOOST_X1's cap_cmim sits between Metal5 and TopMetal1, which the template's Metal1 and
+       GatPoly wiring cannot reach, and the block's Metal4 VDDH straps could short a boost node.
+     - major for LS_BOOST_X1
+     - The template and router draw via stacks from Metal1 to TopMetal1 for this cell, the LEF
+       lists them as obstructions, and the block keeps them clear of the Metal4 straps.
+     - not built: ``todo:LS_BOOST_X1``.

@@ -1,0 +1,39 @@
+"""Cell generators."""
+
+import shutil
+
+import pytest
+
+from hustle import build, library, schematic
+from hustle.cells.common import CellError
+
+
+@pytest.mark.parametrize("name", [cell.name for cell in library.CELLS])
+def test_cell_builds_at_its_library_width(name):
+    layout = build.build(name)
+    print(f"{name}: {layout.width} um, {len(layout.rects)} shapes")
+    assert layout.width == library.get(name).width
+
+
+def test_dcvsl_refuses_a_finger_count_it_does_not_draw(tmp_path):
+    shutil.copy(schematic.SCHEMATICS / "LS_DCVSL_X1.spice", tmp_path)
+    path = tmp_path / "LS_DCVSL_X1.spice"
+    path.write_text(path.read_text().replace("w=1.00u l=0.45u ng=1 m=2", "w=1.00u l=0.45u ng=1 m=3", 1))
+    with pytest.raises(CellError, match="fingers"):
+        build.build("LS_DCVSL_X1", tmp_path)
+
+
+def test_finger_wider_than_its_band_is_refused(tmp_path):
+    shutil.copy(schematic.SCHEMATICS / "INV_LV_X1.spice", tmp_path)
+    path = tmp_path / "INV_LV_X1.spice"
+    path.write_text(path.read_text().replace("w=0.74u", "w=1.05u"))
+    with pytest.raises(CellError, match="more than the band"):
+        build.build("INV_LV_X1", tmp_path)
+
+
+def test_build_command_fails_on_a_broken_schematic(tmp_path, capsys):
+    shutil.copy(schematic.SCHEMATICS / "INV_LV_X1.spice", tmp_path)
+    (tmp_path / "INV_LV_X1.spice").write_text("* broken\n")
+    code = build.main(["--out", str(tmp_path / "gds"), "--schematics", str(tmp_path), "INV_LV_X1"])
+    assert code == 1
+    assert "INV_LV_X1: FAIL" in capsys.readouterr().out
