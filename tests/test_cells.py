@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from hustle import build, library, schematic
+from hustle import build, library, schematic, template_check
 from hustle.cells.common import CellError
 
 
@@ -37,3 +37,13 @@ def test_build_command_fails_on_a_broken_schematic(tmp_path, capsys):
     code = build.main(["--out", str(tmp_path / "gds"), "--schematics", str(tmp_path), "INV_LV_X1"])
     assert code == 1
     assert "INV_LV_X1: FAIL" in capsys.readouterr().out
+
+
+def test_built_cells_hold_to_the_template(tmp_path):
+    failures = {}
+    for cell in library.CELLS:
+        path = tmp_path / f"{cell.name}.gds"
+        build.build(cell.name).write_gds(path)
+        failures[cell.name] = template_check.check(path)
+        print(f"{cell.name}: {'PASS' if not failures[cell.name] else failures[cell.name]}")
+    assert failures == {cell.name: [] for cell in library.CELLS}
