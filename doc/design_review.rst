@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed before any cell was drawn, by working concrete cases through
-it at the worst corner with real loads. A second set of cases was found later by reading the plan
-against the specification. Each finding below names its failing case, how it was fixed, and the
+The plan of the library went through a design review before any cell was drawn, in which concrete
+cases were worked through it at the worst corner with real loads. A second set of cases was found
+later by reading the plan against the specification. Each finding below names its failing case, how it was fixed, and the
 test or run that now covers it. Where the part is not built yet, the row names the open item in
 ``signoff/pending`` that holds it.
 

@@ -26,13 +26,6 @@ class Rect:
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise ValueError(f"empty rectangle on {self.layer}: {self}")
 
-    def grown(self, margin):
-        return Rect(self.layer, self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin, self.net)
-
-    def overlaps(self, other, margin=0.0):
-        return (self.x0 < other.x1 + margin and other.x0 < self.x1 + margin
-                and self.y0 < other.y1 + margin and other.y0 < self.y1 + margin)
-
 
 @dataclass
 class Label:

@@ -128,7 +128,7 @@ def _covers(item, channel, index):
     return first <= x <= last
 
 
-def _constraints(channel, items, nets, geometry):
+def _constraints(channel, items, geometry):
     """Return {(upper, lower): least distance} between items that share a column."""
     above = {}
 
@@ -224,7 +224,7 @@ def route(channel):
     split = set()
     while True:
         items = _items(nets, split)
-        above = _constraints(channel, items, nets, geometry)
+        above = _constraints(channel, items, geometry)
         cycle = _cycle(items, above)
         if not cycle:
             break
@@ -235,7 +235,7 @@ def route(channel):
         split.update(splittable)
 
     _assign(channel, items, above, levels, geometry)
-    shapes = _draw(channel, items, nets, levels, geometry)
+    shapes = _draw(channel, items, levels, geometry)
     _check(channel, shapes, geometry)
     return Routing(channel, items, shapes)
 
@@ -347,7 +347,7 @@ def _straight_shapes(column, geometry):
     return [Rect("GatPoly", snap(column.x - half), snap(low), snap(column.x + half), snap(high), bottom.net)]
 
 
-def _draw(channel, items, nets, levels, geometry):
+def _draw(channel, items, levels, geometry):
     shapes = []
     for item in items:
         shapes += _item_shapes(channel, item, levels, geometry, _pins_of(channel, item))

@@ -1,7 +1,6 @@
 """Design rule values read from the kit."""
 
 import json
-import re
 
 from hustle import kit
 
@@ -58,7 +57,3 @@ def get():
     if "rules" not in _cache:
         _cache["rules"] = load()
     return _cache["rules"]
-
-
-def is_rule_name(name):
-    return re.fullmatch(r"[A-Za-z0-9]+\.[A-Za-z0-9_]+", name) is not None

@@ -1,6 +1,6 @@
 """INV_LV_X1 layout."""
 
-from hustle import router, template
+from hustle import router, rules, template
 from hustle.cells import common
 from hustle.primitives.mos import Diffusion, Gate, draw_strip
 
@@ -10,6 +10,7 @@ NAME = "INV_LV_X1"
 SOURCE_X = 0.46
 GATE_X = 0.715
 DRAIN_X = 0.97
+PAD_X = 0.48
 
 
 def build(folder=None):
@@ -40,13 +41,15 @@ def build(folder=None):
         router.Column(DRAIN_X, router.Pin("Y", "sd", drain_low.y1), router.Pin("Y", "sd", drain_high.y0)),
     ])
 
-    # reach the input from the left with a poly stub and contact
-    middle = 7.14
-    pad_x = 0.48
-    layout.add("GatPoly", pad_x - 0.15, middle - 0.15, GATE_X, middle + 0.15, "A")
-    layout.add("Cont", pad_x - 0.08, middle - 0.08, pad_x + 0.08, middle + 0.08, "A")
+    # reach the input from the left with a poly stub and contact on a Metal1 track
+    kit_rules = rules.get()
+    middle = 17 * template.TRACK
+    contact = kit_rules["Cnt.a"] / 2
+    pad = contact + kit_rules["Cnt.d"]
+    layout.add("GatPoly", PAD_X - pad, middle - pad, GATE_X, middle + pad, "A")
+    layout.add("Cont", PAD_X - contact, middle - contact, PAD_X + contact, middle + contact, "A")
     common.pin(layout, "A", 0.19, middle - 0.2, 0.61, middle + 0.16)
 
-    # widen the output onto the Metal2 track
-    common.pin(layout, "Y", DRAIN_X - 0.08, middle - 0.2, 1.25, middle + 0.16)
+    # widen the output onto the Metal2 track at 1.20
+    common.pin(layout, "Y", DRAIN_X - contact, middle - 0.2, 1.25, middle + 0.16)
     return layout

@@ -1,6 +1,6 @@
 """LS_DCVSL_X1 layout."""
 
-from hustle import router, template
+from hustle import router, rules, template
 from hustle.cells import common
 from hustle.primitives.mos import Diffusion, Gate, draw_strip, join_gates
 
@@ -63,7 +63,7 @@ def build(folder=None):
     # carry A and AN up through the PMOS band and the tie row as poly
     through_low = template.HV_PMOS.y0 - 0.02
     through_high = template.CHANNELS["C2"][0] + 0.2
-    poly = 0.13 / 2
+    poly = rules.get()["Gat.a"] / 2
     for net, index in (("A", 3), ("AN", 9)):
         layout.add("GatPoly", x[index] - poly, through_low, x[index] + poly, through_high, net)
 
@@ -104,5 +104,7 @@ def build(folder=None):
     drain_low, drain_high = low[x[0]], high[x[0]]
     common.pin(layout, "X", drain_low.x0, drain_low.y1, drain_low.x1, drain_high.y0)
     track = template.METAL2_OFFSET + template.METAL2_PITCH
-    common.pin(layout, "X", drain_low.x0, 1.60, track + 0.08, 1.76)
+    level = 4 * template.TRACK
+    half = rules.get()["M1.a"] / 2
+    common.pin(layout, "X", drain_low.x0, level - half, track + half, level + half)
     return layout
