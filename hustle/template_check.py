@@ -65,10 +65,8 @@ class CellCheck:
         return (f"x {self.um(box.left)} to {self.um(box.right)}, "
                 f"y {self.um(box.bottom)} to {self.um(box.top)}")
 
-    def band_box(self, band, x0=None, x1=None):
-        x0 = 0 if x0 is None else x0
-        x1 = self.width if x1 is None else x1
-        return db.Box(x0, self.dbu_of(band.y0), x1, self.dbu_of(band.y1))
+    def band_box(self, band):
+        return db.Box(0, self.dbu_of(band.y0), self.width, self.dbu_of(band.y1))
 
     def across(self, band):
         return db.Box(self.low, self.dbu_of(band.y0), self.high, self.dbu_of(band.y1))

@@ -6,7 +6,7 @@ from hustle import rules
 from hustle.layout import GRID
 
 
-def contact_row(layout, x0, x1, y, net, centres):
+def contact_row(layout, y, net, centres):
     """Place square contacts at the given x centres on one row."""
     contact = rules.get()["Cnt.a"]
     for centre in centres:
@@ -16,7 +16,7 @@ def contact_row(layout, x0, x1, y, net, centres):
 def strip(layout, x0, x1, y0, y1, net, centres):
     """A tie strip of Activ from x0 to x1 with contacts at the given centres."""
     layout.add("Activ", x0, y0, x1, y1, net)
-    contact_row(layout, x0, x1, (y0 + y1) / 2, net, centres)
+    contact_row(layout, (y0 + y1) / 2, net, centres)
 
 
 def island(layout, x0, x1, y0, y1, net, via=False):
@@ -34,7 +34,7 @@ def island(layout, x0, x1, y0, y1, net, via=False):
     span = (count - 1) * pitch
     start = (x0 + x1) / 2 - span / 2
     centres = [start + index * pitch for index in range(count)]
-    contact_row(layout, x0, x1, middle, net, centres)
+    contact_row(layout, middle, net, centres)
     if not via:
         return centres
     for centre in centres:
