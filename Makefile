@@ -23,10 +23,11 @@ gds: venv
 lef: gds
 	$(PYTHON) -m hustle.lef --gds build/gds --out build/lef
 
-# rebuild the committed Liberty and Verilog views into build/ for comparison
+# rebuild the committed Liberty, Verilog and CDL views into build/ for comparison
 views: venv
 	$(PYTHON) -m hustle.liberty --out build/lib
 	$(PYTHON) -m hustle.verilog --out build/verilog
+	$(PYTHON) -m hustle.cdl --out build/cdl
 
 extract: gds lef
 	signoff extract signoff/hustle.toml $(CELLS)

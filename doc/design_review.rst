@@ -143,3 +143,37 @@ Cases of the second review
      - The template and router draw via stacks from Metal1 to TopMetal1 for this cell, the LEF
        lists them as obstructions, and the block keeps them clear of the Metal4 straps.
      - not built: ``todo:LS_BOOST_X1``.
+
+Cases found on the landed cells
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LC1
+     - LS_DCVSL_X1's A lay on Metal1 track 5.04, 0.14 um above the VDDH stripe, where no Via1's
+       Metal2 pad keeps Mn.b from the stripe, and OpenROAD's pin access stopped there with
+       DRT-0073 in R0 and MX rows. The new check found the other three signal pins (INV_LV_X1's A
+       and Y, LS_DCVSL_X1's X) too narrow for a Via1's Metal1 enclosure on any Metal2 track.
+     - blocking for the block
+     - Every signal pin holds a Via1 place on a Metal2 track and a Metal1 track, with its
+       enclosure inside the pin and its Metal2 pad Mn.b from other Metal2. In C2 the router
+       widens A's trunk around a place on track 5.46, with a spur up from 5.04.
+     - the template check's pins item on every built cell, with cases on tracks 5.04 and 5.46, a
+       0.16 um and a 0.205 um pin, and a pad 0.205 and 0.21 um from Metal2
+       (``tests/test_template_check.py``); the routed block, open under ``todo:block``.
+   * - LC2
+     - Labels sat on the pin purpose only and the schematics use X-prefixed instances, so the kit's
+       own KLayout LVS deck found no ports on the cells and reported that the netlists do not
+       match.
+     - major
+     - Every port is labelled on the text purpose too, and ``cdl/hustle.cdl`` is generated from
+       the schematics with M-prefixed devices.
+     - the template check's labels item; the ``[[rebuilt]]`` pair of ``cdl/hustle.cdl``; the CDL
+       writer's tests (``tests/test_cdl.py``). The kit's deck is not run in CI.

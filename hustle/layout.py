@@ -51,6 +51,15 @@ class Layout:
     def label(self, layer, text, x, y):
         self.labels.append(Label(layer, text, snap(x), snap(y)))
 
+    def port(self, metal, net, *boxes):
+        """Draw a port's metal and pin shapes, with its label on the pin and text purposes."""
+        for x0, y0, x1, y1 in boxes:
+            self.add(metal, x0, y0, x1, y1, net)
+            self.add(metal + ".pin", x0, y0, x1, y1, net)
+        x0, y0, x1, y1 = boxes[0]
+        for purpose in ("pin", "text"):
+            self.label(f"{metal}.{purpose}", net, (x0 + x1) / 2, (y0 + y1) / 2)
+
     def on(self, layer):
         return [rect for rect in self.rects if rect.layer == layer]
 

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, field
 
-from hustle import rules
+from hustle import rules, template
 from hustle.layout import Rect, snap
 
 
@@ -26,12 +26,21 @@ class Column:
     top: Pin = None
 
 
+@dataclass(frozen=True)
+class Access:
+    """A pin net that needs a Via1 place at height y, centred on one of the x positions."""
+    net: str
+    y: float
+    xs: tuple
+
+
 @dataclass
 class Channel:
     name: str
     levels: list
     columns: list
     obstacles: list = field(default_factory=list)
+    access: list = field(default_factory=list)
 
 
 @dataclass
@@ -52,6 +61,7 @@ class Routing:
     channel: Channel
     items: list
     shapes: list
+    pads: dict = field(default_factory=dict)
 
 
 class Geometry:
@@ -237,7 +247,31 @@ def route(channel):
     _assign(channel, items, above, levels, geometry)
     shapes = _draw(channel, items, levels, geometry)
     _check(channel, shapes, geometry)
-    return Routing(channel, items, shapes)
+    pads = {}
+    for access in channel.access:
+        pads[access.net] = _pad(channel, items, levels, shapes, access, geometry)
+        shapes.append(pads[access.net])
+    return Routing(channel, items, shapes, pads)
+
+
+def _pad(channel, items, levels, shapes, access, geometry):
+    """Widen a pin net's trunk around a Via1 place at access.y, with a spur up or down to it if needed.
+
+    The first x of access.xs whose pad lies on the trunk and clears every other net wins.
+    """
+    trunks = [_trunk(channel, item, levels, geometry) for item in items if item.net == access.net]
+    if not trunks:
+        raise RouteError(f"{channel.name}: pin {access.net} has no trunk to carry its Via1")
+    for x in sorted(access.xs):
+        x0, y0, x1, y1 = template.via1_enclosure(x, access.y, "x")
+        for trunk in trunks:
+            if x0 < trunk.x0 - 1e-9 or x1 > trunk.x1 + 1e-9:
+                continue
+            pad = Rect("Metal1", snap(x0), snap(min(y0, trunk.y0)), snap(x1), snap(max(y1, trunk.y1)), access.net)
+            if not _violations([pad], list(shapes) + list(channel.obstacles), geometry):
+                return pad
+    raise RouteError(f"{channel.name}: no Via1 place for pin {access.net} at y = {access.y} on any of "
+                     f"x = {', '.join(str(x) for x in sorted(access.xs))}")
 
 
 def _assign(channel, items, above, levels, geometry):
@@ -299,7 +333,7 @@ def _pins_of(channel, item):
     return pins
 
 
-def _item_shapes(channel, item, levels, geometry, pins):
+def _trunk(channel, item, levels, geometry):
     y = levels[item.level]
     half = geometry.metal_width / 2
     left, right = _extent(channel, item, geometry)
@@ -307,7 +341,12 @@ def _item_shapes(channel, item, levels, geometry, pins):
         middle = (left + right) / 2
         left = middle - geometry.metal_area / geometry.metal_width / 2
         right = middle + geometry.metal_area / geometry.metal_width / 2
-    shapes = [Rect("Metal1", snap(left), snap(y - half), snap(right), snap(y + half), item.net)]
+    return Rect("Metal1", snap(left), snap(y - half), snap(right), snap(y + half), item.net)
+
+
+def _item_shapes(channel, item, levels, geometry, pins):
+    y = levels[item.level]
+    shapes = [_trunk(channel, item, levels, geometry)]
     for column, side, pin in pins:
         shapes += _pin_shapes(column, pin, y, geometry)
     return shapes

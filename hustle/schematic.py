@@ -82,6 +82,9 @@ def read(cell, folder=SCHEMATICS):
             parameters = dict(word.split("=", 1) for word in words[words.index(model) + 1:] if "=" in word)
             if "w" not in parameters or "l" not in parameters:
                 raise SchematicError(f"{path}: {words[0]} has no w or l")
+            if parameters.get("ng", "1") != "1":
+                raise SchematicError(f"{path}: {words[0]} has ng={parameters['ng']}; the generators draw one "
+                                     f"finger a device, so give more fingers as m")
             devices[words[0]] = Device(words[0], *nodes, model, _value(parameters["w"]),
                                        _value(parameters["l"]), int(parameters.get("m", "1")), False)
         elif inside:

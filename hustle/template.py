@@ -113,6 +113,41 @@ def check_edges(kit_rules=None):
             for rule, what, drawn in edge_rules() if drawn < kit_rules[rule] - 1e-9]
 
 
+def metal2_tracks(cell_width):
+    """x of every Metal2 track inside a cell."""
+    count = int((cell_width - METAL2_OFFSET) // METAL2_PITCH + 1e-9) + 1
+    return [round(METAL2_OFFSET + index * METAL2_PITCH, 3) for index in range(count)]
+
+
+def via1_enclosure(x, y, long_axis):
+    """Metal1 around a Via1 centred at (x, y), with the end cap V1.c1 along long_axis ('x' or 'y')."""
+    kit_rules = rules.get()
+    return _around(x, y, kit_rules["V1.a"] / 2, kit_rules["V1.c1"], kit_rules["V1.c"], long_axis)
+
+
+def via1_pad(x, y, long_axis):
+    """Metal2 over a Via1 centred at (x, y), with the end cap Mn.c1 along long_axis."""
+    kit_rules = rules.get()
+    return _around(x, y, kit_rules["V1.a"] / 2, kit_rules["Mn.c1"], kit_rules["Mn.c"], long_axis)
+
+
+def _around(x, y, half, cap, side, long_axis):
+    if long_axis not in ("x", "y"):
+        raise ValueError(f"long_axis is 'x' or 'y', not {long_axis!r}")
+    reach_x, reach_y = (half + cap, half + side) if long_axis == "x" else (half + side, half + cap)
+    return (round(x - reach_x, 4), round(y - reach_y, 4), round(x + reach_x, 4), round(y + reach_y, 4))
+
+
+def pin_level(y):
+    """Whether a pin's Via1 at height y can have a Metal2 pad Mn.b clear of the VDDH stripe."""
+    space = rules.get()["Mn.b"]
+    for long_axis in ("x", "y"):
+        _, low, _, high = via1_pad(0, y, long_axis)
+        if high <= VDDH_STRIPE.y0 - space + 1e-9 or low >= VDDH_STRIPE.y1 + space - 1e-9:
+            return True
+    return False
+
+
 def width(sites):
     if sites < MIN_SITES or sites != int(sites):
         raise ValueError(f"a cell is a whole number of sites, at least {MIN_SITES}: {sites}")
@@ -139,12 +174,8 @@ def draw_frame(layout, tap=False):
     # boundary and supplies
     layout.add("prBoundary.boundary", 0, 0, cell_width, HEIGHT)
     for band, net in ((VSS_RAIL, "VSS"), (VDD_RAIL, "VDD")):
-        layout.add("Metal1", 0, band.y0, cell_width, band.y1, net)
-        layout.add("Metal1.pin", 0, band.y0, cell_width, band.y1, net)
-        layout.label("Metal1.pin", net, cell_width / 2, (band.y0 + band.y1) / 2)
-    layout.add("Metal2", 0, VDDH_STRIPE.y0, cell_width, VDDH_STRIPE.y1, "VDDH")
-    layout.add("Metal2.pin", 0, VDDH_STRIPE.y0, cell_width, VDDH_STRIPE.y1, "VDDH")
-    layout.label("Metal2.pin", "VDDH", cell_width / 2, (VDDH_STRIPE.y0 + VDDH_STRIPE.y1) / 2)
+        layout.port("Metal1", net, (0, band.y0, cell_width, band.y1))
+    layout.port("Metal2", "VDDH", (0, VDDH_STRIPE.y0, cell_width, VDDH_STRIPE.y1))
 
     # wells, oxide and implants
     reach = TAP_EXTENSION if tap else 0.0

@@ -20,6 +20,7 @@ EDGE_BANDS = (
     ("ThickGateOx", (template.THICK_OXIDE,)),
     ("pSD", (template.SUBSTRATE_TIE_PSD, template.HV_PMOS_PSD, template.LV_PMOS_PSD)),
 )
+RULE_NAMES = ("TGO.d", "Mn.b", "Mn.c", "Mn.c1", "V1.a", "V1.c", "V1.c1")
 SIDE_LAYERS = ("Metal1", "Metal2", "Via1", "Cont", "GatPoly", "Activ")
 
 # device band by (thick oxide, in NWell, under pSD)
@@ -283,6 +284,77 @@ class CellCheck:
                                 f"from x = {self.um(side)}, closer than {template.SIDE_CLEARANCE:.3f}")
         return failures
 
+    def labels(self, ports):
+        failures = []
+        for port in ports:
+            purposes = [metal for metal in ("Metal1", "Metal2")
+                        if all(any(text.string == port for text in self.texts[f"{metal}.{purpose}"])
+                               for purpose in ("pin", "text"))]
+            if not purposes:
+                found = [name for name in LABEL_LAYERS if any(text.string == port for text in self.texts[name])]
+                failures.append(f"port {port} is not labelled on both the pin and the text purpose of one metal, "
+                                f"only on {', '.join(found) or 'no layer'}")
+
+        # every label on a pin shape of its own metal, and naming a port
+        for metal in ("Metal1", "Metal2"):
+            pin_shapes = self.regions[metal + ".pin"]
+            for name in (metal + ".pin", metal + ".text"):
+                for text in self.texts[name]:
+                    where = f"{text.string} label on {name} at x {self.um(text.x)}, y {self.um(text.y)}"
+                    if text.string not in ports:
+                        failures.append(f"{where} names no port of the cell")
+                    elif pin_shapes.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))) \
+                            .is_empty():
+                        failures.append(f"{where} sits on no {metal}.pin shape")
+        return failures
+
+    def pins(self, signals):
+        failures = []
+        metal1 = self.regions["Metal1"]
+        metal2 = self.regions["Metal2"]
+        space = self.dbu_of(self.kit_rules["Mn.b"])
+        side = self.dbu_of(template.SIDE_CLEARANCE)
+        xs = template.metal2_tracks(self.width * self.dbu)
+        ys = [round(index * template.TRACK, 3) for index in range(template.TRACKS + 1)]
+
+        def box(values):
+            return db.Box(*(self.dbu_of(value) for value in values))
+
+        def pad_clear(x, y):
+            for long_axis in ("x", "y"):
+                pad = box(template.via1_pad(x, y, long_axis))
+                if pad.left < side or pad.right > self.width - side:
+                    continue
+                region = db.Region(pad)
+                if (region & metal2).is_empty() and region.separation_check(metal2, space).is_empty():
+                    return True
+            return False
+
+        for signal in signals:
+            labels = db.Texts()
+            for name in ("Metal1.pin", "Metal1.text"):
+                for text in self.texts[name]:
+                    if text.string == signal:
+                        labels.insert(text)
+            pin = self.regions["Metal1.pin"].interacting(labels) & metal1
+            if pin.is_empty():
+                failures.append(f"signal pin {signal} has no Metal1 pin shape over Metal1")
+                continue
+            fitting = [(x, y) for x in xs for y in ys
+                       if any((db.Region(box(template.via1_enclosure(x, y, long_axis))) - pin).is_empty()
+                              for long_axis in ("x", "y"))]
+            where = f"signal pin {signal} at {self.span(pin.bbox())}"
+            if not fitting:
+                failures.append(f"{where} holds no Via1 place: no Via1 centred on a Metal2 track and a Metal1 "
+                                f"track has its Metal1 enclosure (V1.c, V1.c1) inside the pin")
+            elif not any(pad_clear(x, y) for x, y in fitting):
+                places = ", ".join(f"({x:.3f}, {y:.3f})" for x, y in fitting[:3])
+                more = f" and {len(fitting) - 3} more" if len(fitting) > 3 else ""
+                failures.append(f"{where} holds no Via1 place: the Metal2 pad of the Via1 at {places}{more} comes "
+                                f"closer than Mn.b {self.kit_rules['Mn.b']:.3f} to other Metal2 or closer than "
+                                f"{template.SIDE_CLEARANCE:.3f} to a side")
+        return failures
+
     def thick_oxide(self):
         oxide = self.regions["ThickGateOx"]
         if oxide.is_empty():
@@ -369,7 +441,7 @@ def check(path, tap=None):
         layer_map = layers.get()
         kit_rules = rules.get()
         [layer_map[layer] for layer in LAYER_NAMES]
-        kit_rules["TGO.d"]
+        [kit_rules[rule] for rule in RULE_NAMES]
     except (layers.LayerError, rules.RuleError) as error:
         return [f"{name}: kit: {error}"]
 
@@ -388,24 +460,28 @@ def check(path, tap=None):
     if tops[0].name != name:
         return [f"{name}: file: the top cell is {tops[0].name}, it must be named like the file"]
 
-    # find out whether the cell ends rows
+    # find the cell's ports and whether it ends rows
     failures = []
+    try:
+        known = library.get(name)
+    except KeyError:
+        known = None
+        failures.append(f"{name}: library: no cell {name} in the library, so it is checked as a row cell "
+                        f"with no ports, labels or pins")
     if tap is None:
-        try:
-            tap = library.get(name).kind == "tap"
-        except KeyError:
-            failures.append(f"{name}: library: no cell {name} in the library, "
-                            f"so it is checked as a row cell, not as a TAP")
-            tap = False
+        tap = known is not None and known.kind == "tap"
 
     cell = CellCheck(layout, tops[0], layer_map, kit_rules, tap)
     failures += [f"{name}: size: {line}" for line in cell.size()]
     if cell.width is None:
         return failures + [f"{name}: size: without a boundary width no other item is checked"]
-    items = (
+    items = [
         ("rails", cell.rails), ("VDDH", cell.vddh), ("edges", cell.edges), ("ties", cell.ties),
         ("sides", cell.sides), ("thick oxide", cell.thick_oxide), ("devices", cell.devices),
-    )
+    ]
+    if known is not None:
+        items += [("labels", lambda: cell.labels(known.ports)),
+                  ("pins", lambda: cell.pins([pin.name for pin in known.pins]))]
     for item, method in items:
         failures += [f"{name}: {item}: {line}" for line in method()]
     return failures

@@ -172,3 +172,48 @@ def test_columns_out_of_order_fail():
     ])
     with pytest.raises(RouteError, match="increasing"):
         router.route(channel)
+
+
+# Via1 places for pins
+
+def test_pin_below_its_level_gets_a_spur():
+    print("routing a pin net under a net that holds the pin level at its left end")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), strap("b", "top")),
+        Column(1.44, gate("b", "bottom"), None),
+        Column(3.36, gate("a", "bottom"), None),
+    ], access=[router.Access("a", 3.0, (0.48, 2.40, 3.36))])
+    routing = router.route(channel)
+    pad = routing.pads["a"]
+    low = LEVELS[level_of(routing, "a")]
+    print(f"a on {low}, pad {pad}")
+    assert low < 3.0
+    assert (pad.x0 + pad.x1) / 2 == pytest.approx(2.40)
+    assert pad.y0 < low and pad.y1 == pytest.approx(3.0 + 0.105)
+    assert pad.x1 - pad.x0 == pytest.approx(0.29)
+
+
+def test_pin_on_its_level_is_widened_in_place():
+    print("routing a lone pin net whose trunk lies on the pin level")
+    channel = Channel("test", [2.0], [Column(0.48, gate("a", "bottom"), None), Column(2.40, gate("a", "bottom"), None)],
+                      access=[router.Access("a", 2.0, (0.24, 1.20))])
+    pad = router.route(channel).pads["a"]
+    assert (pad.x0, pad.y0, pad.x1, pad.y1) == pytest.approx((1.055, 1.895, 1.345, 2.105))
+
+
+def test_pin_with_no_clear_place_fails():
+    print("routing a pin net whose only Via1 place lies on another net")
+    channel = Channel("test", LEVELS, [
+        Column(0.48, gate("a", "bottom"), strap("b", "top")),
+        Column(1.44, gate("b", "bottom"), None),
+        Column(3.36, gate("a", "bottom"), None),
+    ], access=[router.Access("a", 3.0, (0.96,))])
+    with pytest.raises(RouteError, match="no Via1 place for pin a at y = 3.0"):
+        router.route(channel)
+
+
+def test_pin_of_a_net_without_a_trunk_fails():
+    channel = Channel("test", LEVELS, [Column(0.48, strap("a", "bottom"), strap("a", "top"))],
+                      access=[router.Access("a", 3.0, (0.48,))])
+    with pytest.raises(RouteError, match="pin a has no trunk"):
+        router.route(channel)

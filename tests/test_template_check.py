@@ -86,7 +86,7 @@ def test_part_site_width_fails(tmp_path):
 
 def test_vddh_on_the_vdd_rail_fails(tmp_path):
     failures = run(cases.vddh_on_rail(tmp_path))
-    assert items(failures) == {"VDDH"}
+    assert items(failures) == {"VDDH", "labels"}
     assert has(failures, "VDDH", "VDDH stripe Metal2 must cover")
     assert has(failures, "VDDH", "no VDDH label on Metal2.pin")
     assert has(failures, "VDDH", "VDDH label on Metal1.pin", "on the VDD rail")
@@ -154,7 +154,7 @@ def test_strip_without_contacts_fails(tmp_path):
 
 def test_missing_vss_label_fails(tmp_path):
     failures = run(cases.no_vss_label(tmp_path))
-    assert items(failures) == {"rails"}
+    assert items(failures) == {"rails", "labels"}
     assert has(failures, "rails", "no VSS label on Metal1.pin")
 
 
@@ -166,7 +166,7 @@ def test_vdd_label_on_the_vss_rail_fails(tmp_path):
 
 def test_vddh_label_over_the_vss_rail_fails(tmp_path):
     failures = run(cases.label_on_vss_rail(tmp_path, "Metal2.pin", "VDDH"))
-    assert items(failures) == {"VDDH"}
+    assert items(failures) == {"VDDH", "labels"}
     assert has(failures, "VDDH", "VDDH label on Metal2.pin at x 0.240, y 0.000, on the VSS rail")
 
 
@@ -194,6 +194,65 @@ def test_missing_boundary_fails(tmp_path):
 def test_empty_top_cell_fails(tmp_path):
     failures = run(cases.empty_top(tmp_path))
     assert has(failures, "size", "no prBoundary.boundary box")
+
+
+# signal pins and labels
+
+def test_pin_on_the_first_level_clear_of_the_stripe_passes(tmp_path):
+    assert run(cases.pin_on_level(tmp_path, 13 * cases.template.TRACK)) == []
+
+
+def test_pin_on_the_level_next_to_the_stripe_fails(tmp_path):
+    failures = run(cases.pin_on_level(tmp_path, 12 * cases.template.TRACK))
+    assert items(failures) == {"pins"}
+    assert has(failures, "pins", "signal pin A", "holds no Via1 place", "(2.160, 5.040)", "Mn.b 0.210")
+
+
+@pytest.mark.parametrize("width", [0.16, 0.205])
+def test_pin_too_narrow_for_the_enclosure_fails(tmp_path, width):
+    failures = run(cases.pin_narrow(tmp_path, width))
+    assert items(failures) == {"pins"}
+    assert has(failures, "pins", "signal pin A", "Metal1 enclosure (V1.c, V1.c1) inside the pin")
+
+
+def test_pin_just_wide_enough_passes(tmp_path):
+    assert run(cases.pin_narrow(tmp_path, 0.21)) == []
+
+
+def test_pad_just_short_of_mn_b_from_metal2_fails(tmp_path):
+    failures = run(cases.pin_beside_metal2(tmp_path, 0.205))
+    assert items(failures) == {"pins"}
+    assert has(failures, "pins", "the Metal2 pad of the Via1 at (2.160, 7.140)")
+
+
+def test_pad_at_mn_b_from_metal2_passes(tmp_path):
+    assert run(cases.pin_beside_metal2(tmp_path, 0.21)) == []
+
+
+@pytest.mark.parametrize("layer, port", [("Metal1.text", "A"), ("Metal1.pin", "Y"), ("Metal2.text", "VDDH"),
+                                         ("Metal1.text", "VSS")])
+def test_port_labelled_on_one_purpose_only_fails(tmp_path, layer, port):
+    failures = run(cases.labels_changed(tmp_path, drop=(layer, port)))
+    assert "labels" in items(failures)
+    assert has(failures, "labels", f"port {port} is not labelled on both")
+
+
+def test_label_of_no_port_fails(tmp_path):
+    failures = run(cases.labels_changed(tmp_path, add=("Metal1.text", "B", 0.72, 7.14)))
+    assert items(failures) == {"labels"}
+    assert has(failures, "labels", "B label on Metal1.text at x 0.720, y 7.140 names no port")
+
+
+def test_label_off_its_pin_shape_fails(tmp_path):
+    failures = run(cases.labels_changed(tmp_path, add=("Metal1.text", "A", 0.72, 7.14)))
+    assert items(failures) == {"labels"}
+    assert has(failures, "labels", "A label on Metal1.text at x 0.720, y 7.140 sits on no Metal1.pin shape")
+
+
+def test_signal_pin_without_a_pin_shape_fails(tmp_path):
+    failures = run(cases.pin_shape_dropped(tmp_path, "A"))
+    assert items(failures) == {"labels", "pins"}
+    assert has(failures, "pins", "signal pin A has no Metal1 pin shape")
 
 
 # least and worst in both orders

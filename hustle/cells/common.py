@@ -63,16 +63,27 @@ def obstacles(layout):
     return [rect for rect in layout.rects if rect.layer in ("Activ", "Metal1", "GatPoly", "Cont")]
 
 
-def route(layout, name, low, high, columns):
-    """Route one channel over the shapes drawn so far and add its wiring."""
-    channel = router.Channel(name, levels(low, high), columns, obstacles(layout))
+def route(layout, name, low, high, columns, pins=()):
+    """Route one channel over the shapes drawn so far and add its wiring.
+
+    Each net in pins gets a Via1 place on the channel's lowest level that can hold one.
+    """
+    channel_levels = levels(low, high)
+    access = []
+    if pins:
+        usable = [level for level in channel_levels if template.pin_level(level)]
+        if not usable:
+            raise CellError(f"{name}: no level from {low} to {high} can hold a pin's Via1")
+        xs = tuple(template.metal2_tracks(layout.width))
+        access = [router.Access(net, usable[0], xs) for net in pins]
+    channel = router.Channel(name, channel_levels, columns, obstacles(layout), access)
     routing = router.route(channel)
     router.draw(layout, routing)
     return routing
 
 
-def pin(layout, net, x0, y0, x1, y1, layer="Metal1"):
-    """Draw a pin shape on metal with its label."""
-    layout.add(layer, x0, y0, x1, y1, net)
-    layout.add(layer + ".pin", x0, y0, x1, y1, net)
-    layout.label(layer + ".pin", net, (x0 + x1) / 2, (y0 + y1) / 2)
+def pin_box(box, x, y, long_axis):
+    """The smallest box holding box and a Via1's Metal1 enclosure at (x, y)."""
+    enclosure = template.via1_enclosure(x, y, long_axis)
+    return (min(box[0], enclosure[0]), min(box[1], enclosure[1]),
+            max(box[2], enclosure[2]), max(box[3], enclosure[3]))

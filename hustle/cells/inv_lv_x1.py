@@ -41,15 +41,17 @@ def build(folder=None):
         router.Column(DRAIN_X, router.Pin("Y", "sd", drain_low.y1), router.Pin("Y", "sd", drain_high.y0)),
     ])
 
-    # reach the input from the left with a poly stub and contact on a Metal1 track
+    # reach the input from the left with a poly stub and contact, under a Via1 place on the first Metal2 track
     kit_rules = rules.get()
     middle = 17 * template.TRACK
     contact = kit_rules["Cnt.a"] / 2
     pad = contact + kit_rules["Cnt.d"]
     layout.add("GatPoly", PAD_X - pad, middle - pad, GATE_X, middle + pad, "A")
     layout.add("Cont", PAD_X - contact, middle - contact, PAD_X + contact, middle + contact, "A")
-    common.pin(layout, "A", 0.19, middle - 0.2, 0.61, middle + 0.16)
+    first, _, last = template.metal2_tracks(layout.width)
+    layout.port("Metal1", "A", common.pin_box((0.19, middle - 0.2, 0.61, middle + 0.16), first, middle, "y"))
 
-    # widen the output onto the Metal2 track at 1.20
-    common.pin(layout, "Y", DRAIN_X - contact, middle - 0.2, 1.25, middle + 0.16)
+    # widen the output over a Via1 place on the last Metal2 track
+    layout.port("Metal1", "Y", common.pin_box((DRAIN_X - contact, middle - 0.2, DRAIN_X + contact, middle + 0.16),
+                                              last, middle, "y"))
     return layout

@@ -67,9 +67,16 @@ def build(folder=None):
     for net, index in (("A", 3), ("AN", 9)):
         layout.add("GatPoly", x[index] - poly, through_low, x[index] + poly, through_high, net)
 
-    # route the cross-coupled pair and the output gate
+    # mark X on its drain column, with a tab over a Via1 place on the second Metal2 track
     low = {t.x: t for t in nmos.terminals}
     high = {t.x: t for t in output_high.terminals + loads.terminals}
+    drain_low, drain_high = low[x[0]], high[x[0]]
+    track = template.metal2_tracks(layout.width)[1]
+    level = 4 * template.TRACK
+    tab = common.pin_box((drain_low.x0, level, drain_low.x1, level), track, level, "x")
+    layout.port("Metal1", "X", tab, (drain_low.x0, drain_low.y1, drain_low.x1, drain_high.y0))
+
+    # route the cross-coupled pair and the output gate
     common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]), [
         router.Column(x[0], router.Pin("X", "sd", low[x[0]].y1), router.Pin("X", "sd", high[x[0]].y0)),
         router.Column(x[1], router.Pin("N1", "gate", low[x[1]].y1), router.Pin("N1", "gate", high[x[1]].y0)),
@@ -81,13 +88,13 @@ def build(folder=None):
         router.Column(x[9], router.Pin("AN", "gate", low[x[9]].y1), router.Pin("AN", "gate", through_low)),
     ])
 
-    # route the input and its complement between the tie row and the LV NMOS
+    # route the input and its complement between the tie row and the LV NMOS, with A's Via1 place
     routing = common.route(layout, "C2", template.CHANNELS["C2"][0], inverter_low.active[1], [
         router.Column(x[3], router.Pin("A", "gate", through_high), None),
         router.Column(x[9], router.Pin("AN", "gate", through_high),
                       router.Pin("AN", "sd", inverter_low.diffusions("AN")[0].y0)),
         router.Column(x[10], None, router.Pin("A", "gate", inverter_low.gates()[0].y0)),
-    ])
+    ], pins=["A"])
 
     # join the inverter's gates and drains
     common.route(layout, "C3", inverter_low.active[3], inverter_high.active[1], [
@@ -97,14 +104,9 @@ def build(folder=None):
                       router.Pin("A", "gate", inverter_high.gates()[0].y0)),
     ])
 
-    # mark the pins: A on its trunk in C2, X on its straight column with a tab onto a Metal2 track
+    # mark A on its Via1 place and its trunk in C2
+    pad = routing.pads["A"]
     trunk = next(shape for shape in routing.shapes if shape.layer == "Metal1" and shape.net == "A"
                  and shape.x1 - shape.x0 > 1.0)
-    common.pin(layout, "A", trunk.x0, trunk.y0, trunk.x1, trunk.y1)
-    drain_low, drain_high = low[x[0]], high[x[0]]
-    common.pin(layout, "X", drain_low.x0, drain_low.y1, drain_low.x1, drain_high.y0)
-    track = template.METAL2_OFFSET + template.METAL2_PITCH
-    level = 4 * template.TRACK
-    half = rules.get()["M1.a"] / 2
-    common.pin(layout, "X", drain_low.x0, level - half, track + half, level + half)
+    layout.port("Metal1", "A", (pad.x0, pad.y0, pad.x1, pad.y1), (trunk.x0, trunk.y0, trunk.x1, trunk.y1))
     return layout

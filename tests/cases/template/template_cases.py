@@ -1,13 +1,16 @@
 """Template check cases."""
 
 from hustle import layout as layout_module
-from hustle import rules, template
+from hustle import library, rules, template
 from hustle.layout import Layout, Rect
 
 STEP = layout_module.GRID
 
+# Signal pins of the clean frames sit in channel C3, on every other Metal2 track
+PIN_LEVEL = 17 * template.TRACK
 
-def frame(name, sites=None, width=None, tap=False, hv_tie=True):
+
+def frame(name, sites=None, width=None, tap=False, hv_tie=True, pins=True):
     cell_width = template.SITE * sites if width is None else width
     cell = Layout(name, round(cell_width, 3), template.HEIGHT)
     template.draw_frame(cell, tap=tap)
@@ -16,6 +19,10 @@ def frame(name, sites=None, width=None, tap=False, hv_tie=True):
             template.draw_hv_tie(cell, template.TAP_HV_TIE_INSET, cell.width - template.TAP_HV_TIE_INSET)
         else:
             centre_tie(cell, template.HV_TIE_MIN_WIDTH)
+    if pins and name in [known.name for known in library.CELLS]:
+        tracks = template.metal2_tracks(cell.width)
+        for index, pin in enumerate(library.get(name).pins):
+            cell.port("Metal1", pin.name, template.via1_enclosure(tracks[2 * index], PIN_LEVEL, "y"))
     return cell
 
 
@@ -256,3 +263,54 @@ def truncated(folder):
 def wrong_top(folder):
     path = write(frame("FILL3", 3), folder)
     return path.rename(folder / "FILL.gds")
+
+
+# signal pins and labels
+
+def shifter_with_pin(folder, box, blocker=None):
+    """LS_DCVSL_X1's frame with A drawn as box (x0, y0, x1, y1) and, if given, a Metal2 blocker."""
+    cell = frame("LS_DCVSL_X1", 13, pins=False)
+    cell.port("Metal1", "A", box)
+    tracks = template.metal2_tracks(cell.width)
+    cell.port("Metal1", "X", template.via1_enclosure(tracks[1], 4 * template.TRACK, "y"))
+    if blocker:
+        cell.add("Metal2", *blocker)
+    return write(cell, folder)
+
+
+def pin_on_level(folder, level):
+    """A on a Metal1 track of channel C2, as wide as a Via1's enclosure needs."""
+    x = template.metal2_tracks(template.SITE * 13)[4]
+    return shifter_with_pin(folder, template.via1_enclosure(x, level, "x"))
+
+
+def pin_narrow(folder, width):
+    """A a width-wide Metal1 strip along a Metal2 track, far from the VDDH stripe."""
+    x = template.metal2_tracks(template.SITE * 13)[4]
+    return shifter_with_pin(folder, (x - width / 2, 6.9, x + width / 2, 7.4))
+
+
+def pin_beside_metal2(folder, space):
+    """A exactly one Via1 enclosure on track 7.14, with Metal2 space from its narrowest pad to the right."""
+    x = template.metal2_tracks(template.SITE * 13)[4]
+    level = 17 * template.TRACK
+    pad = template.via1_pad(x, level, "y")
+    return shifter_with_pin(folder, template.via1_enclosure(x, level, "x"),
+                            (pad[2] + space, level - 0.5, pad[2] + space + 0.3, level + 0.5))
+
+
+def labels_changed(folder, drop=None, add=None):
+    """INV_LV_X1's clean frame with the labels on one layer dropped or one label added."""
+    cell = frame("INV_LV_X1", 3)
+    if drop:
+        cell.labels = [label for label in cell.labels if not (label.layer == drop[0] and label.text == drop[1])]
+    if add:
+        cell.label(*add)
+    return write(cell, folder)
+
+
+def pin_shape_dropped(folder, net):
+    """INV_LV_X1's clean frame with the pin-purpose shape of one signal removed, its metal and labels kept."""
+    cell = frame("INV_LV_X1", 3)
+    cell.rects = [rect for rect in cell.rects if not (rect.layer == "Metal1.pin" and rect.net == net)]
+    return write(cell, folder)
