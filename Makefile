@@ -6,9 +6,9 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CELLS := INV_LV_X1 LS_DCVSL_X1 TAP FILL FILL3
 
-.PHONY: all venv gds lef views extract docs test unit template signoff pending clean
+.PHONY: all venv gds lef geometry views extract docs test unit template signoff pending clean
 
-all: venv gds lef views extract docs
+all: venv gds lef geometry views extract docs
 
 venv: .venv/done
 
@@ -22,6 +22,10 @@ gds: venv
 
 lef: gds
 	$(PYTHON) -m hustle.lef --gds build/gds --out build/lef
+
+# summarise each built layout for comparison with the committed geometry/
+geometry: gds
+	$(PYTHON) -m hustle.summary --gds build/gds --out build/geometry
 
 # rebuild the committed Liberty, Verilog and CDL views into build/ for comparison
 views: venv

@@ -144,6 +144,62 @@ Cases of the second review
        lists them as obstructions, and the block keeps them clear of the Metal4 straps.
      - not built: ``todo:LS_BOOST_X1``.
 
+Findings on the changes after the first landing
+-----------------------------------------------
+
+The plan changed after the central cells landed (full-width tie strips, FILL3, a Wilson-type
+LS_CM_X1, ISO_AND_X1's circuit, isolation with VDD off, settled leakage, the sizing study
+through ``signoff sim`` and the block's VDDH straps), and the changes were reviewed in the same
+way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR12
+     - ``tapcell -distance 14`` on a ten-row floorplan put mid-row TAPs in a checkerboard (row 0 at
+       18.86, 32.66 and 46.46 um, row 1 at 32.66, 60.26 and 87.86 um), so a Metal4 VDDH strap
+       over a mid-row TAP column crosses other cells in every other row and could short onto
+       LS_BOOST_X1's via stacks.
+     - major
+     - The block script places its own TAP columns at the same x in every row and fixes them
+       before placement, and the straps run over those columns only.
+     - not built: ``todo:block``. The routed check on a block that holds LS_BOOST_X1 and a block
+       test that every strap lies over a TAP in every row come with the block.
+   * - DR13
+     - A keeper on LS_CM_X1's mirror gate node holds the output PMOS off once the feedback has cut
+       the reference branch, while the input NMOS is off too, so the output node floats. An
+       operating point put it at 0.71 to 1.58 V at tt and 1.27 to 2.17 V at ss, with 2 to 40 uA
+       in the output inverter, and X lost its state.
+     - major
+     - The keeper is a half-latch on the mirror's output node, a weak sg13_hv PMOS from VDDH gated
+       from the output inverter and on while that node is high. Every bench also checks an
+       operating point in each input state, so a floating node shows at once.
+     - not built: ``todo:LS_CM_X1`` and ``todo:bench:leak_settling``.
+   * - DR14
+     - With VDD at 0 V LS_DCVSL_X1's nodes float. Into an inverter-and-NOR ISO_AND with ISO high,
+       VDDH power was 3.64 nW 10 ns after VDD reached 0, 0.135 nW after 0.2 us and slightly
+       negative between 0.2 and 2 us, and settled only after about 100 us, so a 1 ns window
+       misreads it by 7 times. A mid-rail A also drew current in that ISO_AND's input inverter.
+     - major
+     - Settled power comes from an operating point in each state, with the state carried over
+       from the transient by ``.nodeset``, and each state's value is printed beside the mean.
+       ISO_AND_X1 is a NAND of A and ISO's complement followed by an inverter, so with ISO high
+       its series NMOS is off and a mid-rail A draws nothing.
+     - not built: ``todo:bench:leak_settling``, ``todo:bench:isolation_vdd_off`` and
+       ``todo:ISO_AND_X1``.
+   * - DR15
+     - ``signoff sim`` writes every variant of a bench to one folder, so a second variant run
+       beside the first was refused and a later one overwrote the last one's deck and log.
+     - minor
+     - Each sizing variant runs with ``--out`` in its own run folder.
+     - not built: ``todo:study:sizing``.
+
 Cases found on the landed cells
 -------------------------------
 
@@ -177,3 +233,18 @@ Cases found on the landed cells
        the schematics with M-prefixed devices.
      - the template check's labels item; the ``[[rebuilt]]`` pair of ``cdl/hustle.cdl``; the CDL
        writer's tests (``tests/test_cdl.py``). The kit's deck is not run in CI.
+   * - LC3
+     - The Via1 that joins an HV NWell tie to the VDDH stripe could be removed from FILL3 or
+       INV_LV_X1 and every check still passed, because no device body sits in the HV NWell of
+       TAP, FILL, FILL3 and INV_LV_X1, so lvs cannot see the tie float, and the template check
+       only asked for a contact in each tie. A random layout-mutation draw on the built cells
+       (one mutation a copy, then the template check and signoff's drc, lvs and lef) caught 27 of
+       29 mutants that changed anything, and these two were the survivors.
+     - major
+     - The template check follows each tie through Cont, Metal1, Via1 and Metal2 by the shapes'
+       connectivity to its own supply's pin, and finds a contact at the middle of every site in
+       both strips.
+     - the template check's tie joins and tie contacts items, with the HV tie's Via1 removed
+       from copies of built TAP, FILL, FILL3 and INV_LV_X1, the Metal1 over FILL's HV tie removed,
+       one site's contact removed from FILL3's LV NWell strip, and a strip contact one grid step
+       off its site's middle (``tests/test_template_check.py``).

@@ -42,6 +42,13 @@ class LayerMap:
             raise LayerError(f"layer {key} is not in {self.source}")
         return self._table[key]
 
+    def name_of(self, number, datatype):
+        """The 'Layer.purpose' name of a GDS layer, with '.drawing' left off as in the generators."""
+        for name, pair in self._table.items():
+            if pair == (number, datatype):
+                return name[: -len(".drawing")] if name.endswith(".drawing") else name
+        raise LayerError(f"layer {number}/{datatype} is not in {self.source}")
+
 
 _cache = {}
 

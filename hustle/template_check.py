@@ -20,7 +20,13 @@ EDGE_BANDS = (
     ("ThickGateOx", (template.THICK_OXIDE,)),
     ("pSD", (template.SUBSTRATE_TIE_PSD, template.HV_PMOS_PSD, template.LV_PMOS_PSD)),
 )
-RULE_NAMES = ("TGO.d", "Mn.b", "Mn.c", "Mn.c1", "V1.a", "V1.c", "V1.c1")
+TIE_SUPPLIES = (
+    (template.SUBSTRATE_TIE, "VSS", "Metal1"),
+    (template.LV_NWELL_TIE, "VDD", "Metal1"),
+    (template.HV_NWELL_TIE, "VDDH", "Metal2"),
+)
+JOIN_CHAIN = ("Activ", "Cont", "Metal1", "Via1", "Metal2")
+RULE_NAMES = ("TGO.d", "Cnt.a", "Mn.b", "Mn.c", "Mn.c1", "V1.a", "V1.c", "V1.c1")
 SIDE_LAYERS = ("Metal1", "Metal2", "Via1", "Cont", "GatPoly", "Activ")
 
 # device band by (thick oxide, in NWell, under pSD)
@@ -247,6 +253,68 @@ class CellCheck:
                 failures.append(f"HV NWell tie at {self.span(bounds)} " + ", ".join(problems))
         if self.tap:
             failures += self.tap_inset(candidates, "HV NWell tie", template.TAP_HV_TIE_INSET)
+        return failures
+
+    def joins(self):
+        """Each tie reaches its own supply's pin through Cont, Metal1, Via1 and Metal2."""
+        failures = []
+        ties = self.regions["Activ"].overlapping(
+            db.Region(self.across(template.SUBSTRATE_TIE)) + db.Region(self.across(template.LV_NWELL_TIE))
+            + db.Region(self.across(template.HV_NWELL_TIE)))
+        for band, net, metal in TIE_SUPPLIES:
+            target = self.pin_metal(net, metal)
+            if target.is_empty():
+                failures.append(f"no {net} pin on {metal} for the {band.name} to reach")
+                continue
+            for polygon in ties.overlapping(db.Region(self.across(band))).each():
+                reached = self.reach(db.Region(polygon))
+                if reached[metal].interacting(target).is_empty():
+                    layers_reached = [name for name in JOIN_CHAIN[1:] if not reached[name].is_empty()]
+                    failures.append(f"{band.name} at {self.span(polygon.bbox())} does not reach the {net} pin on "
+                                    f"{metal}; it reaches {', '.join(layers_reached) or 'nothing'}")
+        return failures
+
+    def pin_metal(self, net, metal):
+        labels = db.Texts()
+        for name in (metal + ".pin", metal + ".text"):
+            for text in self.texts[name]:
+                if text.string == net:
+                    labels.insert(text)
+        return self.regions[metal].interacting(labels)
+
+    def reach(self, start):
+        """Shapes joined to a tie's Activ, layer by layer, until nothing more is added."""
+        reached = {name: db.Region() for name in JOIN_CHAIN}
+        reached["Activ"] = start
+        grown = True
+        while grown:
+            grown = False
+            for lower, upper in zip(JOIN_CHAIN, JOIN_CHAIN[1:]):
+                for source, target in ((lower, upper), (upper, lower)):
+                    if target == "Activ":
+                        continue
+                    more = self.regions[target].overlapping(reached[source]) - reached[target]
+                    if not more.is_empty():
+                        reached[target] = (reached[target] + more).merged()
+                        grown = True
+        return reached
+
+    def strip_contacts(self):
+        """A contact at the middle of every site in both tie strips."""
+        failures = []
+        half = self.dbu_of(self.kit_rules["Cnt.a"] / 2)
+        site = self.dbu_of(template.SITE)
+        for band in (template.SUBSTRATE_TIE, template.LV_NWELL_TIE):
+            middle = self.dbu_of((band.y0 + band.y1) / 2)
+            missing = []
+            for index in range(self.width // site):
+                centre = self.dbu_of(template.TIE_CONTACT_OFFSET) + index * site
+                contact = db.Region(db.Box(centre - half, middle - half, centre + half, middle + half))
+                if not (contact - self.regions["Cont"]).is_empty():
+                    missing.append(self.um(centre))
+            if missing:
+                failures.append(f"{band.name} has no contact at the middle of the site at x "
+                                f"{', '.join(missing)}, y {self.um(middle)}")
         return failures
 
     def tap_inset(self, region, what, inset):
@@ -477,7 +545,7 @@ def check(path, tap=None):
         return failures + [f"{name}: size: without a boundary width no other item is checked"]
     items = [
         ("rails", cell.rails), ("VDDH", cell.vddh), ("edges", cell.edges), ("ties", cell.ties),
-        ("sides", cell.sides), ("thick oxide", cell.thick_oxide), ("devices", cell.devices),
+        ("tie joins", cell.joins), ("tie contacts", cell.strip_contacts), ("sides", cell.sides), ("thick oxide", cell.thick_oxide), ("devices", cell.devices),
     ]
     if known is not None:
         items += [("labels", lambda: cell.labels(known.ports)),

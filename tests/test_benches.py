@@ -18,6 +18,15 @@ CONFIG = ROOT / "signoff/hustle.toml"
 LOAD_ENERGY_FJ = 10e-15 * 3.3**2 / 2 * 1e15
 TOLERANCE = 0.03
 
+# Delay and leakage stand-ins are held to 2 % of their hand values
+HAND_TOLERANCE = 0.02
+DELAY_ORDERS = [(150, 300), (300, 150)]
+DELAY_STAND_INS = {"ls_dcvsl_x1": ("shifter", [ROOT / "cells/INV_LV_X1.spice", CASES / "delay_shifter.spice"]),
+                   "inv_lv_x1": ("inverter", [CASES / "delay_inverter.spice"])}
+
+# 20 nA from VDDH while A is high and 50 nA from VDD while A is low, mean of both states
+LEAK_HAND_NW = (3.3 * 20e-9 + 1.2 * 50e-9) / 2 * 1e9
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
 FAILED_VALUE = re.compile(r"^\s*(\w+)\s*=\s*failed\s*$")
@@ -156,6 +165,151 @@ def test_hand_check_catches_a_planted_energy_bug(tmp_path, bug):
     values = figures(deck, tmp_path / "run", ["energy_fj"], cells)
     print(f"{bug}: energy_fj {values['energy_fj']:.3f} against {LOAD_ENERGY_FJ:.3f}")
     assert load_energy_error(values) > TOLERANCE
+
+
+# Hand checks of delay and leakage
+
+
+def hand_misses(values, hand):
+    """Names of the figures more than 2 % from their hand value or with no number."""
+    return [name for name in hand if not abs(values[name] - hand[name]) <= HAND_TOLERANCE * abs(hand[name])]
+
+
+def delay_hand_values(rise_ps, fall_ps):
+    return {"tplh_ps": rise_ps, "tphl_ps": fall_ps, "tp_ps": (rise_ps + fall_ps) / 2}
+
+
+def stand_in_delays(folder, prefixes, rise_ps, fall_ps):
+    """A cell file that sets the output rise and fall delays of the named ideal-delay stand-ins."""
+    folder.mkdir(parents=True, exist_ok=True)
+    delays = folder / "delays.spice"
+    settings = " ".join(f"{prefix}_rise={rise_ps}p {prefix}_fall={fall_ps}p" for prefix in prefixes)
+    delays.write_text(f"* Stand-in delays\n.param {settings}\n")
+    return delays
+
+
+def delay_figures(deck, folder, bench, rise_ps, fall_ps):
+    """The delays of a deck run with its bench's ideal-delay stand-in."""
+    prefix, cells = DELAY_STAND_INS[bench]
+    delays = stand_in_delays(folder, [prefix], rise_ps, fall_ps)
+    return figures(deck, folder / "run", ["tplh_ps", "tphl_ps", "tp_ps"], cells + [delays])
+
+
+def crossing(times, values, level, rising, after):
+    """First time after a given time at which a waveform crosses level in one sense, interpolated."""
+    for index in range(1, len(times)):
+        before, now = values[index - 1], values[index]
+        if times[index] > after and (before < level <= now if rising else before > level >= now):
+            return times[index - 1] + (level - before) / (now - before) * (times[index] - times[index - 1])
+    raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level} V after {after} s")
+
+
+def report_delays(label, values, hand):
+    print(f"{label}: " + ", ".join(f"{name} {values[name]:.2f} against {hand[name]:g}" for name in hand))
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", DELAY_ORDERS)
+def test_stand_ins_alone_give_their_delays(tmp_path, rise_ps, fall_ps):
+    delays = stand_in_delays(tmp_path, ["shifter", "inverter"], rise_ps, fall_ps)
+    cells = [CASES / "delay_shifter.spice", CASES / "delay_inverter.spice", delays]
+    run_deck(CASES / "stand_in_delays.sp", tmp_path, cells)
+
+    # Read the waveforms, which wrdata writes as time and value pairs
+    waves = tmp_path / "waves.txt"
+    if not waves.is_file():
+        raise BenchError(f"stand_in_delays.sp wrote no {waves}")
+    rows = [[float(field) for field in line.split()] for line in waves.read_text().split("\n") if line.strip()]
+    times, a, x, y = [[row[column] for row in rows] for column in (0, 1, 3, 5)]
+
+    # Take A's rise near 2 ns and its fall near 12 ns
+    a_rise, a_fall = crossing(times, a, 1.2 / 2, True, 0), crossing(times, a, 1.2 / 2, False, 10e-9)
+    measured = {"LS_DCVSL_X1 rise": crossing(times, x, 3.3 / 2, True, 0) - a_rise,
+                "LS_DCVSL_X1 fall": crossing(times, x, 3.3 / 2, False, 10e-9) - a_fall,
+                "INV_LV_X1 rise": crossing(times, y, 1.2 / 2, True, 10e-9) - a_fall,
+                "INV_LV_X1 fall": crossing(times, y, 1.2 / 2, False, 0) - a_rise}
+    measured = {name: delay * 1e12 for name, delay in measured.items()}
+    hand = {name: rise_ps if name.endswith("rise") else fall_ps for name in measured}
+    print(", ".join(f"{name} {measured[name]:.2f} ps against {hand[name]}" for name in hand))
+    assert hand_misses(measured, hand) == []
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", DELAY_ORDERS)
+@pytest.mark.parametrize("bench", sorted(DELAY_STAND_INS))
+def test_ideal_delays_match_hand_values(tmp_path, bench, rise_ps, fall_ps):
+    values = delay_figures(ROOT / f"benches/{bench}.sp", tmp_path, bench, rise_ps, fall_ps)
+    hand = delay_hand_values(rise_ps, fall_ps)
+    report_delays(f"{bench} with a {rise_ps} ps rise and a {fall_ps} ps fall", values, hand)
+    assert hand_misses(values, hand) == []
+
+
+@pytest.mark.parametrize("rise_ps, fall_ps", DELAY_ORDERS)
+@pytest.mark.parametrize("bench, bug, figure", [("ls_dcvsl_x1", "delay_swapped_edge.patch", "tplh_ps"),
+                                                ("ls_dcvsl_x1", "delay_halved.patch", "tp_ps"),
+                                                ("inv_lv_x1", "inv_delay_swapped_edge.patch", "tplh_ps")])
+def test_hand_check_catches_a_planted_delay_bug(tmp_path, bench, bug, figure, rise_ps, fall_ps):
+    deck = tmp_path / f"{bench}.sp"
+    apply_patch(ROOT / f"benches/{bench}.sp", CASES / bug, deck)
+    values = delay_figures(deck, tmp_path, bench, rise_ps, fall_ps)
+    hand = delay_hand_values(rise_ps, fall_ps)
+    misses = hand_misses(values, hand)
+    report_delays(f"{bug} with a {rise_ps} ps rise and a {fall_ps} ps fall", values, hand)
+    print(f"outside 2 %: {misses}")
+    assert figure in misses
+
+
+# 20 kohm into the bench's 10 fF gives a 200 ps time constant, so X crosses half of VDDH ln 2 of it late
+OUTPUT_OHMS = 20e3
+SLOW_EDGE_PS = OUTPUT_OHMS * 10e-15 * math.log(2) * 1e12
+
+
+def slow_edge_figures(deck, folder, rise_ps, fall_ps):
+    cells = [ROOT / "cells/INV_LV_X1.spice", CASES / "delay_shifter.spice"]
+    delays = stand_in_delays(folder, ["shifter"], rise_ps, fall_ps)
+    delays.write_text(delays.read_text() + f".param shifter_output={OUTPUT_OHMS:g}\n")
+    return figures(deck, folder / "run", ["tplh_ps", "tphl_ps", "tp_ps"], cells + [delays])
+
+
+def test_slow_output_edge_matches_hand_values(tmp_path):
+    values = slow_edge_figures(ROOT / "benches/ls_dcvsl_x1.sp", tmp_path, 150, 300)
+    hand = delay_hand_values(150 + SLOW_EDGE_PS, 300 + SLOW_EDGE_PS)
+    report_delays("ls_dcvsl_x1 with a 200 ps output time constant", values, hand)
+    assert hand_misses(values, hand) == []
+
+
+def test_hand_check_catches_a_planted_threshold_bug(tmp_path):
+    deck = tmp_path / "ls_dcvsl_x1.sp"
+    apply_patch(ROOT / "benches/ls_dcvsl_x1.sp", CASES / "delay_threshold.patch", deck)
+    values = slow_edge_figures(deck, tmp_path, 150, 300)
+    hand = delay_hand_values(150 + SLOW_EDGE_PS, 300 + SLOW_EDGE_PS)
+    misses = hand_misses(values, hand)
+    report_delays("delay_threshold.patch", values, hand)
+    print(f"outside 2 %: {misses}")
+    assert "tplh_ps" in misses
+
+
+def test_leaky_shifter_leak_matches_hand_value(tmp_path):
+    cells = [ROOT / "cells/INV_LV_X1.spice", CASES / "leaky_shifter.spice"]
+    values = figures(ROOT / "benches/ls_dcvsl_x1.sp", tmp_path, ["leak_nw", "translates"], cells)
+    print(f"leak_nw {values['leak_nw']:.3f} against (3.3 V x 20 nA + 1.2 V x 50 nA) / 2 = {LEAK_HAND_NW:.3f}")
+    assert values["translates"] == 1
+    assert hand_misses(values, {"leak_nw": LEAK_HAND_NW}) == []
+
+
+def test_hand_check_catches_a_planted_leak_bug(tmp_path):
+    deck = tmp_path / "ls_dcvsl_x1.sp"
+    apply_patch(ROOT / "benches/ls_dcvsl_x1.sp", CASES / "leak_factor_of_two.patch", deck)
+    cells = [ROOT / "cells/INV_LV_X1.spice", CASES / "leaky_shifter.spice"]
+    values = figures(deck, tmp_path / "run", ["leak_nw"], cells)
+    print(f"leak_factor_of_two.patch: leak_nw {values['leak_nw']:.3f} against {LEAK_HAND_NW:.3f}")
+    assert hand_misses(values, {"leak_nw": LEAK_HAND_NW}) == ["leak_nw"]
+
+
+@pytest.mark.parametrize("share, inside", [(0.981, True), (1.019, True), (0.979, False), (1.021, False)])
+def test_hand_tolerance_edges(share, inside):
+    hand = {"tp_ps": 225.0, "leak_nw": LEAK_HAND_NW}
+    misses = hand_misses({name: share * value for name, value in hand.items()}, hand)
+    print(f"{share:.3f} of the hand values, outside 2 %: {misses}")
+    assert misses == ([] if inside else list(hand))
 
 
 def test_stuck_shifter_prints_translates_zero(tmp_path):

@@ -86,7 +86,7 @@ def test_part_site_width_fails(tmp_path):
 
 def test_vddh_on_the_vdd_rail_fails(tmp_path):
     failures = run(cases.vddh_on_rail(tmp_path))
-    assert items(failures) == {"VDDH", "labels"}
+    assert items(failures) == {"VDDH", "labels", "tie joins"}
     assert has(failures, "VDDH", "VDDH stripe Metal2 must cover")
     assert has(failures, "VDDH", "no VDDH label on Metal2.pin")
     assert has(failures, "VDDH", "VDDH label on Metal1.pin", "on the VDD rail")
@@ -148,13 +148,13 @@ def test_row_cell_strip_short_of_a_side_fails(tmp_path):
 
 def test_strip_without_contacts_fails(tmp_path):
     failures = run(cases.no_strip_contacts(tmp_path))
-    assert items(failures) == {"ties"}
+    assert items(failures) == {"ties", "tie joins", "tie contacts"}
     assert has(failures, "ties", "LV NWell tie strip", "holds no Cont")
 
 
 def test_missing_vss_label_fails(tmp_path):
     failures = run(cases.no_vss_label(tmp_path))
-    assert items(failures) == {"rails", "labels"}
+    assert items(failures) == {"rails", "labels", "tie joins"}
     assert has(failures, "rails", "no VSS label on Metal1.pin")
 
 
@@ -253,6 +253,38 @@ def test_signal_pin_without_a_pin_shape_fails(tmp_path):
     failures = run(cases.pin_shape_dropped(tmp_path, "A"))
     assert items(failures) == {"labels", "pins"}
     assert has(failures, "pins", "signal pin A has no Metal1 pin shape")
+
+
+# tie joins and strip contacts on copies of built cells
+
+@pytest.mark.parametrize("name", ["TAP", "FILL", "FILL3", "INV_LV_X1"])
+def test_hv_tie_without_its_via_fails(tmp_path, name):
+    failures = run(cases.hv_tie_via_removed(tmp_path, name))
+    assert items(failures) == {"tie joins"}
+    assert has(failures, "tie joins", f"{name}: ", "HV NWell ties at x", "does not reach the VDDH pin on Metal2",
+               "it reaches Cont, Metal1")
+
+
+def test_hv_tie_with_its_metal1_cut_fails(tmp_path):
+    failures = run(cases.hv_tie_metal1_cut(tmp_path, "FILL"))
+    assert items(failures) == {"tie joins"}
+    assert has(failures, "tie joins", "FILL: ", "HV NWell ties", "it reaches Cont")
+
+
+def test_strip_missing_one_site_contact_fails(tmp_path):
+    failures = run(cases.strip_contact_moved(tmp_path, "FILL3", cases.template.LV_NWELL_TIE, 1))
+    assert items(failures) == {"tie contacts"}
+    assert has(failures, "tie contacts", "FILL3: ", "LV NWell tie strip has no contact", "x 0.720, y 9.240")
+
+
+def test_strip_contact_one_step_off_the_site_middle_fails(tmp_path):
+    failures = run(cases.strip_contact_moved(tmp_path, "FILL", cases.template.SUBSTRATE_TIE, 0, cases.STEP))
+    assert items(failures) == {"tie contacts"}
+    assert has(failures, "tie contacts", "substrate tie strip has no contact", "x 0.240, y 0.000")
+
+
+def test_strip_contact_put_back_at_the_site_middle_passes(tmp_path):
+    assert run(cases.strip_contact_moved(tmp_path, "FILL", cases.template.SUBSTRATE_TIE, 0, 0.0)) == []
 
 
 # least and worst in both orders

@@ -1,8 +1,11 @@
 """Template check cases."""
 
+import klayout.db as db
+
+from hustle import build, layers, library, rules, template
 from hustle import layout as layout_module
-from hustle import library, rules, template
 from hustle.layout import Layout, Rect
+from hustle.primitives import ties
 
 STEP = layout_module.GRID
 
@@ -150,11 +153,7 @@ def hv_ties(folder, widths):
     cell = frame("LS_DCVSL_X1", 12, hv_tie=False)
     x0 = 1.0
     for tie_width in widths:
-        cell.add("Activ", x0, template.HV_NWELL_TIE.y0, x0 + tie_width, template.HV_NWELL_TIE.y1)
-        contact = rules.get()["Cnt.a"]
-        middle = (template.HV_NWELL_TIE.y0 + template.HV_NWELL_TIE.y1) / 2
-        centre = x0 + tie_width / 2
-        cell.add("Cont", centre - contact / 2, middle - contact / 2, centre + contact / 2, middle + contact / 2)
+        ties.island(cell, x0, x0 + tie_width, template.HV_NWELL_TIE.y0, template.HV_NWELL_TIE.y1, "VDDH", via=True)
         x0 += 2.0
     return write(cell, folder)
 
@@ -314,3 +313,65 @@ def pin_shape_dropped(folder, net):
     cell = frame("INV_LV_X1", 3)
     cell.rects = [rect for rect in cell.rects if not (rect.layer == "Metal1.pin" and rect.net == net)]
     return write(cell, folder)
+
+
+# edits of built cells
+
+def built(folder, name):
+    """A fresh copy of the cell as the generator builds it."""
+    path = folder / f"{name}.gds"
+    build.build(name).write_gds(path)
+    return path
+
+
+def erase(path, layer, keep=lambda box: False, near=None, band=None):
+    """Delete from the GDS every shape on layer that overlaps a tie Activ of band, or the box near.
+
+    Shapes for which keep(box in um) is true stay. Returns the number of shapes deleted.
+    """
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    index = layout.find_layer(*layers.get()[layer])
+    if band is not None:
+        activ = db.Region(top.begin_shapes_rec(layout.find_layer(*layers.get()["Activ"])))
+        across = db.DBox(-10, band.y0, 100, band.y1).to_itype(layout.dbu)
+        zone = activ.overlapping(db.Region(across))
+    else:
+        zone = db.Region(db.DBox(*near).to_itype(layout.dbu))
+    doomed = [shape for shape in top.shapes(index).each()
+              if not shape.is_text() and not zone.overlapping(db.Region(shape.polygon)).is_empty()
+              and not keep(shape.dbbox())]
+    for shape in doomed:
+        top.shapes(index).erase(shape)
+    layout.write(str(path))
+    return len(doomed)
+
+
+def hv_tie_via_removed(folder, name):
+    path = built(folder, name)
+    assert erase(path, "Via1", band=template.HV_NWELL_TIE) > 0
+    return path
+
+
+def hv_tie_metal1_cut(folder, name):
+    """The Metal1 that joins the HV tie's contacts to their Via1 removed."""
+    path = built(folder, name)
+    assert erase(path, "Metal1", band=template.HV_NWELL_TIE) == 1
+    return path
+
+
+def strip_contact_moved(folder, name, band, site, step=None):
+    """One site's contact removed from a tie strip, or moved along it by step."""
+    path = built(folder, name)
+    middle = (band.y0 + band.y1) / 2
+    x = template.TIE_CONTACT_OFFSET + site * template.SITE
+    assert erase(path, "Cont", near=(x - 0.01, middle - 0.01, x + 0.01, middle + 0.01)) == 1
+    if step is not None:
+        half = rules.get()["Cnt.a"] / 2
+        layout = db.Layout()
+        layout.read(str(path))
+        index = layout.find_layer(*layers.get()["Cont"])
+        layout.top_cell().shapes(index).insert(db.DBox(x + step - half, middle - half, x + step + half, middle + half))
+        layout.write(str(path))
+    return path

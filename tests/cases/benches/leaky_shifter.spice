@@ -1,0 +1,13 @@
+* Leaky LS_DCVSL_X1 stand-in
+.subckt LS_DCVSL_X1 A X VDD VDDH VSS
+
+* Compare A with half of VDD on a 0 to 1 V scale
+BSENSE sense VSS V={0.5 + 0.5*tanh((V(A,VSS) - V(VDD,VSS)/2)/50m)}
+
+* Follow A on VDDH without supply current
+BOUT X VSS V={V(VDDH,VSS) * V(sense)}
+
+* Draw 20 nA from VDDH while A is high and 50 nA from VDD while A is low
+BHIGH VDDH VSS I={20n * V(sense)}
+BLOW VDD VSS I={50n * (1 - V(sense))}
+.ends

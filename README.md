@@ -7,7 +7,7 @@ HUSTLE is a small standard-cell library for IHP SG13G2 that moves logic signals 
 You need two commands, run from the repository's root:
 
 ```
-make        # creates .venv from PyPI if missing, then builds GDS, LEF, views and extractions
+make        # creates .venv from PyPI if missing, then builds GDS, LEF, geometry summaries, views and extractions
 make test   # unit tests, the template check, signoff run signoff/hustle.toml, then the open items
 ```
 
@@ -38,6 +38,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `cells/` | hand-written schematics, one `.spice` file a cell |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
 | `lib/`, `verilog/`, `cdl/` | committed Liberty, Verilog and CDL views, rebuilt and compared in CI |
+| `geometry/` | a generated summary of each built layout (size, shapes, area and a digest a layer, pin shapes and labels), rebuilt and compared in CI, so that every layout change shows in the diff of its commit |
 | `signoff/` | `hustle.toml`, the locked `hustle.limits.toml`, and `pending` |
-| `tests/` | pytest tests, with `cases/` (inputs the project writes), `fixtures/` (files from elsewhere) and `faults/` (deliberate test bugs as patches) |
-| `doc/` | template, design review and user guide |
+| `tests/` | pytest tests, with `cases/` (inputs the project writes) and `faults/` (deliberate test bugs as patches); files taken from elsewhere will go in `fixtures/`, which holds none yet |
+| `doc/` | the generated template and the design review |
