@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-CELLS := INV_LV_X1 LS_DCVSL_X1 TAP FILL FILL3
+CELLS := INV_LV_X1 LS_DCVSL_X1 BUF_HV_X1 TAP FILL FILL3
 
 .PHONY: all venv gds lef geometry views extract docs test unit template signoff pending clean
 

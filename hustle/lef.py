@@ -69,6 +69,23 @@ def abstract(gds, cell):
     if set(pins) != expected:
         raise LefError(f"{cell.name}: pins {sorted(pins)} differ from the ports {sorted(expected)}")
 
+    # refuse pin shapes off their metal, and inner metal on a side, which would short a neighbour
+    width = int(round(cell.width / layout.dbu))
+    sides = kdb.Region(kdb.Box(-1, -10**6, 0, 10**6)) + kdb.Region(kdb.Box(width, -10**6, width + 1, 10**6))
+    for metal in METALS:
+        drawn = region(metal)
+        supplies = kdb.Region()
+        for name, shapes in pins.items():
+            outside = shapes.get(metal, kdb.Region()) - drawn
+            if not outside.is_empty():
+                raise LefError(f"{cell.name}: pin {name} reaches past its {metal} at {outside.bbox().to_dtype(layout.dbu)}")
+            if name in USES:
+                supplies += shapes.get(metal, kdb.Region())
+        inner = drawn.merged() - drawn.merged().interacting(supplies)
+        touching = inner.interacting(sides)
+        if not touching.is_empty():
+            raise LefError(f"{cell.name}: {metal} at {touching.bbox().to_dtype(layout.dbu)} touches a side")
+
     # write the macro
     lines = [f"MACRO {cell.name}", f"  CLASS {CLASSES[cell.kind]} ;", "  ORIGIN 0 0 ;",
              f"  SIZE {cell.width:.3f} BY {template.HEIGHT:.3f} ;", "  SYMMETRY X Y ;",

@@ -23,6 +23,23 @@ def test_dcvsl_refuses_a_finger_count_it_does_not_draw(tmp_path):
         build.build("LS_DCVSL_X1", tmp_path)
 
 
+def test_buffer_refuses_a_finger_count_it_does_not_draw(tmp_path):
+    shutil.copy(schematic.SCHEMATICS / "BUF_HV_X1.spice", tmp_path)
+    path = tmp_path / "BUF_HV_X1.spice"
+    path.write_text(path.read_text().replace("w=1.00u l=0.45u ng=1 m=2", "w=1.00u l=0.45u ng=1 m=3"))
+    with pytest.raises(CellError, match="fingers"):
+        build.build("BUF_HV_X1", tmp_path)
+
+
+def test_buffer_refuses_a_thin_oxide_device(tmp_path):
+    shutil.copy(schematic.SCHEMATICS / "BUF_HV_X1.spice", tmp_path)
+    path = tmp_path / "BUF_HV_X1.spice"
+    path.write_text(path.read_text().replace("AN A VSS VSS sg13_hv_nmos w=0.40u l=0.45u",
+                                             "AN A VSS VSS sg13_lv_nmos w=0.40u l=0.13u"))
+    with pytest.raises(CellError, match="sg13_hv"):
+        build.build("BUF_HV_X1", tmp_path)
+
+
 def test_finger_wider_than_its_band_is_refused(tmp_path):
     shutil.copy(schematic.SCHEMATICS / "INV_LV_X1.spice", tmp_path)
     path = tmp_path / "INV_LV_X1.spice"

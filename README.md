@@ -37,7 +37,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `hustle/` | rules, template, primitives, router, cell generators, LEF, Liberty, Verilog and CDL writers, template check |
 | `cells/` | hand-written schematics, one `.spice` file a cell |
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
-| `lib/`, `verilog/`, `cdl/` | committed Liberty, Verilog and CDL views, rebuilt and compared in CI |
+| `lef/`, `lib/`, `verilog/`, `cdl/` | committed LEF, Liberty, Verilog and CDL views, rebuilt and compared in CI |
 | `geometry/` | a generated summary of each built layout (size, shapes, area and a digest a layer, pin shapes and labels), rebuilt and compared in CI, so that every layout change shows in the diff of its commit |
 | `signoff/` | `hustle.toml`, the locked `hustle.limits.toml`, and `pending` |
 | `tests/` | pytest tests, with `cases/` (inputs the project writes) and `faults/` (deliberate test bugs as patches); files taken from elsewhere will go in `fixtures/`, which holds none yet |
