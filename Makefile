@@ -5,10 +5,11 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
 CELLS := INV_LV_X1 LS_DCVSL_X1 BUF_HV_X1 TAP FILL FILL3
+BLOCK_THREADS ?= 3
 
-.PHONY: all venv gds lef geometry views extract docs test unit template signoff pending clean
+.PHONY: all venv gds lef geometry views extract block docs test unit template signoff pending clean
 
-all: venv gds lef geometry views extract docs
+all: venv gds lef geometry views extract block docs
 
 venv: .venv/done
 
@@ -36,8 +37,15 @@ views: venv
 extract: gds lef
 	signoff extract signoff/hustle.toml $(CELLS)
 
-docs: venv
-	$(PYTHON) -m hustle.docs --out build/doc
+# place and route the block on the cells just built, then merge its GDS
+block: gds lef
+	mkdir -p build/block
+	BLOCK_LEF=build/lef BLOCK_OUT=build/block openroad -exit -no_init -threads $(BLOCK_THREADS) \
+		-log build/block/flow.log block/flow.tcl
+	BLOCK_LEF=build/lef BLOCK_GDS=build/gds BLOCK_OUT=build/block $(PYTHON) -m block.merge_gds
+
+docs: venv block
+	$(PYTHON) -m hustle.docs --out build/doc --block build/block/hustle_block.figures
 
 test: unit template signoff pending
 

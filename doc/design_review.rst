@@ -41,10 +41,12 @@ Findings of the first review
      - A one-site FILL cannot hold an HV NWell tie (Act.d needs 0.41 um of width), and a one-site
        gap cuts rails, stripe and wells.
      - major
-     - No cell is narrower than 2 sites. The block places with
-       ``detailed_placement -disallow_one_site_gaps``.
-     - the template check (width, a tie in each well); signoff drc on FILL and FILL3. The block
-       part is open under ``todo:block``.
+     - No cell is narrower than 2 sites. The block flow fails on a one-site gap (its
+       ``check_placement``, DPL-0007, because ``-disallow_one_site_gaps`` is deprecated in this
+       OpenROAD) and on any site left empty.
+     - the template check (width, a tie in each well); signoff drc on FILL and FILL3; the block
+       flow's checks, with a FILL3 swapped for a FILL and a FILL removed
+       (``tests/test_block.py``); signoff's routed check.
    * - DR4
      - LSDN_X1's thick PMOS inputs in the VDDH NWell pass about a thousandth of the needed current.
      - blocking for LSDN_X1
@@ -126,8 +128,8 @@ Cases of the second review
      - FILL is 2 sites wide, so a gap of an odd number of sites cannot be filled.
      - major
      - FILL3 (3 sites) is added. FILL and FILL3 together fill every gap of 2 sites or more.
-     - signoff drc, abutment and lvs on FILL3. A 3-site gap in the block is open under
-       ``todo:block``.
+     - signoff drc, abutment and lvs on FILL3; the routed block, where FILL3 fills every odd gap
+       and signoff's routed check passes.
    * - RC3
      - Isolation is never simulated with the 1.2 V supply off, the state it exists for.
      - major
@@ -169,8 +171,9 @@ way.
      - major
      - The block script places its own TAP columns at the same x in every row and fixes them
        before placement, and the straps run over those columns only.
-     - not built: ``todo:block``. The routed check on a block that holds LS_BOOST_X1 and a block
-       test that every strap lies over a TAP in every row come with the block.
+     - the block flow's check that every strap lies over a TAP in every row, with a strap moved off
+       its TAP (``tests/test_block.py``). The routed check on a block that holds LS_BOOST_X1 is
+       open under ``todo:LS_BOOST_X1``.
    * - DR13
      - A keeper on LS_CM_X1's mirror gate node holds the output PMOS off once the feedback has cut
        the reference branch, while the input NMOS is off too, so the output node floats. An
@@ -223,7 +226,8 @@ Cases found on the landed cells
        widens A's trunk around a place on track 5.46, with a spur up from 5.04.
      - the template check's pins item on every built cell, with cases on tracks 5.04 and 5.46, a
        0.16 um and a 0.205 um pin, and a pad 0.205 and 0.21 um from Metal2
-       (``tests/test_template_check.py``); the routed block, open under ``todo:block``.
+       (``tests/test_template_check.py``); signoff's routed check, whose router reaches every pin
+       of the block.
    * - LC2
      - Labels sat on the pin purpose only and the schematics use X-prefixed instances, so the kit's
        own KLayout LVS deck found no ports on the cells and reported that the netlists do not

@@ -1,0 +1,33 @@
+// HUSTLE block lanes without BUF_HV_X1
+
+module hustle_block (a, x);
+  input [7:0] a;
+  output [7:0] x;
+
+  wire [7:0] low;
+
+  INV_LV_X1 invert_0 (.A(a[0]), .Y(low[0]));
+  LS_DCVSL_X1 shift_0 (.A(low[0]), .X(x[0]));
+
+  INV_LV_X1 invert_1 (.A(a[1]), .Y(low[1]));
+  LS_DCVSL_X1 shift_1 (.A(low[1]), .X(x[1]));
+
+  INV_LV_X1 invert_2 (.A(a[2]), .Y(low[2]));
+  LS_DCVSL_X1 shift_2 (.A(low[2]), .X(x[2]));
+
+  INV_LV_X1 invert_3 (.A(a[3]), .Y(low[3]));
+  LS_DCVSL_X1 shift_3 (.A(low[3]), .X(x[3]));
+
+  INV_LV_X1 invert_4 (.A(a[4]), .Y(low[4]));
+  LS_DCVSL_X1 shift_4 (.A(low[4]), .X(x[4]));
+
+  INV_LV_X1 invert_5 (.A(a[5]), .Y(low[5]));
+  LS_DCVSL_X1 shift_5 (.A(low[5]), .X(x[5]));
+
+  INV_LV_X1 invert_6 (.A(a[6]), .Y(low[6]));
+  LS_DCVSL_X1 shift_6 (.A(low[6]), .X(x[6]));
+
+  INV_LV_X1 invert_7 (.A(a[7]), .Y(low[7]));
+  LS_DCVSL_X1 shift_7 (.A(low[7]), .X(x[7]));
+
+endmodule

@@ -7,7 +7,7 @@ HUSTLE is a small standard-cell library for IHP SG13G2 that moves logic signals 
 You need two commands, run from the repository's root:
 
 ```
-make        # creates .venv from PyPI if missing, then builds GDS, LEF, geometry summaries, views and extractions
+make        # creates .venv from PyPI if missing, then builds GDS, LEF, geometry summaries, views, extractions and the routed block
 make test   # unit tests, the template check, signoff run signoff/hustle.toml, then the open items
 ```
 
@@ -27,6 +27,7 @@ The deck is not part of CI, and signoff's lvs (Magic and Netgen) is the check th
 | IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`) | rule values, layer map, device models |
 | Python 3.11 with `venv` | the generators and tests (`requirements.txt`) |
 | ngspice, Magic, Netgen, KLayout, OpenSTA, Yosys, Icarus Verilog | called by `signoff` and by the tests |
+| OpenROAD | places and routes the block |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and `make test` prints that list at its end.
 
@@ -39,6 +40,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
 | `lef/`, `lib/`, `verilog/`, `cdl/` | committed LEF, Liberty, Verilog and CDL views, rebuilt and compared in CI |
 | `geometry/` | a generated summary of each built layout (size, shapes, area and a digest a layer, pin shapes and labels), rebuilt and compared in CI, so that every layout change shows in the diff of its commit |
+| `block/` | the routed block: its netlist, SDC, OpenROAD flow (`make block`) and the script that merges its GDS, described in [doc/block.rst](doc/block.rst) |
 | `signoff/` | `hustle.toml`, the locked `hustle.limits.toml`, and `pending` |
 | `tests/` | pytest tests, with `cases/` (inputs the project writes) and `faults/` (deliberate test bugs as patches); files taken from elsewhere will go in `fixtures/`, which holds none yet |
-| `doc/` | the generated template and the design review |
+| `doc/` | the generated template and block figures, and the design review |
