@@ -27,7 +27,7 @@ def template_rst():
         ("rows", "alternate R0 and MX, sharing the VSS and VDD rails"),
         ("inner metal", f"at least {template.SIDE_CLEARANCE} um from a side, except the rails and the VDDH stripe"),
     ]
-    bands = [(band.name, band.layer, f"{band.y0:.2f} to {band.y1:.2f}", band.note) for band in template.BANDS]
+    bands = [(band.name, band.layer, f"{band.y0:.2f} to {band.y1:.2f}", band.remark) for band in template.BANDS]
     channels = [(name, between, f"{low:.2f} to {high:.2f}") for (name, (low, high)), between in zip(
         template.CHANNELS.items(), ("HV NMOS and HV PMOS", "HV ties and LV NMOS", "LV NMOS and LV PMOS"))]
     edges = [(rule, what, f"{drawn:.3f}", f"{kit_rules[rule]:.3f}") for rule, what, drawn in template.edge_rules()]

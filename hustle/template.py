@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from hustle import rules
-from hustle.primitives import ties
+from hustle.primitives import mos, ties
 
 # Grid and site
 TRACK = 0.42
@@ -35,21 +35,44 @@ class Band:
     y0: float
     y1: float
     note: str = ""
+    device: tuple = None
+    grows: str = None
+
+    @property
+    def finger(self):
+        """The widest finger that a device band holds."""
+        return round(self.y1 - self.y0, 3)
+
+    @property
+    def edge(self):
+        """Where a device band's strips start: its lower edge if they grow up, else its upper edge."""
+        return self.y0 if self.grows == "up" else self.y1
+
+    @property
+    def align(self):
+        return "bottom" if self.grows == "up" else "top"
+
+    @property
+    def remark(self):
+        if self.device is None:
+            return self.note
+        side = "lower" if self.grows == "up" else "upper"
+        return f"up to {self.finger:.2f} a finger, from the {side} edge"
 
 
 VSS_RAIL = Band("VSS rail", "Metal1", -0.22, 0.22)
 SUBSTRATE_TIE = Band("substrate tie strip", "Activ", -0.15, 0.15, "with pSD")
 SUBSTRATE_TIE_PSD = Band("substrate tie implant", "pSD", -0.18, 0.18)
 THICK_OXIDE = Band("thick-oxide band", "ThickGateOx", -0.42, 5.34)
-HV_NMOS = Band("HV NMOS", "Activ", 0.58, 1.58, "up to 1.00 a finger, from the lower edge")
+HV_NMOS = Band("HV NMOS", "Activ", 0.58, 1.58, device=("nmos", "hv"), grows="up")
 HV_NWELL = Band("HV NWell (VDDH)", "NWell", 2.20, 5.37)
-HV_PMOS = Band("HV PMOS", "Activ", 2.82, 4.02, "up to 1.20 a finger, from the upper edge")
+HV_PMOS = Band("HV PMOS", "Activ", 2.82, 4.02, device=("pmos", "hv"), grows="down")
 HV_PMOS_PSD = Band("HV PMOS implant", "pSD", 2.42, 4.42)
 HV_NWELL_TIE = Band("HV NWell ties", "Activ", 4.45, 4.75, "local islands at least 0.42 wide")
 VDDH_STRIPE = Band("VDDH stripe", "Metal2", 4.42, 4.82)
-LV_NMOS = Band("LV NMOS", "Activ", 5.68, 6.68, "up to 1.00 a finger, from the lower edge")
+LV_NMOS = Band("LV NMOS", "Activ", 5.68, 6.68, device=("nmos", "lv"), grows="up")
 LV_NWELL = Band("LV NWell (VDD)", "NWell", 7.17, 9.63, "continues into the row above")
-LV_PMOS = Band("LV PMOS", "Activ", 7.48, 8.48, "up to 1.00 a finger, from the lower edge")
+LV_PMOS = Band("LV PMOS", "Activ", 7.48, 8.48, device=("pmos", "lv"), grows="up")
 LV_PMOS_PSD = Band("LV PMOS implant", "pSD", 7.18, 9.06)
 LV_NWELL_TIE = Band("LV NWell tie strip", "Activ", 9.09, 9.39)
 VDD_RAIL = Band("VDD rail", "Metal1", 9.02, 9.46)
@@ -61,12 +84,13 @@ BANDS = [
 ]
 
 HV_TIE_MIN_WIDTH = 0.42
+DEVICE_BANDS = {mos.MODEL[band.device]: band for band in (HV_NMOS, HV_PMOS, LV_NMOS, LV_PMOS)}
 
 # Channels for intra-cell wiring, between the device bands
 CHANNELS = {
     "C1": (HV_NMOS.y1, HV_PMOS.y0),
     "C2": (HV_NWELL_TIE.y1, LV_NMOS.y0),
-    "C3": (LV_NMOS.y0 + 1.00, LV_PMOS.y0),
+    "C3": (LV_NMOS.y1, LV_PMOS.y0),
 }
 
 

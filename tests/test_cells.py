@@ -4,8 +4,11 @@ import shutil
 
 import pytest
 
-from hustle import build, library, schematic, template_check
+from hustle import build, library, router, schematic, template, template_check
+from hustle.cells import common
 from hustle.cells.common import CellError
+from hustle.layout import Layout
+from hustle.primitives.mos import Diffusion, Gate
 
 
 @pytest.mark.parametrize("name", [cell.name for cell in library.CELLS])
@@ -64,3 +67,37 @@ def test_built_cells_hold_to_the_template(tmp_path):
         failures[cell.name] = template_check.check(path)
         print(f"{cell.name}: {'PASS' if not failures[cell.name] else failures[cell.name]}")
     assert failures == {cell.name: [] for cell in library.CELLS}
+
+
+# router columns from two strips
+
+def inverter_strips():
+    layout = Layout("PAIR", 1.44, template.HEIGHT)
+    slots = [Diffusion("VSS", 0.46), Gate("A", 0.715), Diffusion("Y", 0.97)]
+    lower = common.strip(layout, template.LV_NMOS, slots, 0.74)
+    upper = common.strip(layout, template.LV_PMOS, [Diffusion("VDD", 0.46)] + slots[1:], 1.0)
+    return lower, upper
+
+
+def test_pair_joins_terminals_at_one_x_and_leaves_supplies_out():
+    lower, upper = inverter_strips()
+    columns = common.pair([lower], [upper])
+    print(columns)
+    assert [column.x for column in columns] == [0.715, 0.97]
+    assert [(column.bottom.net, column.top.net) for column in columns] == [("A", "A"), ("Y", "Y")]
+    assert columns[0].bottom.y == lower.gates()[0].y1 and columns[0].top.y == upper.gates()[0].y0
+
+
+def test_pair_leaves_and_adds_pins():
+    from hustle import router
+    lower, upper = inverter_strips()
+    columns = common.pair([lower], [upper], leave={(0.715, "top")}, add={0.2: (None, router.Pin("B", "gate", 7.0))})
+    assert [(column.x, column.bottom and column.bottom.net, column.top and column.top.net) for column in columns] == [
+        (0.2, None, "B"), (0.715, "A", None), (0.97, "Y", "Y")]
+
+
+def test_pair_refuses_a_pin_given_twice():
+    from hustle import router
+    lower, upper = inverter_strips()
+    with pytest.raises(CellError, match="given twice"):
+        common.pair([lower], [upper], add={0.97: (router.Pin("Y", "sd", 6.0), None)})

@@ -1,14 +1,13 @@
 """BUF_HV_X1 layout."""
 
-from hustle import router, rules, template
+from hustle import rules, template
 from hustle.cells import common
-from hustle.primitives.mos import Diffusion, Gate, draw_strip, join_gates
+from hustle.primitives.mos import Diffusion, Gate, join_gates
 
 NAME = "BUF_HV_X1"
 
 # fingers the floorplan draws for each device
 FINGERS = {"XMNI": 1, "XMPI": 1, "XMNO": 1, "XMPO": 2}
-FINGER_LIMITS = {"sg13_hv_nmos": 1.00, "sg13_hv_pmos": 1.20}
 
 # Columns 0.46 apart fit seven in 7 sites and put the input gate on the second Metal2 track.
 PITCH = 0.46
@@ -25,26 +24,23 @@ def column(index):
 def build(folder=None):
     layout = common.new_layout(NAME)
     found = common.devices(NAME, folder) if folder else common.devices(NAME)
-    for name, fingers in FINGERS.items():
-        if name not in found:
-            raise common.CellError(f"{NAME}: the schematic has no {name}")
-        if found[name].model not in FINGER_LIMITS:
-            raise common.CellError(f"{NAME}: {name} is {found[name].model}, the floorplan draws sg13_hv devices")
-        if found[name].fingers != fingers:
-            raise common.CellError(f"{NAME}: {name} has {found[name].fingers} fingers, the floorplan draws {fingers}")
-    width = {name: common.finger_width(device, FINGER_LIMITS[device.model]) for name, device in found.items()}
+    common.check_fingers(NAME, found, FINGERS)
+    for name, device in found.items():
+        if not device.model.startswith("sg13_hv"):
+            raise common.CellError(f"{NAME}: {name} is {device.model}, the floorplan draws sg13_hv devices")
+    width = common.widths(found)
     x = [column(index) for index in range(7)]
 
     # draw both stages' NMOS as one strip sharing the source
-    nmos = draw_strip(layout, "nmos", "hv", None, [
+    nmos = common.strip(layout, template.HV_NMOS, [
         Diffusion("AN", x[0]), Gate("A", x[1], width["XMNI"]), Diffusion("VSS", x[2]),
-        Gate("AN", x[3], width["XMNO"]), Diffusion("X", x[4])], template.HV_NMOS.y0)
+        Gate("AN", x[3], width["XMNO"]), Diffusion("X", x[4])])
 
     # draw the PMOS from the top of their band, the output device in two fingers around X
-    pmos = draw_strip(layout, "pmos", "hv", None, [
+    pmos = common.strip(layout, template.HV_PMOS, [
         Diffusion("AN", x[0]), Gate("A", x[1], width["XMPI"]), Diffusion("VDDH", x[2]),
         Gate("AN", x[3], width["XMPO"]), Diffusion("X", x[4]), Gate("AN", x[5], width["XMPO"]),
-        Diffusion("VDDH", x[6])], template.HV_PMOS.y1, align="top")
+        Diffusion("VDDH", x[6])])
     join_gates(layout, pmos, "AN", "above")
 
     # tie sources to their supplies and the HV NWell to VDDH between the VDDH straps
@@ -76,10 +72,7 @@ def build(folder=None):
     tab = common.pin_box((drain_low.x0, PIN_LEVEL, drain_low.x1, PIN_LEVEL), output_track, PIN_LEVEL, "x")
     layout.port("Metal1", "X", tab, (drain_low.x0, drain_low.y1, drain_low.x1, drain_high.y0))
 
-    # join the stages across the channel
-    common.route(layout, "C1", nmos.active[3], pmos.active[1], [
-        router.Column(x[0], router.Pin("AN", "sd", low[x[0]].y1), router.Pin("AN", "sd", high[x[0]].y0)),
-        router.Column(x[3], router.Pin("AN", "gate", low[x[3]].y1), router.Pin("AN", "gate", high[x[3]].y0)),
-        router.Column(x[4], router.Pin("X", "sd", drain_low.y1), router.Pin("X", "sd", drain_high.y0)),
-    ])
+    # join the stages across the channel; A crosses it as poly and the second output finger is joined above
+    common.route(layout, "C1", nmos.active[3], pmos.active[1], common.pair(
+        [nmos], [pmos], leave={(x[1], "bottom"), (x[1], "top"), (x[5], "top")}))
     return layout

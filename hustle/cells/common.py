@@ -4,6 +4,7 @@ import math
 
 from hustle import library, router, rules, schematic, template
 from hustle.layout import Layout
+from hustle.primitives.mos import draw_strip
 
 
 class CellError(Exception):
@@ -27,6 +28,54 @@ def finger_width(device, limit):
     if device.width > limit + 1e-9:
         raise CellError(f"{device.name} has {device.width} um fingers, more than the band's {limit} um")
     return device.width
+
+
+def widths(found):
+    """Each device's finger width, refused where it is wider than its band holds."""
+    result = {}
+    for name, device in found.items():
+        band = template.DEVICE_BANDS.get(device.model)
+        if band is None:
+            raise CellError(f"{name} is a {device.model}, which no device band holds")
+        result[name] = finger_width(device, band.finger)
+    return result
+
+
+def strip(layout, band, slots, width=None):
+    """Draw a MOS strip in a device band, growing from the band's own edge."""
+    kind, flavour = band.device
+    return draw_strip(layout, kind, flavour, width, slots, band.edge, band.align)
+
+
+def check_fingers(name, found, fingers):
+    """Refuse a schematic whose devices differ from the fingers that the floorplan draws."""
+    for device, count in fingers.items():
+        if device not in found:
+            raise CellError(f"{name}: the schematic has no {device}")
+        if found[device].fingers != count:
+            raise CellError(f"{name}: {device} has {found[device].fingers} fingers, the floorplan draws {count}")
+
+
+def pair(lower, upper, leave=(), add=None):
+    """Router columns joining the terminals of the strips below and above a channel, by x.
+
+    Supply terminals run to their rails and are left out, as are the (x, side) pairs in leave.
+    add gives more pins as {x: (bottom, top)}, None on a side that takes none.
+    """
+    sides = {}
+    for side, strips in (("bottom", lower), ("top", upper)):
+        for terminal in (terminal for each in strips for terminal in each.terminals):
+            if terminal.net in library.SUPPLIES or (terminal.x, side) in leave:
+                continue
+            edge = terminal.y1 if side == "bottom" else terminal.y0
+            sides.setdefault(terminal.x, {})[side] = router.Pin(terminal.net, terminal.kind, edge)
+    for x, (bottom, top) in (add or {}).items():
+        for side, pin in (("bottom", bottom), ("top", top)):
+            if pin is not None:
+                if side in sides.get(x, {}):
+                    raise CellError(f"a {side} pin at x = {x} is given twice")
+                sides.setdefault(x, {})[side] = pin
+    return [router.Column(x, pins.get("bottom"), pins.get("top")) for x, pins in sorted(sides.items())]
 
 
 def to_rail(layout, terminal, net):

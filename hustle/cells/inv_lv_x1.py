@@ -1,57 +1,62 @@
 """INV_LV_X1 layout."""
 
-from hustle import router, rules, template
+from hustle import rules, template
 from hustle.cells import common
-from hustle.primitives.mos import Diffusion, Gate, draw_strip
+from hustle.primitives.mos import Diffusion, Gate
 
 NAME = "INV_LV_X1"
+FINGERS = {"XMN": 1, "XMP": 1}
 
 # columns of the source, gate and drain
 SOURCE_X = 0.46
 GATE_X = 0.715
 DRAIN_X = 0.97
+
+# A's poly stub and contact, left of the gate
 PAD_X = 0.48
+
+# Both pins sit in C3 on Metal1 track 7.14. Their boxes reach 0.2 um below the track and
+# 0.16 um above it, which holds A's contact pad and Y's drain contact with their enclosures.
+PIN_LEVEL = 17 * template.TRACK
+PIN_BELOW = 0.2
+PIN_ABOVE = 0.16
+A_PIN_RIGHT = 0.61
+
+# the HV NWell tie, right of the device columns
+HV_TIE_X = 0.82
 
 
 def build(folder=None):
     layout = common.new_layout(NAME)
     found = common.devices(NAME, folder) if folder else common.devices(NAME)
-    nmos = next(device for device in found.values() if device.model == "sg13_lv_nmos")
-    pmos = next(device for device in found.values() if device.model == "sg13_lv_pmos")
+    common.check_fingers(NAME, found, FINGERS)
+    width = common.widths(found)
 
     # draw the two transistors
-    lower = draw_strip(layout, "nmos", "lv", common.finger_width(nmos, 1.00),
-                       [Diffusion("VSS", SOURCE_X), Gate("A", GATE_X), Diffusion("Y", DRAIN_X)],
-                       template.LV_NMOS.y0)
-    upper = draw_strip(layout, "pmos", "lv", common.finger_width(pmos, 1.00),
-                       [Diffusion("VDD", SOURCE_X), Gate("A", GATE_X), Diffusion("Y", DRAIN_X)],
-                       template.LV_PMOS.y0)
+    lower = common.strip(layout, template.LV_NMOS,
+                         [Diffusion("VSS", SOURCE_X), Gate("A", GATE_X), Diffusion("Y", DRAIN_X)], width["XMN"])
+    upper = common.strip(layout, template.LV_PMOS,
+                         [Diffusion("VDD", SOURCE_X), Gate("A", GATE_X), Diffusion("Y", DRAIN_X)], width["XMP"])
 
     # tie the sources and the HV NWell
     common.to_rail(layout, lower.diffusions("VSS")[0], "VSS")
     common.to_rail(layout, upper.diffusions("VDD")[0], "VDD")
-    template.draw_hv_tie(layout, 0.82, 0.82 + template.HV_TIE_MIN_WIDTH)
+    template.draw_hv_tie(layout, HV_TIE_X, HV_TIE_X + template.HV_TIE_MIN_WIDTH)
 
     # join gates and drains across the channel
-    low, high = lower.active[3], upper.active[1]
-    gate_low, gate_high = lower.gates()[0], upper.gates()[0]
-    drain_low, drain_high = lower.diffusions("Y")[0], upper.diffusions("Y")[0]
-    common.route(layout, "C3", low, high, [
-        router.Column(GATE_X, router.Pin("A", "gate", gate_low.y1), router.Pin("A", "gate", gate_high.y0)),
-        router.Column(DRAIN_X, router.Pin("Y", "sd", drain_low.y1), router.Pin("Y", "sd", drain_high.y0)),
-    ])
+    common.route(layout, "C3", lower.active[3], upper.active[1], common.pair([lower], [upper]))
 
     # reach the input from the left with a poly stub and contact, under a Via1 place on the first Metal2 track
     kit_rules = rules.get()
-    middle = 17 * template.TRACK
     contact = kit_rules["Cnt.a"] / 2
     pad = contact + kit_rules["Cnt.d"]
-    layout.add("GatPoly", PAD_X - pad, middle - pad, GATE_X, middle + pad, "A")
-    layout.add("Cont", PAD_X - contact, middle - contact, PAD_X + contact, middle + contact, "A")
+    layout.add("GatPoly", PAD_X - pad, PIN_LEVEL - pad, GATE_X, PIN_LEVEL + pad, "A")
+    layout.add("Cont", PAD_X - contact, PIN_LEVEL - contact, PAD_X + contact, PIN_LEVEL + contact, "A")
     first, _, last = template.metal2_tracks(layout.width)
-    layout.port("Metal1", "A", common.pin_box((0.19, middle - 0.2, 0.61, middle + 0.16), first, middle, "y"))
+    low, high = PIN_LEVEL - PIN_BELOW, PIN_LEVEL + PIN_ABOVE
+    layout.port("Metal1", "A", common.pin_box((PAD_X, low, A_PIN_RIGHT, high), first, PIN_LEVEL, "y"))
 
     # widen the output over a Via1 place on the last Metal2 track
-    layout.port("Metal1", "Y", common.pin_box((DRAIN_X - contact, middle - 0.2, DRAIN_X + contact, middle + 0.16),
-                                              last, middle, "y"))
+    layout.port("Metal1", "Y", common.pin_box((DRAIN_X - contact, low, DRAIN_X + contact, high), last, PIN_LEVEL,
+                                              "y"))
     return layout

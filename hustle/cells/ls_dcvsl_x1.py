@@ -2,53 +2,71 @@
 
 from hustle import router, rules, template
 from hustle.cells import common
-from hustle.primitives.mos import Diffusion, Gate, draw_strip, join_gates
+from hustle.primitives.mos import Diffusion, Gate, join_gates
 
 NAME = "LS_DCVSL_X1"
 
 # fingers the floorplan draws for each device
 FINGERS = {"XMNI": 1, "XMPI": 1, "XMN1": 2, "XMN2": 2, "XMP1": 1, "XMP2": 1, "XMNO": 1, "XMPO": 1}
 
+# device columns on the site edges, 0.48 um apart, left to right
+COLUMNS = (
+    "output",        # X, drains of both output devices
+    "output_gate",   # N1 to the output stage
+    "output_source",
+    "a",             # first MN1 finger, A arriving as poly from C2
+    "n1",            # MN1 and MP1 drains
+    "pair_left",     # second MN1 finger below, MP1 gate (N2) above
+    "pair_source",
+    "pair_right",    # first MN2 finger below, MP2 gate (N1) above
+    "n2",            # MN2 and MP2 drains
+    "an",            # second MN2 finger, AN arriving as poly from C2; the input inverter's AN drain
+    "inverter_gate",   # MN2's outer source below, the input inverter's gate (A) above
+    "inverter_source",
+)
+X = {name: round(template.SITE * (index + 1), 3) for index, name in enumerate(COLUMNS)}
 
-def column(index):
-    """Device columns on the site edges, 0.48 um apart."""
-    return round(template.SITE * (index + 1), 3)
+# A and AN are carried as poly from C2 past the PMOS band and the tie row. The poly ends
+# just below the PMOS band, where C1's trunk picks it up, and 0.2 um into C2, which leaves
+# room for the contact pad of C2's trunk.
+POLY_BELOW_PMOS = 0.02
+POLY_INTO_C2 = 0.2
+
+# X's Via1 place, on Metal1 track 1.68 and the second Metal2 track
+OUTPUT_PIN_LEVEL = 4 * template.TRACK
 
 
 def build(folder=None):
     layout = common.new_layout(NAME)
     found = common.devices(NAME, folder) if folder else common.devices(NAME)
-    for name, fingers in FINGERS.items():
-        if name not in found:
-            raise common.CellError(f"{NAME}: the schematic has no {name}")
-        if found[name].fingers != fingers:
-            raise common.CellError(f"{NAME}: {name} has {found[name].fingers} fingers, the floorplan draws {fingers}")
-    x = [column(index) for index in range(12)]
-    limits = {"sg13_hv_nmos": 1.00, "sg13_hv_pmos": 1.20, "sg13_lv_nmos": 1.00, "sg13_lv_pmos": 1.00}
-    width = {name: common.finger_width(device, limits[device.model]) for name, device in found.items()}
+    common.check_fingers(NAME, found, FINGERS)
+    width = common.widths(found)
 
     # draw the HV NMOS as one chain: output stage, MN1 and MN2 sharing their sources
-    nmos = draw_strip(layout, "nmos", "hv", None, [
-        Diffusion("X", x[0]), Gate("N1", x[1], width["XMNO"]), Diffusion("VSS", x[2]),
-        Gate("A", x[3], width["XMN1"]), Diffusion("N1", x[4]), Gate("A", x[5], width["XMN1"]),
-        Diffusion("VSS", x[6]), Gate("AN", x[7], width["XMN2"]), Diffusion("N2", x[8]),
-        Gate("AN", x[9], width["XMN2"]), Diffusion("VSS", x[10])], template.HV_NMOS.y0)
+    nmos = common.strip(layout, template.HV_NMOS, [
+        Diffusion("X", X["output"]), Gate("N1", X["output_gate"], width["XMNO"]),
+        Diffusion("VSS", X["output_source"]), Gate("A", X["a"], width["XMN1"]), Diffusion("N1", X["n1"]),
+        Gate("A", X["pair_left"], width["XMN1"]), Diffusion("VSS", X["pair_source"]),
+        Gate("AN", X["pair_right"], width["XMN2"]), Diffusion("N2", X["n2"]), Gate("AN", X["an"], width["XMN2"]),
+        Diffusion("VSS", X["inverter_gate"])])
     join_gates(layout, nmos, "A", "below")
     join_gates(layout, nmos, "AN", "below")
 
     # draw the HV PMOS from the top of their band, leaving the channel below them
-    upper = template.HV_PMOS.y1
-    output_high = draw_strip(layout, "pmos", "hv", width["XMPO"], [
-        Diffusion("X", x[0]), Gate("N1", x[1]), Diffusion("VDDH", x[2])], upper, align="top")
-    loads = draw_strip(layout, "pmos", "hv", None, [
-        Diffusion("N1", x[4]), Gate("N2", x[5], width["XMP1"]), Diffusion("VDDH", x[6]),
-        Gate("N1", x[7], width["XMP2"]), Diffusion("N2", x[8])], upper, align="top")
+    output_high = common.strip(layout, template.HV_PMOS, [
+        Diffusion("X", X["output"]), Gate("N1", X["output_gate"]), Diffusion("VDDH", X["output_source"])],
+        width["XMPO"])
+    loads = common.strip(layout, template.HV_PMOS, [
+        Diffusion("N1", X["n1"]), Gate("N2", X["pair_left"], width["XMP1"]), Diffusion("VDDH", X["pair_source"]),
+        Gate("N1", X["pair_right"], width["XMP2"]), Diffusion("N2", X["n2"])])
 
     # draw the LV input inverter
-    inverter_low = draw_strip(layout, "nmos", "lv", width["XMNI"], [
-        Diffusion("AN", x[9]), Gate("A", x[10]), Diffusion("VSS", x[11])], template.LV_NMOS.y0)
-    inverter_high = draw_strip(layout, "pmos", "lv", width["XMPI"], [
-        Diffusion("AN", x[9]), Gate("A", x[10]), Diffusion("VDD", x[11])], template.LV_PMOS.y0)
+    inverter_low = common.strip(layout, template.LV_NMOS, [
+        Diffusion("AN", X["an"]), Gate("A", X["inverter_gate"]), Diffusion("VSS", X["inverter_source"])],
+        width["XMNI"])
+    inverter_high = common.strip(layout, template.LV_PMOS, [
+        Diffusion("AN", X["an"]), Gate("A", X["inverter_gate"]), Diffusion("VDD", X["inverter_source"])],
+        width["XMPI"])
 
     # tie sources to their supplies and the HV NWell to VDDH
     for terminal in nmos.diffusions("VSS") + inverter_low.diffusions("VSS"):
@@ -57,52 +75,39 @@ def build(folder=None):
         common.to_rail(layout, terminal, "VDDH")
     common.to_rail(layout, inverter_high.diffusions("VDD")[0], "VDD")
     half = template.HV_TIE_MIN_WIDTH / 2
-    middle = (x[7] + x[8]) / 2
+    middle = (X["pair_right"] + X["n2"]) / 2
     template.draw_hv_tie(layout, middle - half, middle + half)
 
     # carry A and AN up through the PMOS band and the tie row as poly
-    through_low = template.HV_PMOS.y0 - 0.02
-    through_high = template.CHANNELS["C2"][0] + 0.2
+    through_low = template.HV_PMOS.y0 - POLY_BELOW_PMOS
+    through_high = template.CHANNELS["C2"][0] + POLY_INTO_C2
     poly = rules.get()["Gat.a"] / 2
-    for net, index in (("A", 3), ("AN", 9)):
-        layout.add("GatPoly", x[index] - poly, through_low, x[index] + poly, through_high, net)
+    for net in ("A", "AN"):
+        x = X[net.lower()]
+        layout.add("GatPoly", x - poly, through_low, x + poly, through_high, net)
 
     # mark X on its drain column, with a tab over a Via1 place on the second Metal2 track
-    low = {t.x: t for t in nmos.terminals}
-    high = {t.x: t for t in output_high.terminals + loads.terminals}
-    drain_low, drain_high = low[x[0]], high[x[0]]
+    drain_low = nmos.diffusions("X")[0]
+    drain_high = output_high.diffusions("X")[0]
     track = template.metal2_tracks(layout.width)[1]
-    level = 4 * template.TRACK
-    tab = common.pin_box((drain_low.x0, level, drain_low.x1, level), track, level, "x")
+    tab = common.pin_box((drain_low.x0, OUTPUT_PIN_LEVEL, drain_low.x1, OUTPUT_PIN_LEVEL), track,
+                         OUTPUT_PIN_LEVEL, "x")
     layout.port("Metal1", "X", tab, (drain_low.x0, drain_low.y1, drain_low.x1, drain_high.y0))
 
-    # route the cross-coupled pair and the output gate
-    common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]), [
-        router.Column(x[0], router.Pin("X", "sd", low[x[0]].y1), router.Pin("X", "sd", high[x[0]].y0)),
-        router.Column(x[1], router.Pin("N1", "gate", low[x[1]].y1), router.Pin("N1", "gate", high[x[1]].y0)),
-        router.Column(x[3], router.Pin("A", "gate", low[x[3]].y1), router.Pin("A", "gate", through_low)),
-        router.Column(x[4], router.Pin("N1", "sd", low[x[4]].y1), router.Pin("N1", "sd", high[x[4]].y0)),
-        router.Column(x[5], None, router.Pin("N2", "gate", high[x[5]].y0)),
-        router.Column(x[7], None, router.Pin("N1", "gate", high[x[7]].y0)),
-        router.Column(x[8], router.Pin("N2", "sd", low[x[8]].y1), router.Pin("N2", "sd", high[x[8]].y0)),
-        router.Column(x[9], router.Pin("AN", "gate", low[x[9]].y1), router.Pin("AN", "gate", through_low)),
-    ])
+    # route the cross-coupled pair and the output gate; the second fingers' gates are joined below
+    common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]), common.pair(
+        [nmos], [output_high, loads], leave={(X["pair_left"], "bottom"), (X["pair_right"], "bottom")},
+        add={X["a"]: (None, router.Pin("A", "gate", through_low)),
+             X["an"]: (None, router.Pin("AN", "gate", through_low))}))
 
     # route the input and its complement between the tie row and the LV NMOS, with A's Via1 place
-    routing = common.route(layout, "C2", template.CHANNELS["C2"][0], inverter_low.active[1], [
-        router.Column(x[3], router.Pin("A", "gate", through_high), None),
-        router.Column(x[9], router.Pin("AN", "gate", through_high),
-                      router.Pin("AN", "sd", inverter_low.diffusions("AN")[0].y0)),
-        router.Column(x[10], None, router.Pin("A", "gate", inverter_low.gates()[0].y0)),
-    ], pins=["A"])
+    routing = common.route(layout, "C2", template.CHANNELS["C2"][0], inverter_low.active[1], common.pair(
+        [], [inverter_low], add={X["a"]: (router.Pin("A", "gate", through_high), None),
+                                 X["an"]: (router.Pin("AN", "gate", through_high), None)}), pins=["A"])
 
     # join the inverter's gates and drains
-    common.route(layout, "C3", inverter_low.active[3], inverter_high.active[1], [
-        router.Column(x[9], router.Pin("AN", "sd", inverter_low.diffusions("AN")[0].y1),
-                      router.Pin("AN", "sd", inverter_high.diffusions("AN")[0].y0)),
-        router.Column(x[10], router.Pin("A", "gate", inverter_low.gates()[0].y1),
-                      router.Pin("A", "gate", inverter_high.gates()[0].y0)),
-    ])
+    common.route(layout, "C3", inverter_low.active[3], inverter_high.active[1],
+                 common.pair([inverter_low], [inverter_high]))
 
     # mark A on its Via1 place and its trunk in C2
     pad = routing.pads["A"]
