@@ -4,12 +4,12 @@ PYTHON := .venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-CELLS := INV_LV_X1 LS_DCVSL_X1 BUF_HV_X1 TAP FILL FILL3
+CELLS := INV_LV_X1 LS_DCVSL_X1 LS_CM_X1 BUF_HV_X1 TAP FILL FILL3
 BLOCK_THREADS ?= 3
 
-.PHONY: all venv gds lef geometry views extract block docs test unit template signoff pending clean
+.PHONY: all venv gds lef geometry views benches extract block docs test unit template signoff pending clean
 
-all: venv gds lef geometry views extract block docs
+all: venv gds lef geometry views benches extract block docs
 
 venv: .venv/done
 
@@ -33,6 +33,10 @@ views: venv
 	$(PYTHON) -m hustle.liberty --out build/lib
 	$(PYTHON) -m hustle.verilog --out build/verilog
 	$(PYTHON) -m hustle.cdl --out build/cdl
+
+# write the generated benches into build/ for comparison with the committed ones
+benches: venv
+	$(PYTHON) -m hustle.benches --out build/benches
 
 extract: gds lef
 	signoff extract signoff/hustle.toml $(CELLS)

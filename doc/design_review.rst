@@ -58,7 +58,8 @@ Findings of the first review
        on cross-coupled PMOS and the pull-down are equally strong.
      - major
      - Devices marked ``$ ratioed`` in the schematic become ``rpmos`` in the switch-level model.
-       LS_DCVSL_X1 marks XMP1 and XMP2.
+       LS_DCVSL_X1 marks XMP1 and XMP2, and LS_CM_X1 marks its mirror (XMP1, XMP2) and its keeper
+       (XMPK).
      - not built: ``todo:equivalence``.
    * - DR6
      - Energy taken over a whole input cycle counted a current-mirror shifter's bias current, and
@@ -67,7 +68,8 @@ Findings of the first review
      - energy_fj is taken in the 10 ns after each A edge less the settled static power, and static
        power, bias current included, is reported only in leak_nw.
      - the hand check of the load's C V^2 / 2 share on the ls_dcvsl_x1 bench
-       (``tests/test_benches.py``). LS_CM_X1's bench is open under ``todo:LS_CM_X1``.
+       (``tests/test_benches.py``); LS_CM_X1's bench in ``signoff run``, which reads 199 fJ at tt
+       and 179 fJ at ss after extraction with 0.042 nW and 0.40 nW of settled power beside it.
    * - DR7
      - ``signoff extract`` takes kit cells only from sg13g2_stdcell, so it cannot extract
        sg13g2_LevelUp.
@@ -121,9 +123,11 @@ Cases of the second review
        tt (57.8 uW, about 100,000 times the 0.5 nW limit) and moved its inner node 1.65 V in
        0.66 ns, so no size meets both rows.
      - blocking for LS_CM_X1
-     - LS_CM_X1 must cut its reference branch once the output has switched (a Wilson-type mirror
-       with a keeper holding the inner node at VDDH).
-     - not built: ``todo:LS_CM_X1``.
+     - LS_CM_X1 cuts its reference branch once the output has switched: a feedback NMOS gated by X
+       sits in series with the input NMOS, and a half-latch keeper holds the mirror's output node.
+     - LS_CM_X1's leak rows in ``signoff run`` on the extracted netlist, 0.042 nW at tt and
+       0.40 nW at ss against 0.5 nW and 5 nW, each the mean of an operating point in each input
+       state.
    * - RC2
      - FILL is 2 sites wide, so a gap of an odd number of sites cannot be filled.
      - major
@@ -183,7 +187,10 @@ way.
      - The keeper is a half-latch on the mirror's output node, a weak sg13_hv PMOS from VDDH gated
        from the output inverter and on while that node is high. Every bench also checks an
        operating point in each input state, so a floating node shows at once.
-     - not built: ``todo:LS_CM_X1`` and ``todo:bench:leak_settling``.
+     - the operating point of each input state in every bench, and the bench test that fails when
+       a node driving a gate sits between 10 % and 90 % of its supply, with a stand-in that holds
+       one at mid-rail (``tests/test_benches.py``); LS_CM_X1 passes it on its schematic at tt, and
+       its leak rows pass in ``signoff run`` at tt and ss.
    * - DR14
      - With VDD at 0 V LS_DCVSL_X1's nodes float. Into an inverter-and-NOR ISO_AND with ISO high,
        VDDH power was 3.64 nW 10 ns after VDD reached 0, 0.135 nW after 0.2 us and slightly
@@ -194,8 +201,10 @@ way.
        from the transient by ``.nodeset``, and each state's value is printed beside the mean.
        ISO_AND_X1 is a NAND of A and ISO's complement followed by an inverter, so with ISO high
        its series NMOS is off and a mid-rail A draws nothing.
-     - not built: ``todo:bench:leak_settling``, ``todo:bench:isolation_vdd_off`` and
-       ``todo:ISO_AND_X1``.
+     - every bench takes leak_nw from an operating point in each state and prints leak_high_nw and
+       leak_low_nw beside it (``hustle/benches.py``), with the leakage hand check on a stand-in of
+       known currents (``tests/test_benches.py``). The isolation bench and ISO_AND_X1 are open
+       under ``todo:bench:isolation_vdd_off`` and ``todo:ISO_AND_X1``.
    * - DR15
      - ``signoff sim`` writes every variant of a bench to one folder, so a second variant run
        beside the first was refused and a later one overwrote the last one's deck and log.

@@ -290,7 +290,8 @@ def _assign(channel, items, above, levels, geometry):
                         for upper, gap in uppers[id(item)])
             if not ready:
                 continue
-            if any(_overlap(channel, item, other, geometry) for other in placed):
+            # pieces of one net after a dogleg may share a level, where they merge
+            if any(other.net != item.net and _overlap(channel, item, other, geometry) for other in placed):
                 continue
             item.level = level
             if _clear(channel, item, levels, geometry):

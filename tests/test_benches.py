@@ -6,9 +6,13 @@ import re
 import shutil
 import subprocess
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from hustle import benches as generator
+from hustle import schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/benches"
@@ -25,13 +29,22 @@ DELAY_STAND_INS = {"ls_dcvsl_x1": ("shifter", [ROOT / "cells/INV_LV_X1.spice", C
                    "inv_lv_x1": ("inverter", [CASES / "delay_inverter.spice"])}
 
 # 20 nA from VDDH while A is high and 50 nA from VDD while A is low, mean of both states
-LEAK_HAND_NW = (3.3 * 20e-9 + 1.2 * 50e-9) / 2 * 1e9
+LEAK_STATES_NW = {"leak_high_nw": 3.3 * 20e-9 * 1e9, "leak_low_nw": 1.2 * 50e-9 * 1e9}
+LEAK_HAND_NW = sum(LEAK_STATES_NW.values()) / 2
+
+GENERATED = {entry.name: entry for entry in generator.BENCHES}
+FIGURES = ["tplh_ps", "tphl_ps", "tp_ps", "translates", "energy_fj", "leak_nw", "leak_high_nw", "leak_low_nw"]
+
+# A gate node must sit within 10 % of either rail of its own supply in each state
+RAIL_SHARE = 0.1
+SUPPLY_NODES = {"vdd": "vdd_dut", "vddh": "vddh_dut"}
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I)
 FAILED_VALUE = re.compile(r"^\s*(\w+)\s*=\s*failed\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
-                   r"undefined parameter|too (few|many) parameters|unknown (sub)?circuit|could not find", re.I)
+                   r"undefined parameter|too (few|many) parameters|unknown (sub)?circuit|could not find|"
+                   r"^warning from checkvalid", re.I)
 
 
 class BenchError(Exception):
@@ -114,6 +127,20 @@ def run_deck(deck, folder, cells, process="tt", temp=25, vdd=1.2, vddh=3.3):
 
 def bench_entries():
     return {entry["name"]: ROOT / entry["deck"] for entry in tomllib.loads(CONFIG.read_text())["bench"] if "deck" in entry}
+
+
+def bench_decks():
+    """Every listed bench and every generated one."""
+    return {name: ROOT / f"benches/{name}.sp" for name in GENERATED} | bench_entries()
+
+
+def bench_cells(entry, folder=ROOT / "cells"):
+    """The schematics that a generated bench instantiates: its driver and the cell under test."""
+    paths = [Path(folder) / f"{cell}.spice" for cell in dict.fromkeys(["INV_LV_X1", entry.cell])]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise BenchError(f"the {entry.name} bench needs {missing}, which do not exist")
+    return paths
 
 
 def figures(deck, folder, names, cells):
@@ -289,10 +316,13 @@ def test_hand_check_catches_a_planted_threshold_bug(tmp_path):
 
 def test_leaky_shifter_leak_matches_hand_value(tmp_path):
     cells = [ROOT / "cells/INV_LV_X1.spice", CASES / "leaky_shifter.spice"]
-    values = figures(ROOT / "benches/ls_dcvsl_x1.sp", tmp_path, ["leak_nw", "translates"], cells)
-    print(f"leak_nw {values['leak_nw']:.3f} against (3.3 V x 20 nA + 1.2 V x 50 nA) / 2 = {LEAK_HAND_NW:.3f}")
+    hand = LEAK_STATES_NW | {"leak_nw": LEAK_HAND_NW}
+    values = figures(ROOT / "benches/ls_dcvsl_x1.sp", tmp_path, [*hand, "translates"], cells)
+    print(f"leak_high_nw {values['leak_high_nw']:.3f} against 3.3 V x 20 nA = {hand['leak_high_nw']:.3f}, "
+          f"leak_low_nw {values['leak_low_nw']:.3f} against 1.2 V x 50 nA = {hand['leak_low_nw']:.3f}, "
+          f"leak_nw {values['leak_nw']:.3f} against their mean {LEAK_HAND_NW:.3f}")
     assert values["translates"] == 1
-    assert hand_misses(values, {"leak_nw": LEAK_HAND_NW}) == []
+    assert hand_misses(values, hand) == []
 
 
 def test_hand_check_catches_a_planted_leak_bug(tmp_path):
@@ -315,10 +345,206 @@ def test_hand_tolerance_edges(share, inside):
 def test_stuck_shifter_prints_translates_zero(tmp_path):
     cells = [ROOT / "cells/INV_LV_X1.spice", CASES / "stuck_shifter.spice"]
     values = run_deck(ROOT / "benches/ls_dcvsl_x1.sp", tmp_path, cells)
-    print({name: values.get(name) for name in ("translates", "tp_ps", "energy_fj", "leak_nw")})
+    twice = printed_twice((tmp_path / "run.log").read_text())
+    print({name: values.get(name) for name in FIGURES}, f"printed twice: {twice}")
     assert values["translates"] == 0
-    assert math.isnan(values["tplh_ps"]) and math.isnan(values["tp_ps"])
-    assert not math.isnan(values["energy_fj"]) and not math.isnan(values["leak_nw"])
+    assert all(math.isnan(values[name]) for name in ("tplh_ps", "tphl_ps", "tp_ps"))
+    assert not any(math.isnan(values[name]) for name in ("energy_fj", "leak_nw", "leak_high_nw", "leak_low_nw"))
+    assert twice == []
+
+
+# Generated decks and what they print
+
+
+def printed_twice(log):
+    """Names that the log prints a value under more than once."""
+    counts = Counter(match[1].lower() for line in log.split("\n") if (match := VALUE.match(line)))
+    return sorted(name for name, count in counts.items() if count > 1)
+
+
+@pytest.mark.parametrize("bench", sorted(GENERATED))
+def test_generated_deck_starts_with_its_title(bench):
+    lines = generator.deck(GENERATED[bench]).split("\n")
+    print(f"{bench}: {lines[0]!r}, {lines[1]!r}")
+    assert lines[0].startswith(f"{GENERATED[bench].cell} testbench")
+    assert "hustle/benches.py" in lines[1]
+
+
+def test_generator_refuses_a_missing_schematic(tmp_path, capsys):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells/INV_LV_X1.spice", folder)
+    code = generator.main(["--out", str(tmp_path / "out"), "--schematics", str(folder)])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert code == 1
+    assert "LS_DCVSL_X1.spice does not exist" in message
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("bench", sorted(GENERATED))
+def test_bench_prints_each_figure_once(tmp_path, bench):
+    entry = GENERATED[bench]
+    values = run_deck(ROOT / f"benches/{bench}.sp", tmp_path, bench_cells(entry))
+    twice = printed_twice((tmp_path / "run.log").read_text())
+    print(f"{bench}: " + ", ".join(f"{name} {values.get(name)}" for name in FIGURES) + f"; printed twice: {twice}")
+    assert twice == []
+    assert [name for name in FIGURES if math.isnan(values.get(name, math.nan))] == []
+    assert values["translates"] == 1
+
+
+# Gate nodes at a rail in each operating point
+
+
+def gate_nets(entry, text, folder=ROOT / "cells"):
+    """{node as the bench names it: its supply} for every net of the cell that drives a gate.
+
+    A net with a thin-oxide drain on it is on the 1.2 V side, since such a device never sees 3.3 V, and a
+    net that no device drives is the input, on the input's side.
+    """
+    ports, devices = schematic.read(entry.cell, folder)
+    instance = re.search(rf"(?im)^xdut\s+(.*?)\s+{entry.cell}\s*$", text)
+    if not instance or len(instance[1].split()) != len(ports):
+        raise BenchError(f"the deck has no Xdut line with the {len(ports)} ports of {entry.cell}")
+    nodes = dict(zip(ports, instance[1].split()))
+    nets = {}
+    for gate in sorted({device.gate for device in devices.values()} - {"VDD", "VDDH", "VSS"}):
+        drivers = [device for device in devices.values() if device.drain == gate]
+        if not drivers:
+            supply = generator.INPUT_SUPPLY
+        else:
+            supply = "vdd" if any(device.model.startswith("sg13_lv") for device in drivers) else "vddh"
+        nets[nodes.get(gate, f"xdut.{gate}").lower()] = supply
+    return nets
+
+
+def with_operating_point_prints(text):
+    """The deck with every node printed after each op, and the state of each op in deck order."""
+    lines, changed, states = text.split("\n"), [], []
+    for index, line in enumerate(lines):
+        changed.append(line)
+        if line.strip().lower() != "op":
+            continue
+        state = next((match[1] for later in lines[index + 1:] if (match := re.match(r"\s*set\s+power_(\w+)\s*=", later))),
+                     None)
+        if state is None:
+            raise BenchError("an op in the deck is followed by no power of a state")
+        states.append(state)
+        changed += [f"echo operating point {state} begins", "print all", f"echo operating point {state} ends"]
+    return "\n".join(changed), states
+
+
+OPERATING_VALUE = re.compile(r"^\s*([\w.#]+)\s*=\s*(\S+)\s*$")
+
+
+def operating_points(log, states, names):
+    """{state: {node: volts}} of the printed operating points, or an error naming what could not be read."""
+    points = {}
+    for state in states:
+        block = re.search(rf"(?ms)^operating point {state} begins$(.*?)^operating point {state} ends$", log)
+        values = {}
+        for line in block[1].split("\n") if block else []:
+            if (match := OPERATING_VALUE.match(line)) and re.fullmatch(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?", match[2]):
+                values[match[1].lower()] = float(match[2])
+        unread = [name for name in names if name not in values]
+        if unread:
+            raise BenchError(f"the operating point with A {state} printed no readable {unread}")
+        points[state] = values
+    return points
+
+
+def mid_rail_nodes(points, nets):
+    """(state, node, volts, supply) of every gate node strictly between 10 % and 90 % of its supply."""
+    found = []
+    for state, values in points.items():
+        for node, supply in nets.items():
+            share = values[node] / values[SUPPLY_NODES[supply]]
+            if RAIL_SHARE < share < 1 - RAIL_SHARE:
+                found.append((state, node, values[node], supply))
+    return found
+
+
+def check_rails(points, nets):
+    found = mid_rail_nodes(points, nets)
+    if found:
+        raise BenchError("gate nodes between 10 % and 90 % of their supply: " + "; ".join(
+            f"{node} at {volts:.3f} V ({volts / points[state][SUPPLY_NODES[supply]]:.1%} of {supply.upper()}) "
+            f"with A {state}" for state, node, volts, supply in found))
+
+
+def gate_operating_points(entry, deck, folder, cells):
+    """Run a bench with its operating points printed; return them with the gate nets and their supplies."""
+    text = Path(deck).read_text()
+    nets = gate_nets(entry, text)
+    printing, states = with_operating_point_prints(text)
+    if states != list(generator.STATES):
+        raise BenchError(f"{Path(deck).name} takes operating points with A {states}, not {list(generator.STATES)}")
+    copy = folder / Path(deck).name
+    folder.mkdir(parents=True, exist_ok=True)
+    copy.write_text(printing)
+    run_deck(copy, folder / "run", cells)
+    log = (folder / "run/run.log").read_text()
+    points = operating_points(log, states, [*nets, *SUPPLY_NODES.values()])
+    for state, values in points.items():
+        print(f"A {state}: " + ", ".join(f"{node} {values[node]:.4g} V ({supply})" for node, supply in nets.items()))
+    return points, nets
+
+
+@pytest.mark.parametrize("bench", sorted(GENERATED))
+def test_gate_nodes_sit_at_a_rail(tmp_path, bench):
+    entry = GENERATED[bench]
+    points, nets = gate_operating_points(entry, ROOT / f"benches/{bench}.sp", tmp_path, bench_cells(entry))
+    check_rails(points, nets)
+
+
+def test_rail_check_names_a_mid_rail_node_and_its_state(tmp_path):
+    entry = GENERATED["ls_dcvsl_x1"]
+    cells = [ROOT / "cells/INV_LV_X1.spice", CASES / "midrail_shifter.spice"]
+    points, nets = gate_operating_points(entry, ROOT / "benches/ls_dcvsl_x1.sp", tmp_path, cells)
+    with pytest.raises(BenchError) as caught:
+        check_rails(points, nets)
+    print(caught.value)
+    assert re.search(r"xdut\.n1 at 1\.650 V \(50\.0% of VDDH\) with A high$", str(caught.value))
+    assert [(state, node) for state, node, *_ in mid_rail_nodes(points, nets)] == [("high", "xdut.n1")]
+
+
+@pytest.mark.parametrize("supply, share, flagged", [("vddh", 0.099, False), ("vddh", 0.101, True),
+                                                    ("vdd", 0.099, False), ("vdd", 0.101, True),
+                                                    ("vddh", 0.899, True), ("vddh", 0.901, False),
+                                                    ("vdd", 0.899, True), ("vdd", 0.901, False)])
+def test_rail_judging_edges(supply, share, flagged):
+    levels = {"vdd": 1.2, "vddh": 3.3}
+    points = {"high": {"vdd_dut": levels["vdd"], "vddh_dut": levels["vddh"], "node": share * levels[supply]}}
+    found = mid_rail_nodes(points, {"node": supply})
+    print(f"{share:.1%} of {supply.upper()}: {'flagged' if found else 'at a rail'}")
+    assert bool(found) == flagged
+
+
+def test_gate_nets_follow_the_drains():
+    entry = GENERATED["ls_dcvsl_x1"]
+    nets = gate_nets(entry, (ROOT / "benches/ls_dcvsl_x1.sp").read_text())
+    print(nets)
+    assert nets == {"a": "vdd", "xdut.an": "vdd", "xdut.n1": "vddh", "xdut.n2": "vddh"}
+
+
+def test_unprinted_operating_point_fails(tmp_path):
+    entry = GENERATED["ls_dcvsl_x1"]
+    text = (ROOT / "benches/ls_dcvsl_x1.sp").read_text()
+    deck = tmp_path / "ls_dcvsl_x1.sp"
+
+    # Quit straight after the transient, so that no operating point is taken
+    deck.write_text(text.replace("set transient = $curplot\n", "set transient = $curplot\nquit\n", 1))
+    with pytest.raises(BenchError, match="printed no readable") as caught:
+        gate_operating_points(entry, deck, tmp_path / "run", bench_cells(entry))
+    print(caught.value)
+
+
+def test_garbled_operating_point_fails():
+    log = "\n".join(["operating point high begins", "vdd_dut = 1.2", "vddh_dut = 3.3", "a = 1.2",
+                     "xdut.n1 = 3.3e+00,", "operating point high ends"])
+    with pytest.raises(BenchError, match=r"\['xdut\.n1'\]") as caught:
+        operating_points(log, ["high"], ["vdd_dut", "vddh_dut", "a", "xdut.n1"])
+    print(caught.value)
 
 
 # One ngspice thread a run
@@ -328,9 +554,9 @@ def thread_settings(text):
     return re.findall(r"(?im)^\s*set\s+num_threads\s*=\s*(\S+)", "\n".join(control_blocks(text)))
 
 
-@pytest.mark.parametrize("bench", sorted(bench_entries()))
+@pytest.mark.parametrize("bench", sorted(bench_decks()))
 def test_deck_sets_one_thread(bench):
-    settings = thread_settings(bench_entries()[bench].read_text())
+    settings = thread_settings(bench_decks()[bench].read_text())
     print(bench, settings)
     assert settings == ["1"]
 
@@ -356,7 +582,7 @@ def test_missing_deck_fails(tmp_path):
 def test_truncated_deck_fails(tmp_path):
     text = (ROOT / "benches/ls_dcvsl_x1.sp").read_text()
     deck = tmp_path / "truncated.sp"
-    deck.write_text(text[: text.index(".meas tran tp_ps")])
+    deck.write_text(text[: text.index("print leak_high_nw")])
     with pytest.raises(BenchError, match="printed no"):
         figures(deck, tmp_path / "run", ["energy_fj", "translates"], schematics())
 
@@ -366,6 +592,15 @@ def test_garbled_deck_fails(tmp_path):
     deck.write_text((CASES / "garbled.sp").read_text())
     with pytest.raises(BenchError, match="ngspice failed"):
         figures(deck, tmp_path / "run", ["energy_fj", "translates"], schematics())
+
+
+def test_deck_that_prints_a_missing_vector_fails(tmp_path):
+    text = (ROOT / "benches/ls_dcvsl_x1.sp").read_text()
+    deck = tmp_path / "misspelt.sp"
+    deck.write_text(text.replace("print leak_high_nw leak_low_nw", "print leak_high_nw leak_lo_nw", 1))
+    with pytest.raises(BenchError, match="ngspice failed") as caught:
+        run_deck(deck, tmp_path / "run", schematics())
+    print(caught.value)
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):

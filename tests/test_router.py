@@ -217,3 +217,22 @@ def test_pin_of_a_net_without_a_trunk_fails():
                       access=[router.Access("a", 3.0, (0.48,))])
     with pytest.raises(RouteError, match="pin a has no trunk"):
         router.route(channel)
+
+
+# levels of dogleg pieces
+
+def test_pieces_of_one_net_share_a_level():
+    print("assigning two pieces of one net and one other net to a single level")
+    channel = Channel("test", [2.0], [Column(0.48, gate("a", "bottom"), None), Column(1.44, gate("a", "bottom"), None),
+                                      Column(2.40, gate("a", "bottom"), None)])
+    items = [router.Item("a", [0, 1], 1), router.Item("a", [1, 2], 2)]
+    router._assign(channel, items, {}, [2.0], router.Geometry())
+    assert [item.level for item in items] == [0, 0]
+
+
+def test_two_nets_never_share_an_overlapping_level():
+    channel = Channel("test", [2.0], [Column(0.48, gate("a", "bottom"), None), Column(1.44, gate("b", "bottom"), None),
+                                      Column(2.40, gate("a", "bottom"), None)])
+    items = [router.Item("a", [0, 2]), router.Item("b", [1, 1])]
+    with pytest.raises(RouteError, match="no level left for nets b"):
+        router._assign(channel, items, {}, [2.0], router.Geometry())

@@ -19,4 +19,9 @@ BOUT drive VSS V={V(VDDH,VSS) * (shifter_or*max(V(short), V(long)) + (1 - shifte
 
 * Output resistance, which with the bench's load gives X an exponential edge of known time constant
 ROUT drive X {shifter_output}
+
+* Give the schematic's inner nets, which the bench samples, a path to VSS
+RAN AN VSS 1meg
+RN1 N1 VSS 1meg
+RN2 N2 VSS 1meg
 .ends

@@ -10,4 +10,9 @@ BOUT X VSS V={V(VDDH,VSS) * V(sense)}
 * Draw 20 nA from VDDH while A is high and 50 nA from VDD while A is low
 BHIGH VDDH VSS I={20n * V(sense)}
 BLOW VDD VSS I={50n * (1 - V(sense))}
+
+* Give the schematic's inner nets, which the bench samples, a path to VSS
+RAN AN VSS 1meg
+RN1 N1 VSS 1meg
+RN2 N2 VSS 1meg
 .ends

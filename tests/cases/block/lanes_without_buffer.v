@@ -19,15 +19,15 @@ module hustle_block (a, x);
   LS_DCVSL_X1 shift_3 (.A(low[3]), .X(x[3]));
 
   INV_LV_X1 invert_4 (.A(a[4]), .Y(low[4]));
-  LS_DCVSL_X1 shift_4 (.A(low[4]), .X(x[4]));
+  LS_CM_X1 shift_4 (.A(low[4]), .X(x[4]));
 
   INV_LV_X1 invert_5 (.A(a[5]), .Y(low[5]));
-  LS_DCVSL_X1 shift_5 (.A(low[5]), .X(x[5]));
+  LS_CM_X1 shift_5 (.A(low[5]), .X(x[5]));
 
   INV_LV_X1 invert_6 (.A(a[6]), .Y(low[6]));
-  LS_DCVSL_X1 shift_6 (.A(low[6]), .X(x[6]));
+  LS_CM_X1 shift_6 (.A(low[6]), .X(x[6]));
 
   INV_LV_X1 invert_7 (.A(a[7]), .Y(low[7]));
-  LS_DCVSL_X1 shift_7 (.A(low[7]), .X(x[7]));
+  LS_CM_X1 shift_7 (.A(low[7]), .X(x[7]));
 
 endmodule

@@ -1,0 +1,125 @@
+"""LS_CM_X1 layout."""
+
+from hustle import router, rules, template
+from hustle.cells import common
+from hustle.primitives.mos import Diffusion, Gate, join_gates
+
+NAME = "LS_CM_X1"
+
+# fingers the floorplan draws for each device
+FINGERS = {"XMNI": 1, "XMPI": 1, "XMN1": 1, "XMNF": 1, "XMP1": 1, "XMP2": 1, "XMN2": 2, "XMPK": 1, "XMNO": 1,
+           "XMPO": 1}
+
+# Device columns on the site edges, 0.48 um apart, left to right. No net has its NMOS and
+# PMOS drains in one column except X at the left side, so every trunk in C1 can pass.
+COLUMNS = (
+    "output",         # X, drains of both output devices
+    "output_gate",    # N2 to the output stage
+    "output_source",
+    "a",              # first MN2 finger, A arriving as poly from C2
+    "pull_down",      # MN2's drain (N2) below, the keeper's source above
+    "keeper_gate",    # second MN2 finger below, the keeper's gate (X) above
+    "keeper_drain",   # MN2 and MN1 source below, the keeper's drain (N2) above
+    "an",             # MN1, AN arriving as poly from C2
+    "mirror_output",  # NF between MN1 and the feedback NMOS below, MP2's drain (N2) above
+    "feedback_gate",  # the feedback NMOS (X) below, MP2's gate (NG) above
+    "reference",      # the feedback NMOS's drain (NG) below, MP2 and MP1 source above
+    "diode_gate",
+    "diode",          # MP1's drain (NG); the input inverter's AN drain in the LV band
+    "inverter_gate",
+    "inverter_source",
+)
+X = {name: round(template.SITE * (index + 1), 3) for index, name in enumerate(COLUMNS)}
+
+# A and AN are carried as poly from C2 past the PMOS band and the tie row, as in LS_DCVSL_X1.
+POLY_BELOW_PMOS = 0.02
+POLY_INTO_C2 = 0.2
+
+# X's Via1 place, on Metal1 track 1.68 and the second Metal2 track
+OUTPUT_PIN_LEVEL = 4 * template.TRACK
+
+
+def build(folder=None):
+    layout = common.new_layout(NAME)
+    found = common.devices(NAME, folder) if folder else common.devices(NAME)
+    common.check_fingers(NAME, found, FINGERS)
+    width = common.widths(found)
+
+    # draw the HV NMOS as one chain: output stage, MN2, then MN1 in series with the feedback NMOS
+    nmos = common.strip(layout, template.HV_NMOS, [
+        Diffusion("X", X["output"]), Gate("N2", X["output_gate"], width["XMNO"]),
+        Diffusion("VSS", X["output_source"]), Gate("A", X["a"], width["XMN2"]), Diffusion("N2", X["pull_down"]),
+        Gate("A", X["keeper_gate"], width["XMN2"]), Diffusion("VSS", X["keeper_drain"]),
+        Gate("AN", X["an"], width["XMN1"]), Diffusion("NF", X["mirror_output"]),
+        Gate("X", X["feedback_gate"], width["XMNF"]), Diffusion("NG", X["reference"])])
+    join_gates(layout, nmos, "A", "below")
+
+    # draw the HV PMOS from the top of their band: output stage, keeper, then the mirror
+    output_high = common.strip(layout, template.HV_PMOS, [
+        Diffusion("X", X["output"]), Gate("N2", X["output_gate"]), Diffusion("VDDH", X["output_source"])],
+        width["XMPO"])
+    keeper = common.strip(layout, template.HV_PMOS, [
+        Diffusion("VDDH", X["pull_down"]), Gate("X", X["keeper_gate"]), Diffusion("N2", X["keeper_drain"])],
+        width["XMPK"])
+    mirror = common.strip(layout, template.HV_PMOS, [
+        Diffusion("N2", X["mirror_output"]), Gate("NG", X["feedback_gate"], width["XMP2"]),
+        Diffusion("VDDH", X["reference"]), Gate("NG", X["diode_gate"], width["XMP1"]),
+        Diffusion("NG", X["diode"])])
+
+    # draw the LV input inverter
+    inverter_low = common.strip(layout, template.LV_NMOS, [
+        Diffusion("AN", X["diode"]), Gate("A", X["inverter_gate"]), Diffusion("VSS", X["inverter_source"])],
+        width["XMNI"])
+    inverter_high = common.strip(layout, template.LV_PMOS, [
+        Diffusion("AN", X["diode"]), Gate("A", X["inverter_gate"]), Diffusion("VDD", X["inverter_source"])],
+        width["XMPI"])
+
+    # tie sources to their supplies and the HV NWell to VDDH
+    for terminal in nmos.diffusions("VSS") + inverter_low.diffusions("VSS"):
+        common.to_rail(layout, terminal, "VSS")
+    for strip in (output_high, keeper, mirror):
+        for terminal in strip.diffusions("VDDH"):
+            common.to_rail(layout, terminal, "VDDH")
+    common.to_rail(layout, inverter_high.diffusions("VDD")[0], "VDD")
+    half = template.HV_TIE_MIN_WIDTH / 2
+    middle = (X["keeper_gate"] + X["keeper_drain"]) / 2
+    template.draw_hv_tie(layout, middle - half, middle + half)
+
+    # carry A and AN up through the PMOS band and the tie row as poly
+    through_low = template.HV_PMOS.y0 - POLY_BELOW_PMOS
+    through_high = template.CHANNELS["C2"][0] + POLY_INTO_C2
+    poly = rules.get()["Gat.a"] / 2
+    for net in ("A", "AN"):
+        x = X[net.lower()]
+        layout.add("GatPoly", x - poly, through_low, x + poly, through_high, net)
+
+    # mark X on its drain column, with a tab over a Via1 place on the second Metal2 track
+    drain_low = nmos.diffusions("X")[0]
+    drain_high = output_high.diffusions("X")[0]
+    track = template.metal2_tracks(layout.width)[1]
+    tab = common.pin_box((drain_low.x0, OUTPUT_PIN_LEVEL, drain_low.x1, OUTPUT_PIN_LEVEL), track,
+                         OUTPUT_PIN_LEVEL, "x")
+    layout.port("Metal1", "X", tab, (drain_low.x0, drain_low.y1, drain_low.x1, drain_high.y0))
+
+    # route the output, the keeper and the mirror; NF needs no wire, and the second MN2 gate is joined below
+    common.route(layout, "C1", nmos.active[3], min(strip.active[1] for strip in (output_high, keeper, mirror)),
+                 common.pair([nmos], [output_high, keeper, mirror],
+                             leave={(X["keeper_gate"], "bottom"), (X["mirror_output"], "bottom")},
+                             add={X["a"]: (None, router.Pin("A", "gate", through_low)),
+                                  X["an"]: (None, router.Pin("AN", "gate", through_low))}))
+
+    # route the input and its complement between the tie row and the LV NMOS, with A's Via1 place
+    routing = common.route(layout, "C2", template.CHANNELS["C2"][0], inverter_low.active[1], common.pair(
+        [], [inverter_low], add={X["a"]: (router.Pin("A", "gate", through_high), None),
+                                 X["an"]: (router.Pin("AN", "gate", through_high), None)}), pins=["A"])
+
+    # join the inverter's gates and drains
+    common.route(layout, "C3", inverter_low.active[3], inverter_high.active[1],
+                 common.pair([inverter_low], [inverter_high]))
+
+    # mark A on its Via1 place and its trunk in C2
+    pad = routing.pads["A"]
+    trunk = next(shape for shape in routing.shapes if shape.layer == "Metal1" and shape.net == "A"
+                 and shape.x1 - shape.x0 > 1.0)
+    layout.port("Metal1", "A", (pad.x0, pad.y0, pad.x1, pad.y1), (trunk.x0, trunk.y0, trunk.x1, trunk.y1))
+    return layout
