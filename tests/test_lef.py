@@ -3,16 +3,8 @@
 import klayout.db as kdb
 import pytest
 
-from hustle import build, layers, lef, library
-
-
-def write_cell(folder, name, change=None):
-    layout = build.build(name)
-    if change:
-        change(layout)
-    path = folder / f"{name}.gds"
-    layout.write_gds(path)
-    return path
+from conftest import write_cell
+from hustle import layers, lef, library
 
 
 def test_abstract_has_every_port_and_obstructs_inner_metal(tmp_path):

@@ -2,16 +2,8 @@
 
 import pytest
 
-from hustle import build, layers, summary
-
-
-def write_cell(folder, name, change=None):
-    layout = build.build(name)
-    if change:
-        change(layout)
-    path = folder / f"{name}.gds"
-    layout.write_gds(path)
-    return path
+from conftest import write_cell
+from hustle import layers, summary
 
 
 def lines_of(text):

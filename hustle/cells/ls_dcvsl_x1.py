@@ -1,7 +1,7 @@
 """LS_DCVSL_X1 layout."""
 
-from hustle import router, rules, template
-from hustle.cells import common
+from hustle import template
+from hustle.cells import common, shifter
 from hustle.primitives.mos import Diffusion, Gate, join_gates
 
 NAME = "LS_DCVSL_X1"
@@ -25,16 +25,6 @@ COLUMNS = (
     "inverter_source",
 )
 X = {name: round(template.SITE * (index + 1), 3) for index, name in enumerate(COLUMNS)}
-
-# A and AN are carried as poly from C2 past the PMOS band and the tie row. The poly ends
-# just below the PMOS band, where C1's trunk picks it up, and 0.2 um into C2, which leaves
-# room for the contact pad of C2's trunk.
-POLY_BELOW_PMOS = 0.02
-POLY_INTO_C2 = 0.2
-
-# X's Via1 place, on Metal1 track 1.68 and the second Metal2 track
-OUTPUT_PIN_LEVEL = 4 * template.TRACK
-
 
 def build(folder=None):
     layout = common.new_layout(NAME)
@@ -79,39 +69,17 @@ def build(folder=None):
     template.draw_hv_tie(layout, middle - half, middle + half)
 
     # carry A and AN up through the PMOS band and the tie row as poly
-    through_low = template.HV_PMOS.y0 - POLY_BELOW_PMOS
-    through_high = template.CHANNELS["C2"][0] + POLY_INTO_C2
-    poly = rules.get()["Gat.a"] / 2
-    for net in ("A", "AN"):
-        x = X[net.lower()]
-        layout.add("GatPoly", x - poly, through_low, x + poly, through_high, net)
+    inputs = {"A": X["a"], "AN": X["an"]}
+    arriving = shifter.carry_inputs(layout, inputs)
 
-    # mark X on its drain column, with a tab over a Via1 place on the second Metal2 track
-    drain_low = nmos.diffusions("X")[0]
-    drain_high = output_high.diffusions("X")[0]
-    track = template.metal2_tracks(layout.width)[1]
-    tab = common.pin_box((drain_low.x0, OUTPUT_PIN_LEVEL, drain_low.x1, OUTPUT_PIN_LEVEL), track,
-                         OUTPUT_PIN_LEVEL, "x")
-    layout.port("Metal1", "X", tab, (drain_low.x0, drain_low.y1, drain_low.x1, drain_high.y0))
+    # mark X on its drain column
+    shifter.output_pin(layout, nmos.diffusions("X")[0], output_high.diffusions("X")[0])
 
     # route the cross-coupled pair and the output gate; the second fingers' gates are joined below
     common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]), common.pair(
         [nmos], [output_high, loads], leave={(X["pair_left"], "bottom"), (X["pair_right"], "bottom")},
-        add={X["a"]: (None, router.Pin("A", "gate", through_low)),
-             X["an"]: (None, router.Pin("AN", "gate", through_low))}))
+        add=arriving))
 
-    # route the input and its complement between the tie row and the LV NMOS, with A's Via1 place
-    routing = common.route(layout, "C2", template.CHANNELS["C2"][0], inverter_low.active[1], common.pair(
-        [], [inverter_low], add={X["a"]: (router.Pin("A", "gate", through_high), None),
-                                 X["an"]: (router.Pin("AN", "gate", through_high), None)}), pins=["A"])
-
-    # join the inverter's gates and drains
-    common.route(layout, "C3", inverter_low.active[3], inverter_high.active[1],
-                 common.pair([inverter_low], [inverter_high]))
-
-    # mark A on its Via1 place and its trunk in C2
-    pad = routing.pads["A"]
-    trunk = next(shape for shape in routing.shapes if shape.layer == "Metal1" and shape.net == "A"
-                 and shape.x1 - shape.x0 > 1.0)
-    layout.port("Metal1", "A", (pad.x0, pad.y0, pad.x1, pad.y1), (trunk.x0, trunk.y0, trunk.x1, trunk.y1))
+    # route A and AN to the input inverter, with A's Via1 place
+    shifter.input_side(layout, inputs, inverter_low, inverter_high)
     return layout
