@@ -6,8 +6,9 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 CELLS := INV_LV_X1 LS_DCVSL_X1 LS_CM_X1 BUF_HV_X1 TAP FILL FILL3
 BLOCK_THREADS ?= 3
+WORKERS ?= $(shell nproc)
 
-.PHONY: all venv gds lef geometry views benches extract block docs test unit template signoff pending clean
+.PHONY: all venv gds lef geometry views benches extract block docs sizing test unit template signoff pending clean
 
 all: venv gds lef geometry views benches extract block docs
 
@@ -51,13 +52,17 @@ block: gds lef
 docs: venv block
 	$(PYTHON) -m hustle.docs --out build/doc --block build/block/hustle_block.figures
 
-test: unit template signoff pending
+test: unit template sizing signoff pending
 
 unit: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 template: gds
 	$(PYTHON) -m hustle.template_check $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# size the up-shifters by the thesis' sweep, each variant in its own run folder
+sizing: venv
+	$(PYTHON) -m hustle.sizing --out build/sizing --doc build/doc --workers $(WORKERS)
 
 signoff:
 	signoff run signoff/hustle.toml

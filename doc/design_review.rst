@@ -81,9 +81,11 @@ Findings of the first review
      - major
      - Sweep upward from the minimum width and take the first sign change. Accept a size only if
        it translates at ss and the first width failing at ss is at least 1.3 times the chosen one.
-     - LS_DCVSL_X1's loads (0.34 um) are the first sign change of a sweep from 0.30 um in 0.01 um
-       steps with ``signoff sim --schematic`` at tt, and 0.60 um still translates at ss in the same
-       way. The sizing study as product code is open under ``todo:study:sizing``.
+     - the sizing study (``hustle/sizing.py``, run by ``make test``, reported in
+       ``doc/sizing.rst``), which chooses LS_DCVSL_X1's loads at 0.34 um and LS_CM_X1's mirror
+       output at 0.78 um and finds both still translating at ss up to 1.3 times those widths; its
+       tests on a curve with two roots in both orders and the margin at 1.29 and 1.31 times
+       (``tests/test_sizing.py``).
    * - DR9
      - The topology table was built before sign-off had written its report, and a shifter that
        does not translate voided the run instead of being listed.
@@ -210,7 +212,9 @@ way.
        beside the first was refused and a later one overwrote the last one's deck and log.
      - minor
      - Each sizing variant runs with ``--out`` in its own run folder.
-     - not built: ``todo:study:sizing``.
+     - the sizing study in ``make test``, which runs each variant's schematics and
+       ``signoff sim`` output in a folder of its own under ``build/sizing``, eight at once on this
+       machine.
 
 Cases found on the landed cells
 -------------------------------

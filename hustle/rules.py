@@ -28,6 +28,17 @@ class Rules:
     def __contains__(self, name):
         return name.replace(".", "_") in self._values
 
+    def size(self, key):
+        """A device size such as 'pmosHV_minW', which the kit gives with its unit ('0.30u'), in um."""
+        if key not in self._values:
+            raise RuleError(f"{key} is not in {self.source}")
+        text = str(self._values[key]).strip()
+        scale = {"u": 1.0, "n": 1e-3}.get(text[-1:])
+        try:
+            return round(float(text[:-1]) * scale, 6) if scale else float(text) * 1e6
+        except ValueError:
+            raise RuleError(f"{key} in {self.source} is not a size: {text!r}") from None
+
 
 def load(kit_name=kit.KIT, path=None):
     """Read techParams from the kit's tech JSON, or from path when given."""

@@ -68,3 +68,22 @@ def test_unknown_layer_fails():
 def test_layer_map_of_unknown_kit_fails():
     with pytest.raises(layers.LayerError, match="nokit"):
         layers.load("nokit")
+
+
+@pytest.mark.parametrize("text, size", [("0.30u", 0.30), ("300n", 0.30), ("3e-7", 0.30)])
+def test_sizes_are_read_in_um(tmp_path, text, size):
+    path = tmp_path / "tech.json"
+    path.write_text(json.dumps({"techParams": {"pmosHV_minW": text}}))
+    assert rules.load(path=path).size("pmosHV_minW") == pytest.approx(size)
+
+
+def test_kit_minimum_hv_pmos_width():
+    assert rules.load().size("pmosHV_minW") == pytest.approx(0.30)
+
+
+@pytest.mark.parametrize("values, says", [({"pmosHV_minW": "wideu"}, "not a size"), ({}, "is not in")])
+def test_odd_or_missing_size_fails(tmp_path, values, says):
+    path = tmp_path / "tech.json"
+    path.write_text(json.dumps({"techParams": values}))
+    with pytest.raises(rules.RuleError, match=says):
+        rules.load(path=path).size("pmosHV_minW")

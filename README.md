@@ -8,7 +8,7 @@ You need two commands, run from the repository's root:
 
 ```
 make        # creates .venv from PyPI if missing, then builds GDS, LEF, geometry summaries, views, extractions and the routed block
-make test   # unit tests, the template check, signoff run signoff/hustle.toml, then the open items
+make test   # unit tests, the template check, the sizing study, signoff run signoff/hustle.toml, then the open items
 ```
 
 `make` writes everything it builds under `build/`. Layouts, extractions and waveforms are never committed.
@@ -43,4 +43,4 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `block/` | the routed block: its netlist, SDC, OpenROAD flow (`make block`) and the script that merges its GDS, described in [doc/block.rst](doc/block.rst) |
 | `signoff/` | `hustle.toml`, the locked `hustle.limits.toml`, and `pending` |
 | `tests/` | pytest tests, with `cases/` (inputs the project writes) and `faults/` (deliberate test bugs as patches); files taken from elsewhere will go in `fixtures/`, which holds none yet |
-| `doc/` | the generated template and block figures, and the design review |
+| `doc/` | the generated template, block figures and sizing study, and the design review |
