@@ -8,7 +8,7 @@ CELLS := INV_LV_X1 LS_DCVSL_X1 LS_CM_X1 BUF_HV_X1 TAP FILL FILL3
 BLOCK_THREADS ?= 3
 WORKERS ?= $(shell nproc)
 
-.PHONY: all venv gds lef geometry views benches extract block docs sizing test unit template signoff pending clean
+.PHONY: all venv gds lef geometry views benches extract block docs sizing test unit template signoff results pending clean
 
 all: venv gds lef geometry views benches extract block docs
 
@@ -37,7 +37,7 @@ views: venv
 
 # write the generated benches into build/ for comparison with the committed ones
 benches: venv
-	$(PYTHON) -m hustle.benches --out build/benches
+	$(PYTHON) -m hustle.benches --out build/benches --record build/record/hustle.record.toml
 
 extract: gds lef
 	signoff extract signoff/hustle.toml $(CELLS)
@@ -52,7 +52,7 @@ block: gds lef
 docs: venv block
 	$(PYTHON) -m hustle.docs --out build/doc --block build/block/hustle_block.figures
 
-test: unit template sizing signoff pending
+test: unit template sizing signoff results pending
 
 unit: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -66,6 +66,10 @@ sizing: venv
 
 signoff:
 	signoff run signoff/hustle.toml
+
+# build the topology table from the report that signoff run has just written
+results: venv
+	$(PYTHON) -m hustle.report --report build/signoff/hustle/report.json --out build/results --workers $(WORKERS)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -75,7 +75,9 @@ Findings of the first review
        sg13g2_LevelUp.
      - major
      - The LevelUp reference is measured on the kit's I/O schematic and marked schematic-only.
-     - not built: ``todo:study:topology``.
+     - the ref_levelup bench, which ``hustle/reference.py`` runs as a signoff command on the kit's
+       I/O netlist with signoff's header and the driver's netlist; the topology table, which marks
+       LevelUp schematic-only in every table (``tests/test_report.py``).
    * - DR8
      - The PMOS sweep found two balance points for a DCVSL, and the upper one does not switch at ss.
      - major
@@ -93,8 +95,9 @@ Findings of the first review
      - The table is built by ``make test`` after ``signoff run``. Benches print ``translates`` and
        list their delays under ``may_fail``.
      - the ls_dcvsl_x1 bench's ``may_fail`` and a stand-in that never switches
-       (``tests/test_benches.py``). The table, the ranking and ``misses.csv`` are open under
-       ``todo:study:topology`` and ``todo:liberty``.
+       (``tests/test_benches.py``); the topology table, built by ``make test`` after ``signoff
+       run`` from its report, with tests on a miss left out of best and worst with and without its
+       pending row (``tests/test_report.py``). ``misses.csv`` is open under ``todo:liberty``.
    * - DR10
      - The lowest VDDL followed the bench's period, not the circuit.
      - major

@@ -135,8 +135,11 @@ def bench_decks():
 
 
 def bench_cells(entry, folder=ROOT / "cells"):
-    """The schematics that a generated bench instantiates: its driver and the cell under test."""
-    paths = [Path(folder) / f"{cell}.spice" for cell in dict.fromkeys(["INV_LV_X1", entry.cell])]
+    """The schematics that a generated bench instantiates: its driver and the cell under test, a kit cell's from the kit."""
+    if entry.kit_netlist:
+        paths = [Path(folder) / "INV_LV_X1.spice", Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / entry.kit_netlist]
+    else:
+        paths = [Path(folder) / f"{cell}.spice" for cell in dict.fromkeys(["INV_LV_X1", entry.cell])]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
         raise BenchError(f"the {entry.name} bench needs {missing}, which do not exist")
@@ -490,7 +493,7 @@ def gate_operating_points(entry, deck, folder, cells):
     return points, nets
 
 
-@pytest.mark.parametrize("bench", sorted(GENERATED))
+@pytest.mark.parametrize("bench", sorted(name for name, entry in GENERATED.items() if not entry.kit_netlist))
 def test_gate_nodes_sit_at_a_rail(tmp_path, bench):
     entry = GENERATED[bench]
     points, nets = gate_operating_points(entry, ROOT / f"benches/{bench}.sp", tmp_path, bench_cells(entry))
