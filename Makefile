@@ -4,11 +4,11 @@ PYTHON := .venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PYTHONDONTWRITEBYTECODE := 1
 
-CELLS := INV_LV_X1 LS_DCVSL_X1 LS_CM_X1 BUF_HV_X1 TAP FILL FILL3
+CELLS := INV_LV_X1 LS_DCVSL_X1 LS_CM_X1 ISO_AND_X1 BUF_HV_X1 TAP FILL FILL3
 BLOCK_THREADS ?= 3
 WORKERS ?= $(shell nproc)
 
-.PHONY: all venv gds lef geometry views benches extract block docs sizing test unit template signoff results pending clean
+.PHONY: all venv gds lef geometry views benches extract block docs equivalence sizing test unit template signoff results pending clean
 
 all: venv gds lef geometry views benches extract block docs
 
@@ -52,13 +52,17 @@ block: gds lef
 docs: venv block
 	$(PYTHON) -m hustle.docs --out build/doc --block build/block/hustle_block.figures
 
-test: unit template sizing signoff results pending
+test: unit template equivalence sizing signoff results pending
 
 unit: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 template: gds
 	$(PYTHON) -m hustle.template_check $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
+
+# prove each logic cell's Verilog model against a switch-level model of its schematic
+equivalence: venv
+	$(PYTHON) -m hustle.equivalence --out build/equivalence
 
 # size the up-shifters by the thesis' sweep, each variant in its own run folder
 sizing: venv

@@ -59,8 +59,13 @@ Findings of the first review
      - major
      - Devices marked ``$ ratioed`` in the schematic become ``rpmos`` in the switch-level model.
        LS_DCVSL_X1 marks XMP1 and XMP2, and LS_CM_X1 marks its mirror (XMP1, XMP2) and its keeper
-       (XMPK).
-     - not built: ``todo:equivalence``.
+       (XMPK). Icarus 13 has no ``trireg``, so every net that drives a gate gets a weak keeper in
+       the model, and LS_CM_X1's diode-connected XMP1 is written as an always-on ``rpmos``,
+       because a switch gated by its own x node never leaves x.
+     - the Icarus equivalence (``hustle/equivalence.py``, ``make equivalence`` in ``make test``)
+       on INV_LV_X1, LS_DCVSL_X1, LS_CM_X1, BUF_HV_X1 and ISO_AND_X1; its case of LS_DCVSL_X1
+       without its ratioed marks, which gives x (``tests/test_equivalence.py``); the fault
+       iso_and_swap in ``signoff run``.
    * - DR6
      - Energy taken over a whole input cycle counted a current-mirror shifter's bias current, and
        counted it again in leakage.
@@ -146,7 +151,14 @@ Cases of the second review
        settled, with a limit on VDDH power and a check of X. An ngspice probe of LS_DCVSL_X1's
        schematic alone, with VDDH at 3.3 V and VDD ramped to 0 V and held for 10 us, showed the
        latch keeping its state at tt and ss with at most 43 pA from VDDH.
-     - not built: ``todo:bench:isolation_vdd_off``.
+     - the isolation bench in ``signoff run``, in which LS_DCVSL_X1 and LS_CM_X1 each drive
+       ISO_AND_X1 with ISO high from either input state. X stays low in every chain at tt and ss.
+       LS_CM_X1 settles at 0.002 nW (tt) and 0.23 nW (ss). LS_DCVSL_X1 powered down with A high
+       settles at 3325 nW (tt) and 30666 nW (ss), because its N1 has nothing driving it with VDD
+       off and comes to rest near 0.7 V, which turns XMNO partly on. Those rows are listed misses in
+       ``signoff/pending``; a 1 ms transient of the schematic had N1 still within 0.1 V of VSS, so
+       the 43 pA of the probe was the state before that. ISO_OR_X1 and LSEN_X1 are open under
+       ``todo:bench:isolation_vdd_off``.
    * - RC4
      - LS_BOOST_X1's cap_cmim sits between Metal5 and TopMetal1, which the template's Metal1 and
        GatPoly wiring cannot reach, and the block's Metal4 VDDH straps could short a boost node.
@@ -208,8 +220,8 @@ way.
        its series NMOS is off and a mid-rail A draws nothing.
      - every bench takes leak_nw from an operating point in each state and prints leak_high_nw and
        leak_low_nw beside it (``hustle/benches.py``), with the leakage hand check on a stand-in of
-       known currents (``tests/test_benches.py``). The isolation bench and ISO_AND_X1 are open
-       under ``todo:bench:isolation_vdd_off`` and ``todo:ISO_AND_X1``.
+       known currents (``tests/test_benches.py``); the isolation bench takes VDDH power the same
+       way with VDD at 0 V. ISO_AND_X1 is the NAND form, and its schematic passes the equivalence.
    * - DR15
      - ``signoff sim`` writes every variant of a bench to one folder, so a second variant run
        beside the first was refused and a later one overwrote the last one's deck and log.

@@ -218,10 +218,107 @@ def record_rows():
     return "\n".join(lines) + "\n"
 
 
+# Isolation with VDD off
+
+ISOLATION = "isolation"
+ISOLATION_CELL = "ISO_AND_X1"
+ISOLATED = ("LS_DCVSL_X1", "LS_CM_X1")
+
+# VDD and the driver's input fall from 5 ns to 6 ns, and each chain's nodes are kept at 199 ns
+POWER_DOWN = ("5n", "6n")
+KEPT_AT = "199n"
+
+
+def instance(name, cell, nodes, folder):
+    """An instance line with the cell's ports, in its schematic's order, taken from nodes."""
+    ports, devices = schematic.read(cell, folder)
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"no bench node for {cell}'s ports {', '.join(missing)}")
+    inner = sorted({net for device in devices.values()
+                    for net in (device.drain, device.gate, device.source, device.bulk)} - set(ports))
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}", [f"{name.lower()}.{net.lower()}" for net in inner]
+
+
+def isolation_deck(folder=schematic.SCHEMATICS):
+    """Each shifter driving ISO_AND_X1 with ISO high while VDD falls to 0 V, from A high and from A low."""
+    for cell in (*ISOLATED, ISOLATION_CELL):
+        if not (Path(folder) / f"{cell}.spice").is_file():
+            raise BenchError(f"{Path(folder) / cell}.spice does not exist, and the isolation bench instantiates it")
+    lines = [
+        f"{ISOLATION_CELL} testbench: X held low and VDDH power with VDD off, behind each up-shifter",
+        GENERATED,
+        "",
+        "* Corner defaults for a run by hand; signoff sets its own after these",
+        ".param vdd=1.2 vddh=3.3",
+        ".param cload=10f",
+        "",
+        "* The 1.2 V domain, with its input, falls to 0 V while VDDH stays up; state_on is 0 in the operating point",
+        ".param state_on=1",
+        f"Vdd vdd 0 dc {{state_on*vdd}} pwl(0 {{vdd}} {POWER_DOWN[0]} {{vdd}} {POWER_DOWN[1]} 0)",
+        "Vdriveh vddh_drive 0 {vddh}",
+    ]
+    chains, probes = [], {}
+    for cell in ISOLATED:
+        for state in ("high", "low"):
+            chain = f"{cell.lower().replace('ls_', '').replace('_x1', '')}_{state}"
+            chains.append((cell, state, chain))
+            start = "0" if state == "high" else "{vdd}"
+            shifter, shifter_nets = instance(f"Xshift_{chain}", cell,
+                                             {"A": f"a_{chain}", "X": f"h_{chain}", "VDD": "vdd",
+                                              "VDDH": f"vddh_{chain}", "VSS": "0"}, folder)
+            isolation, isolation_nets = instance(f"Xiso_{chain}", ISOLATION_CELL,
+                                                 {"A": f"h_{chain}", "ISO": f"vddh_{chain}", "X": f"x_{chain}",
+                                                  "VDD": "vdd", "VDDH": f"vddh_{chain}", "VSS": "0"}, folder)
+            lines += [
+                "",
+                f"* {cell} powered down with A {state}, on a VDDH supply of its own",
+                f"Vh_{chain} vddh_{chain} 0 {{vddh}}",
+                f"Vin_{chain} in_{chain} 0 dc 0 pwl(0 {start} {POWER_DOWN[0]} {start} {POWER_DOWN[1]} 0)",
+                f"Xdriver_{chain} in_{chain} a_{chain} vdd vddh_drive 0 INV_LV_X1",
+                shifter,
+                isolation,
+                f"Cload_{chain} x_{chain} 0 {{cload}}",
+            ]
+            for node in [f"a_{chain}", f"h_{chain}", f"x_{chain}", *shifter_nets, *isolation_nets]:
+                probes[node.replace(".", "_")] = f"v({node})"
+
+    lines += ["", ".param " + " ".join(f"state_{name}=0" for name in probes),
+              "", "* Start the operating point from the state that the transient left",
+              ".nodeset " + " ".join(f"{probe}={{state_{name}}}" for name, probe in probes.items())]
+    lines += ["", ".control", "set num_threads=1", "",
+              "* Run the transient from here, as the other benches do", "tran 10p 200n", "set transient = $curplot",
+              "", "* Keep X's highest value after VDD has fallen, and every node at the end"]
+    for _, _, chain in chains:
+        lines.append(f"meas tran peak_{chain} max v(x_{chain}) from={POWER_DOWN[1]} to=200n")
+    lines += [f"meas tran kept_{name} find {probe} at={KEPT_AT}" for name, probe in probes.items()]
+    lines += [f'set peak_{chain} = "$&peak_{chain}"' for _, _, chain in chains]
+    lines += [f'set kept_{name} = "$&kept_{name}"' for name in probes]
+    lines += ["", "* Settle with VDD at 0 V from that state", "alterparam state_on=0"]
+    lines += [f"alterparam state_{name}=$kept_{name}" for name in probes]
+    lines += ["reset", "op", "", "* VDDH power of each chain, and whether X stayed low in the transient and stays low"]
+    for _, _, chain in chains:
+        lines += [f"let {chain}_vddh_nw = -v(vddh_{chain})*i(vh_{chain})*1e9",
+                  f"let {chain}_x_low = ($peak_{chain} le 0.1*v(vddh_{chain})) * (v(x_{chain}) le 0.1*v(vddh_{chain}))"]
+    for cell in ISOLATED:
+        high, low = (f"{cell.lower().replace('ls_', '').replace('_x1', '')}_{state}" for state in ("high", "low"))
+        name = cell.lower()
+        lines += [f"let {name}_vddh_nw = ({high}_vddh_nw + {low}_vddh_nw + abs({high}_vddh_nw - {low}_vddh_nw))/2",
+                  f"let {name}_x_low = {high}_x_low * {low}_x_low"]
+    printed = [f"{chain}_vddh_nw {chain}_x_low" for _, _, chain in chains]
+    printed += [f"{cell.lower()}_vddh_nw {cell.lower()}_x_low" for cell in ISOLATED]
+    lines += ["print " + " ".join(printed), "",
+              "* Stop here, because batch mode would otherwise run the last analysis again and print all of it",
+              "quit", ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
 def write(out=FOLDER, names=None, folder=schematic.SCHEMATICS):
     """Write the named benches (default: all), or none if one cannot be written."""
-    chosen = BENCHES if not names else [bench(name) for name in names]
+    chosen = BENCHES if not names else [bench(name) for name in names if name != ISOLATION]
     texts = {entry.name: deck(entry, folder) for entry in chosen}
+    if not names or ISOLATION in names:
+        texts[ISOLATION] = isolation_deck(folder)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     paths = []
@@ -256,3 +353,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+

@@ -254,6 +254,16 @@ def check_cell(cell):
     cell_functions(cell)
     if cell.level_shifter:
         shift_direction(cell)
+    if cell.isolation:
+        isolation_enable(cell)
+
+
+def isolation_enable(cell):
+    for pin in cell.pins:
+        if pin.name == cell.isolation_enable and pin.direction == "input":
+            return pin
+    raise LibertyError(f"{cell.name} names {cell.isolation_enable!r} as its isolation enable, "
+                       f"which is not an input pin")
 
 
 def shift_direction(cell):
@@ -337,6 +347,10 @@ def cell_lines(cell, corners):
             f"    output_voltage_range {high if kind == 'LH' else low};",
         ]
 
+    # Describe the isolation cell
+    if cell.isolation:
+        lines.append("    is_isolation_cell : true;")
+
     # Add supplies
     for supply in library.SUPPLIES:
         kind = "primary_ground" if supply == "VSS" else "primary_power"
@@ -348,6 +362,8 @@ def cell_lines(cell, corners):
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
         if cell.level_shifter and pin.direction == "input":
             lines.append("      level_shifter_data_pin : true;")
+        if cell.isolation and pin.name == cell.isolation_enable:
+            lines.append("      isolation_cell_enable_pin : true;")
         if pin.name in cell.functions:
             lines.append(f"      function : \"{cell.functions[pin.name]}\";")
         lines += [f"      related_power_pin : {pin.supply};", "      related_ground_pin : VSS;", "    }"]

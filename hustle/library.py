@@ -20,6 +20,7 @@ class Cell:
     pins: tuple = ()
     functions: dict = field(default_factory=dict)
     level_shifter: bool = False
+    isolation_enable: str = ""
     about: str = ""
 
     @property
@@ -29,6 +30,11 @@ class Cell:
     @property
     def area(self):
         return round(self.width * template.HEIGHT, 4)
+
+    @property
+    def isolation(self):
+        """Whether the cell clamps its output while its enable pin is asserted."""
+        return bool(self.isolation_enable)
 
     @property
     def ports(self):
@@ -55,6 +61,10 @@ CELLS = [
          (Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
          {"X": "A"}, level_shifter=True,
          about="1.2 V to 3.3 V shifter with a current mirror whose reference branch is cut once X has switched"),
+    Cell("ISO_AND_X1", 10, "logic",
+         (Pin("A", "input", "VDDH"), Pin("ISO", "input", "VDDH"), Pin("X", "output", "VDDH")),
+         {"X": "A & !ISO"}, isolation_enable="ISO",
+         about="isolation on the 3.3 V supply that holds X low while ISO is high"),
     Cell("BUF_HV_X1", 7, "logic",
          (Pin("A", "input", "VDDH"), Pin("X", "output", "VDDH")),
          {"X": "A"}, about="buffer on the 3.3 V supply for a 10 fF load"),

@@ -91,6 +91,8 @@ def read(cell, folder=SCHEMATICS):
             raise SchematicError(f"{path}: cannot read the line {line!r}")
     if ports is None:
         raise SchematicError(f"{path} has no .subckt {cell}")
+    if inside:
+        raise SchematicError(f"{path}: .subckt {cell} has no .ends")
     unknown = ratioed - set(devices)
     if unknown:
         raise SchematicError(f"{path}: ratioed names unknown devices {sorted(unknown)}")

@@ -192,8 +192,10 @@ def size(study, workers, root, low, high):
         except SizingError:
             return any(not point.translates for point in points)
 
+    # Batches run past the deciding width, so only the widths up to it are kept, whatever the worker count.
     typical = sweep(study, "tt", widths(low, high), found_or_stuck, workers, root / "sweep")
     chosen, swept = first_sign_change(typical)
+    swept = [point for point in swept if point.width <= chosen.width]
 
     # slow corner from the chosen width to the first width at least MARGIN times it
     ceiling = math.ceil(MARGIN * chosen.width / STEP - 1e-9) * STEP
@@ -201,6 +203,7 @@ def size(study, workers, root, low, high):
                  workers, root / "sweep")
     failures = [point.width for point in sorted(slow, key=lambda point: point.width) if not point.translates]
     first_failure = failures[0] if failures else None
+    slow = [point for point in slow if first_failure is None or point.width <= first_failure]
     if not accepted(chosen.width, first_failure):
         raise SizingError(f"{study.bench}: {chosen.width:.2f} um is refused, because {first_failure:.2f} um does not "
                           f"translate at ss, less than {MARGIN} times it")
@@ -216,7 +219,7 @@ def size(study, workers, root, low, high):
     extracted = {corner: simulate(study, chosen.width, corner, root / f"extracted_{corner}", schematic_run=False)
                  for corner in ("tt", "ss")}
     return {"study": study, "chosen": chosen, "typical": swept, "slow": slow, "first_failure": first_failure,
-            "check": again, "extracted": extracted, "runs": len(typical) + len(slow) + 4}
+            "check": again, "extracted": extracted, "runs": len(swept) + len(slow) + 4}
 
 
 # Reports
@@ -284,6 +287,10 @@ def document(results, low):
         "",
         table(["cell", "swept", "chosen um", "schematic um", "tp tt ps", "at ss", "extracted tp tt ps",
                "extracted tp ss ps", "runs"], rows),
+        "",
+        "The runs column counts the widths up to each decision, the two reruns and the two extracted runs.",
+        "Workers simulate a batch of widths at a time, so a few more widths may run past a decision, and",
+        "they are left out here and in the swept curves.",
     ] + curves + [""]
     return "\n".join(text)
 

@@ -43,6 +43,36 @@ def test_buffer_refuses_a_thin_oxide_device(tmp_path):
         build.build("BUF_HV_X1", tmp_path)
 
 
+def isolation_copy(tmp_path, old, new):
+    shutil.copy(schematic.SCHEMATICS / "ISO_AND_X1.spice", tmp_path)
+    path = tmp_path / "ISO_AND_X1.spice"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_isolation_cell_refuses_a_finger_count_it_does_not_draw(tmp_path):
+    isolation_copy(tmp_path, "w=1.20u l=0.45u ng=1 m=1", "w=1.20u l=0.45u ng=1 m=2")
+    print("building ISO_AND_X1 with a two-finger output PMOS")
+    with pytest.raises(CellError, match="XMPO has 2 fingers"):
+        build.build("ISO_AND_X1", tmp_path)
+
+
+def test_isolation_cell_refuses_a_thin_oxide_device(tmp_path):
+    isolation_copy(tmp_path, "XN ISON N1 VSS sg13_hv_nmos w=0.80u l=0.45u",
+                   "XN ISON N1 VSS sg13_lv_nmos w=0.80u l=0.13u")
+    print("building ISO_AND_X1 with a thin-oxide series NMOS")
+    with pytest.raises(CellError, match="XMNE is sg13_lv_nmos"):
+        build.build("ISO_AND_X1", tmp_path)
+
+
+def test_isolation_cell_refuses_a_schematic_without_the_series_nmos(tmp_path):
+    isolation_copy(tmp_path, "XMNE XN ISON N1 VSS", "* XMNE XN ISON N1 VSS")
+    print("building ISO_AND_X1 without XMNE")
+    with pytest.raises(CellError, match="has no XMNE"):
+        build.build("ISO_AND_X1", tmp_path)
+
+
 def test_finger_wider_than_its_band_is_refused(tmp_path):
     shutil.copy(schematic.SCHEMATICS / "INV_LV_X1.spice", tmp_path)
     path = tmp_path / "INV_LV_X1.spice"

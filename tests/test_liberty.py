@@ -153,6 +153,33 @@ def test_level_shifter_attributes(built):
     assert "is_level_shifter" not in cell_text(text, "INV_LV_X1")
 
 
+def test_isolation_attributes(built):
+    for path in built:
+        text = path.read_text()
+        body = cell_text(text, "ISO_AND_X1")
+        print(f"checking the isolation attributes in {path.name}")
+        assert "is_isolation_cell : true;" in body
+        assert re.search(r"pin \(ISO\) \{\s*direction : input;\s*isolation_cell_enable_pin : true;", body)
+        assert body.count("isolation_cell_enable_pin") == 1
+        for pin in ("A", "ISO", "X"):
+            match = re.search(rf"pin \({pin}\) \{{(.*?)\}}", body, re.DOTALL)
+            assert "related_power_pin : VDDH;" in match.group(1)
+        assert "is_level_shifter" not in body
+        for cell in library.CELLS:
+            if cell.name != "ISO_AND_X1":
+                assert "isolation" not in cell_text(text, cell.name), cell.name
+
+
+def test_isolation_enable_must_be_an_input():
+    for enable in ("X", "EN"):
+        cell = Cell("CLAMP_X1", 4, "logic",
+                    (Pin("A", "input", "VDDH"), Pin("ISO", "input", "VDDH"), Pin("X", "output", "VDDH")),
+                    {"X": "A & !ISO"}, isolation_enable=enable)
+        print(f"marking {enable} as the isolation enable")
+        with pytest.raises(liberty.LibertyError, match=f"CLAMP_X1 names '{enable}' as its isolation enable"):
+            liberty.check_cell(cell)
+
+
 def test_down_shifter_swaps_ranges():
     cell = Cell("DOWN_X1", 8, "logic", (Pin("A", "input", "VDDH"), Pin("X", "output", "VDD")),
                 {"X": "A"}, level_shifter=True)

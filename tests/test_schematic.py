@@ -58,3 +58,8 @@ def test_stray_line_inside_subcircuit_fails(tmp_path):
     text = GOOD.replace(".ends", "R1 A X 1k\n.ends")
     with pytest.raises(schematic.SchematicError, match="cannot read the line"):
         schematic.read("TEST", write(tmp_path, text))
+
+
+def test_subcircuit_without_its_end_fails(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="has no .ends"):
+        schematic.read("TEST", write(tmp_path, GOOD.replace(".ends\n", "")))

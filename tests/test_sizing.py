@@ -117,3 +117,22 @@ def test_variant_sets_only_the_swept_widths(tmp_path):
 def test_variant_of_a_device_the_cell_lacks_fails(tmp_path):
     with pytest.raises(SizingError, match="has no XMQ9"):
         sizing.variant(sizing.Study("ls_cm_x1", "LS_CM_X1", ("XMQ9",)), 0.5, tmp_path)
+
+
+# worker count
+
+def synthetic(study, width, corner, folder, schematic_run=True):
+    """A curve whose balance lies at 0.34 um and which stops translating at ss from 0.60 um."""
+    return Point(width, 400 + 100 * (width - 0.335), 400.0, not (corner == "ss" and width >= 0.60))
+
+
+@pytest.mark.parametrize("workers", [2, 3, 8])
+def test_document_does_not_depend_on_the_worker_count(tmp_path, monkeypatch, workers):
+    monkeypatch.setattr(sizing, "simulate", synthetic)
+    study = sizing.STUDIES[0]
+    result = sizing.size(study, workers, tmp_path, 0.30, 1.20)
+    text = sizing.document([result], 0.30)
+    reference = sizing.document([sizing.size(study, 1, tmp_path / "one", 0.30, 1.20)], 0.30)
+    print(f"{workers} workers: chosen {result['chosen'].width} um, {result['runs']} runs")
+    assert result["chosen"].width == 0.34
+    assert text == reference

@@ -1,0 +1,5 @@
+* INV_LV_X1 schematic without the VDDH port
+.subckt INV_LV_X1 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+.ends
