@@ -22,13 +22,7 @@ def column(index):
 
 
 def build(folder=None):
-    layout = common.new_layout(NAME)
-    found = common.devices(NAME, folder) if folder else common.devices(NAME)
-    common.check_fingers(NAME, found, FINGERS)
-    for name, device in found.items():
-        if not device.model.startswith("sg13_hv"):
-            raise common.CellError(f"{NAME}: {name} is {device.model}, the floorplan draws sg13_hv devices")
-    width = common.widths(found)
+    layout, width = common.begin(NAME, folder, FINGERS, "hv")
     x = [column(index) for index in range(7)]
 
     # draw both stages' NMOS as one strip sharing the source

@@ -47,6 +47,21 @@ def strip(layout, band, slots, width=None):
     return draw_strip(layout, kind, flavour, width, slots, band.edge, band.align)
 
 
+def begin(name, folder, fingers, flavour=None):
+    """A cell's frame and the finger widths of its schematic's devices, held to the floorplan's fingers.
+
+    With flavour ('hv' or 'lv'), every device must be of that oxide.
+    """
+    layout = new_layout(name)
+    found = devices(name, folder) if folder else devices(name)
+    check_fingers(name, found, fingers)
+    if flavour is not None:
+        for device_name, device in found.items():
+            if not device.model.startswith(f"sg13_{flavour}"):
+                raise CellError(f"{name}: {device_name} is {device.model}, the floorplan draws sg13_{flavour} devices")
+    return layout, widths(found)
+
+
 def check_fingers(name, found, fingers):
     """Refuse a schematic whose devices differ from the fingers that the floorplan draws."""
     for device, count in fingers.items():

@@ -27,10 +27,7 @@ HV_TIE_X = 0.82
 
 
 def build(folder=None):
-    layout = common.new_layout(NAME)
-    found = common.devices(NAME, folder) if folder else common.devices(NAME)
-    common.check_fingers(NAME, found, FINGERS)
-    width = common.widths(found)
+    layout, width = common.begin(NAME, folder, FINGERS)
 
     # draw the two transistors
     lower = common.strip(layout, template.LV_NMOS,

@@ -51,13 +51,7 @@ PIN_LEVEL = 4 * template.TRACK
 
 
 def build(folder=None):
-    layout = common.new_layout(NAME)
-    found = common.devices(NAME, folder) if folder else common.devices(NAME)
-    common.check_fingers(NAME, found, FINGERS)
-    for name, device in found.items():
-        if not device.model.startswith("sg13_hv"):
-            raise common.CellError(f"{NAME}: {name} is {device.model}, the floorplan draws sg13_hv devices")
-    width = common.widths(found)
+    layout, width = common.begin(NAME, folder, FINGERS, "hv")
 
     # draw the output NMOS and the series pair as one chain sharing the source
     chain = common.strip(layout, template.HV_NMOS, [

@@ -27,10 +27,7 @@ COLUMNS = (
 X = {name: round(template.SITE * (index + 1), 3) for index, name in enumerate(COLUMNS)}
 
 def build(folder=None):
-    layout = common.new_layout(NAME)
-    found = common.devices(NAME, folder) if folder else common.devices(NAME)
-    common.check_fingers(NAME, found, FINGERS)
-    width = common.widths(found)
+    layout, width = common.begin(NAME, folder, FINGERS)
 
     # draw the HV NMOS as one chain: output stage, MN1 and MN2 sharing their sources
     nmos = common.strip(layout, template.HV_NMOS, [
@@ -51,12 +48,8 @@ def build(folder=None):
         Gate("N1", X["pair_right"], width["XMP2"]), Diffusion("N2", X["n2"])])
 
     # draw the LV input inverter
-    inverter_low = common.strip(layout, template.LV_NMOS, [
-        Diffusion("AN", X["an"]), Gate("A", X["inverter_gate"]), Diffusion("VSS", X["inverter_source"])],
-        width["XMNI"])
-    inverter_high = common.strip(layout, template.LV_PMOS, [
-        Diffusion("AN", X["an"]), Gate("A", X["inverter_gate"]), Diffusion("VDD", X["inverter_source"])],
-        width["XMPI"])
+    inverter_low, inverter_high = shifter.input_inverter(layout, X["an"], X["inverter_gate"],
+                                                         X["inverter_source"], width)
 
     # tie sources to their supplies and the HV NWell to VDDH
     for terminal in nmos.diffusions("VSS") + inverter_low.diffusions("VSS"):

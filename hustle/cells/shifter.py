@@ -2,6 +2,7 @@
 
 from hustle import router, rules, template
 from hustle.cells import common
+from hustle.primitives.mos import Diffusion, Gate
 
 # A and AN are carried as poly from C2 past the PMOS band and the tie row. The poly ends
 # just below the PMOS band, where C1's trunk picks it up, and 0.2 um into C2, which leaves
@@ -13,6 +14,15 @@ THROUGH_HIGH = template.CHANNELS["C2"][0] + POLY_INTO_C2
 
 # X's Via1 place, on Metal1 track 1.68 and the second Metal2 track
 OUTPUT_PIN_LEVEL = 4 * template.TRACK
+
+
+def input_inverter(layout, drain, gate, source, width):
+    """Draw the LV inverter that makes AN from A, its drain, gate and source in those columns."""
+    low = common.strip(layout, template.LV_NMOS,
+                       [Diffusion("AN", drain), Gate("A", gate), Diffusion("VSS", source)], width["XMNI"])
+    high = common.strip(layout, template.LV_PMOS,
+                        [Diffusion("AN", drain), Gate("A", gate), Diffusion("VDD", source)], width["XMPI"])
+    return low, high
 
 
 def carry_inputs(layout, columns):
