@@ -7,7 +7,8 @@ from pathlib import Path
 from hustle import rules, template
 
 
-def _table(headers, rows):
+def table(headers, rows):
+    """A simple reStructuredText table."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(headers, widths)).rstrip(), rule]
@@ -44,7 +45,7 @@ def template_rst():
         "Every HUSTLE cell is drawn on one template, so that any two cells abut in any flip and rows",
         "share their rails. All numbers are in um, with y measured from the cell's bottom edge.",
         "",
-        _table(["item", "value"], grid),
+        table(["item", "value"], grid),
         "",
         "Bands",
         "-----",
@@ -60,14 +61,14 @@ def template_rst():
         "these joins by the shapes' connectivity, because lvs cannot see a loose tie in a cell whose",
         "well holds no device.",
         "",
-        _table(["band", "layer", "y range", "note"], bands),
+        table(["band", "layer", "y range", "note"], bands),
         "",
         "Rules at the band edges",
         "-----------------------",
         "",
         "Each distance below is drawn by the template and read against the kit's own rule value.",
         "",
-        _table(["rule", "edge", "drawn", "kit"], edges),
+        table(["rule", "edge", "drawn", "kit"], edges),
         "",
         "Wiring",
         "------",
@@ -80,7 +81,7 @@ def template_rst():
         "wire inside a cell uses Metal2. HV NWell ties are local islands, so Metal1 and GatPoly can",
         "cross their row.",
         "",
-        _table(["channel", "between", "y range"], channels),
+        table(["channel", "between", "y range"], channels),
         "",
         "Pins",
         "----",
@@ -169,9 +170,9 @@ def block_rst(figures, cells):
         "is rebuilt from that run and compared with the committed one, so it always names the",
         "current block.",
         "",
-        _table(["figure", "value"], rows),
+        table(["figure", "value"], rows),
         "",
-        _table(["cell", "placed"], sorted(cells.items())),
+        table(["cell", "placed"], sorted(cells.items())),
         "",
     ]
     return "\n".join(text)

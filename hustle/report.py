@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from hustle import kit, sizing
+from hustle import docs, kit, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/hustle.toml"
@@ -485,7 +485,7 @@ def ranking_table(corner, measured):
 
 
 def miss_table(missed):
-    return sizing.table(["cell", "corner", "pending row"],
+    return docs.table(["cell", "corner", "pending row"],
                         [(entry.label, corner, entry.pending(corner)) for entry, corner in missed])
 
 

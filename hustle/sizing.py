@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hustle import rules, schematic
+from hustle.docs import table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/hustle.toml"
@@ -232,14 +233,6 @@ def write_curve(result, path):
             for point in sorted(points, key=lambda point: point.width):
                 writer.writerow([corner, f"{point.width:.2f}", f"{point.tplh:.1f}", f"{point.tphl:.1f}",
                                  f"{point.tp:.1f}", int(point.translates)])
-
-
-def table(headers, rows):
-    widths_ = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
-    rule = "  ".join("=" * width for width in widths_)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(headers, widths_)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths_)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def held_width(study):
