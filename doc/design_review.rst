@@ -89,7 +89,7 @@ Findings of the first review
      - Sweep upward from the minimum width and take the first sign change. Accept a size only if
        it translates at ss and the first width failing at ss is at least 1.3 times the chosen one.
      - the sizing study (``hustle/sizing.py``, run by ``make test``, reported in
-       ``doc/sizing.rst``), which chooses LS_DCVSL_X1's loads at 0.34 um and LS_CM_X1's mirror
+       ``doc/sizing.rst``), which chooses LS_DCVSL_X1's loads at 0.36 um and LS_CM_X1's mirror
        output at 0.78 um and finds both still translating at ss up to 1.3 times those widths; its
        tests on a curve with two roots in both orders and the margin at 1.29 and 1.31 times
        (``tests/test_sizing.py``).
@@ -107,7 +107,10 @@ Findings of the first review
      - The lowest VDDL followed the bench's period, not the circuit.
      - major
      - The 10 ns window is part of the criterion, with 5 mV steps and bisection to 1 mV.
-     - not built: ``todo:study:vddl``.
+     - not built: ``todo:study:vddl``. The keeper screen already bisects the lowest VDDL to 1 mV
+       with the bench's 10 ns criterion (``hustle/vddl.py``, DR16), without the 5 mV steps, so a
+       narrow window in which the shifter stops translating can go unseen
+       (``todo:test:vddl_narrow_window``).
    * - DR11
      - ngspice takes about two threads a run, so a pool of one worker per core oversubscribes.
      - minor
@@ -153,11 +156,14 @@ Cases of the second review
        latch keeping its state at tt and ss with at most 43 pA from VDDH.
      - the isolation bench in ``signoff run``, in which LS_DCVSL_X1 and LS_CM_X1 each drive
        ISO_AND_X1 with ISO high from either input state. X stays low in every chain at tt and ss.
-       LS_CM_X1 settles at 0.002 nW (tt) and 0.23 nW (ss). LS_DCVSL_X1 powered down with A high
-       settles at 3325 nW (tt) and 30666 nW (ss), because its N1 has nothing driving it with VDD
-       off and comes to rest near 0.7 V, which turns XMNO partly on. Those rows are listed misses in
-       ``signoff/pending``; a 1 ms transient of the schematic had N1 still within 0.1 V of VSS, so
-       the 43 pA of the probe was the state before that. ISO_OR_X1 and LSEN_X1 are open under
+       VDDH power comes from an operating point only where each latch node of the chain lies
+       within 0.1 V of the transient's end, which the state rows hold, with a stand-in latch that
+       drifts and must fail them (``tests/test_benches.py``). The landed LS_DCVSL_X1, powered down
+       with A high, settled at 3325 nW (tt) and 30666 nW (ss), because its N1 had nothing driving
+       it with VDD off and came to rest near 0.7 V, where XMNO conducts. With its keepers (DR16) it
+       settles at 0.003 nW (tt) and 0.29 nW (ss) after extraction, and its latch nodes move less
+       than 0.01 mV from the transient's end. LS_CM_X1 draws 0.003 nW (tt) and 0.24 nW (ss) but
+       does not hold its state (LC4). ISO_OR_X1 and LSEN_X1 are open under
        ``todo:bench:isolation_vdd_off``.
    * - RC4
      - LS_BOOST_X1's cap_cmim sits between Metal5 and TopMetal1, which the template's Metal1 and
@@ -231,6 +237,81 @@ way.
        ``signoff sim`` output in a folder of its own under ``build/sizing``, eight at once on this
        machine.
 
+Findings on the changes after Release 1
+---------------------------------------
+
+The plan changed after Release 1 landed (keepers that hold LS_DCVSL_X1's latch with VDD off, a
+gate-stress check, LSEN_X1's form, LS_BOOST_X1 in the thesis' placement), and the changes were
+reviewed by reading them against the landed cells, the process specification and the kit's DRC
+decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR16
+     - The keeper choice was left to the sizing study, which accepts a size on balance and on
+       translation at ss only. A probe of cross-coupled keepers raised the lowest VDDL to between
+       1.00 and 1.05 V at tt against the specification's 1000 mV row, which binds at both
+       corners, and the landed cell sat at 0.98 V at ss in 50 mV steps.
+     - major
+     - The keeper is chosen on every binding row. The sizing study screens seven forms on the
+       schematic, each with its benches at tt and ss and its lowest VDDL bisected to 1 mV at
+       both corners, and takes the form that holds every row in balance with the least tp and
+       energy. With two pull-down fingers the cross-coupled keepers put the lowest VDDL at
+       1053 mV (tt) in the screen, so the pull-downs widen to three 1.00 um fingers, and the
+       output PMOS narrows to 0.45 um so that the thesis' sweep balances the loads at 0.36 um.
+       LS_DCVSL_X1 now has cross-coupled NMOS keepers of 0.30/0.45 um and is 20 sites wide.
+     - the keeper screen in ``make test``, whose table is in ``doc/sizing.rst``; the extracted
+       cell's lowest VDDL in the same study, 961 mV at tt and 950 mV at ss, each rerun in a fresh
+       folder with the point 1 mV below failing; the screen's and the search's tests
+       (``tests/test_keepers.py``, ``tests/test_vddl.py``); signoff drc, lvs, pex, lef,
+       abutment and the routed block on the redrawn cell.
+   * - DR17
+     - A stress check against the process specification's ratings would fail every shifter on its
+       first run: the landed DCVSL peaked at 3.80 V on a thick gate against 3.3 V, and a static
+       XMPO sees exactly VDDH, so the verdict would ride on solver tolerance. The 3.3 V rating is
+       stated only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS) at 27 C, while every
+       sg13_hv device here is 0.45 um long.
+     - major
+     - ``hustle/stress.py`` runs after every bench and reads the netlist that ran and the node
+       voltages that the bench wrote. It prints the largest gate-source, gate-drain and
+       drain-source voltage of any thin and any thick device, to 1 mV, with the time above the
+       rating and the device named, so a static value at exactly the supply is at the rating.
+       Every thick device shorter than the rated length is marked so in every line. Spec rows
+       hold both shifters to 1.65 V and 3.3 V, and every transient over stands in
+       ``signoff/pending`` with its peak, width and device. The same figure is measured for
+       sg13g2_LevelUp on its I/O schematic, whose thick devices are 0.45 um long too.
+     - the stress rows in ``signoff run``: LS_DCVSL_X1 peaks at 3.472 V on XMP1 at tt after
+       extraction (3.777 V before its keepers), LS_CM_X1 at 3.555 V on XMPO, and sg13g2_LevelUp at
+       3.787 V, all under 3.3 V at ss but the LevelUp; the topology table's stress rows; the
+       stand-in whose gate dips a known 0.25 V, read to 1 mV, with two planted bugs that it
+       catches, a device with drain and source swapped and a missing node
+       (``tests/test_stress.py``).
+   * - DR18
+     - LSEN_X1's stack-height-one form puts EN's VDDH PMOS and A's pull-down in contention on N1
+       with VDD on, EN low and A high.
+     - blocking for that form
+     - LSEN_X1 is a series stack, and the stack-height-one form stays a schematic study variant.
+     - not built: ``todo:LSEN_X1``.
+   * - DR19
+     - LS_BOOST_X1 drawn as the plain DCVSL with two capacitors floats with VDD off, as the landed
+       LS_DCVSL_X1 did.
+     - major
+     - LS_BOOST_X1 is LS_DCVSL_X1 with its keepers plus the capacitors, and joins the isolation
+       bench.
+     - not built: ``todo:LS_BOOST_X1``.
+   * - DR20
+     - A 1.14 by 1.14 um cap_cmim is 1.2996 um2, under MIM.f's 1.30 um2.
+     - blocking for LS_BOOST_X1
+     - Each capacitor is at least 1.14 by 1.145 um.
+     - not built: ``todo:LS_BOOST_X1``.
+
 Cases found on the landed cells
 -------------------------------
 
@@ -280,3 +361,13 @@ Cases found on the landed cells
        from copies of built TAP, FILL, FILL3 and INV_LV_X1, the Metal1 over FILL's HV tie removed,
        one site's contact removed from FILL3's LV NWell strip, and a strip contact one grid step
        off its site's middle (``tests/test_template_check.py``).
+   * - LC4
+     - The isolation bench's new state rows found that LS_CM_X1 does not hold its state with VDD
+       off after A was high: XMPK is off while X is high and XMN2 is off with A at 0 V, so N2
+       drifts up (0.11 V after 2 ms in a transient of the schematic at tt), and the operating
+       point has N2 at VDDH and X low.
+     - minor
+     - None in this change. ISO_AND_X1 keeps its X low and the chain draws 0.003 nW at tt, so
+       only the shifter's own state is lost.
+     - the state row of LS_CM_X1 in the isolation bench, 3377 mV at tt and 3065 mV at ss after
+       extraction, listed in ``signoff/pending``.

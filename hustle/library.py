@@ -54,7 +54,7 @@ CELLS = [
     Cell("INV_LV_X1", 3, "logic",
          (Pin("A", "input", "VDD"), Pin("Y", "output", "VDD")),
          {"Y": "!A"}, about="inverter on the 1.2 V supply"),
-    Cell("LS_DCVSL_X1", 13, "logic",
+    Cell("LS_DCVSL_X1", 20, "logic",
          (Pin("A", "input", "VDD"), Pin("X", "output", "VDDH")),
          {"X": "A"}, level_shifter=True, about="1.2 V to 3.3 V shifter with a cross-coupled load"),
     Cell("LS_CM_X1", 16, "logic",

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from hustle import benches, kit
+from hustle import benches, kit, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 REQUIRED = ("translates", "leak_nw", "energy_fj")
@@ -66,7 +66,10 @@ def run(name):
     if done.returncode != 0 or errors or missing:
         raise ReferenceError(f"ngspice failed on {bench.name} (exit {done.returncode}, {errors[:2]}, "
                              f"no {missing}); see {folder / 'deck.log'}")
-    return log
+
+    # Add the gate stress of the kit cell, whose devices the kit's netlist holds
+    figures, lines = stress.measure(entry.cell, io_netlist, folder / "deck.sp", folder / benches.WAVES)
+    return log + "\n" + stress.report(figures, lines)
 
 
 def main(argv=None):
@@ -75,7 +78,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         print(run(arguments.bench))
-    except (ReferenceError, benches.BenchError, kit.KitError, OSError) as error:
+    except (ReferenceError, stress.StressError, benches.BenchError, kit.KitError, OSError) as error:
         print(f"reference: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from hustle import docs, kit, sizing
+from hustle import benches, docs, kit, sizing, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/hustle.toml"
@@ -34,7 +34,10 @@ class Figure:
     decimals: int | None = 1
     may_miss: bool = False
     ranked: bool = True
+    groups: tuple = ("shifter", "inverter")
 
+
+THICK = stress.RATINGS["thick"]
 
 FIGURES = (
     Figure("tplh_ps", "tpLH", "ps", may_miss=True),
@@ -49,9 +52,21 @@ FIGURES = (
     Figure("leak_high_nw", "leakage, A high", "nW", decimals=None),
     Figure("leak_low_nw", "leakage, A low", "nW", decimals=None),
     Figure("area_um2", "area", "um2", decimals=2),
+    Figure("thick_vgs_v", "thick-oxide VGS, peak", "V", decimals=3, groups=("shifter",)),
+    Figure("thick_vgd_v", "thick-oxide VGD, peak", "V", decimals=3, groups=("shifter",)),
+    Figure("thick_vds_v", "thick-oxide VDS, peak", "V", decimals=3, groups=("shifter",)),
+    Figure("thick_vgs_over_ps", f"thick-oxide VGS, time over {THICK:g} V", "ps", decimals=None, groups=("shifter",)),
+    Figure("thin_vgs_v", "thin-oxide VGS, peak", "V", decimals=3),
+    Figure("thin_vgd_v", "thin-oxide VGD, peak", "V", decimals=3, groups=("inverter",)),
+    Figure("thin_vds_v", "thin-oxide VDS, peak", "V", decimals=3, groups=("inverter",)),
     Figure("translates", "translates", "", decimals=0, ranked=False),
 )
 MEASURED = tuple(figure for figure in FIGURES if figure.name != "area_um2")
+
+
+def figures_of(group, figures=FIGURES):
+    """The figures that the tables of a group print."""
+    return tuple(figure for figure in figures if group in figure.groups)
 
 
 def figure(name):
@@ -177,12 +192,10 @@ def row_name(entry, figure, corner):
     return f"{entry.bench}_{figure.name}_{corner}"
 
 
-def lacking(values):
-    """Figures that must be there: translates always, a delay only where the cell translates."""
+def lacking(values, entry):
+    """Figures of the entry's group that must be there: translates always, a delay only where the cell translates."""
     translates = values.get("translates")
-    if translates is None:
-        return [figure for figure in MEASURED if figure.name not in values]
-    return [figure for figure in MEASURED
+    return [figure for figure in figures_of(entry.group, MEASURED)
             if figure.name not in values and not (figure.may_miss and translates == 0)]
 
 
@@ -197,7 +210,7 @@ def signed_off(report):
     for entry in ENTRIES:
         for corner in CORNERS:
             values = {}
-            for figure in MEASURED:
+            for figure in figures_of(entry.group, MEASURED):
                 key = "spec." + row_name(entry, figure, corner)
                 if key in report.spec:
                     values[figure.name] = report.spec[key]
@@ -207,7 +220,7 @@ def signed_off(report):
                                           f"{entry.cell} had no layout in that run")
                     values[figure.name] = report.spec[key + ".schematic"]
             check_translates(values, f"{report.path} at {entry.bench} {corner}")
-            absent += ["spec." + row_name(entry, figure, corner) for figure in lacking(values)]
+            absent += ["spec." + row_name(entry, figure, corner) for figure in lacking(values, entry)]
             found[(entry.bench, corner)] = values
     if absent:
         shown = ", ".join(absent[:6]) + (f" and {len(absent) - 6} more" if len(absent) > 6 else "")
@@ -277,11 +290,47 @@ def area_source(entry):
     return f"The area of {entry.cell} is its SIZE of {size[0]:g} by {size[1]:g} um in {shown}."
 
 
+# Thick-oxide gate lengths
+
+def short_thick(entry):
+    """Gate lengths in um of the entry's thick-oxide devices that are shorter than their rated length."""
+    try:
+        if entry.reference:
+            path = kit.kit_root() / benches.bench(entry.bench).kit_netlist
+        else:
+            path = stress.SCHEMATICS / f"{entry.cell}.spice"
+        _, devices = stress.subcircuit(path, entry.cell)
+    except (stress.StressError, benches.BenchError) as error:
+        raise ReportError(str(error)) from None
+    return sorted({device.length for device in devices
+                   if device.oxide == "thick" and device.length < stress.RATED_LENGTH[device.model]})
+
+
+def stress_text():
+    """What the stress rows hold, and what 3.3 V means for the thick-oxide devices that the shifters draw."""
+    rated = stress.RATED_LENGTH
+    text = [f"The stress rows give the largest |VGS|, |VGD| and |VDS| that any thick-oxide or thin-oxide device "
+            f"of the cell reaches over its bench's transient, and the time for which the thick-oxide VGS stays "
+            f"above {THICK:g} V. The SG13G2 Process Specification (sections 2.1 to 2.5) rates a thin-oxide gate at "
+            f"{stress.RATINGS['thin']:g} V and a thick-oxide gate at {THICK:g} V, the latter only for L of at least "
+            f"{rated['sg13_hv_nmos']:g} um (NMOS) and {rated['sg13_hv_pmos']:g} um (PMOS)."]
+    short = {entry: short_thick(entry) for entry in SHIFTERS}
+    named = [entry.cell for entry in SHIFTERS if short[entry]]
+    if named:
+        lengths = sorted({length for found in short.values() for length in found})
+        span = f"{lengths[0]:g} um" if len(lengths) == 1 else f"{lengths[0]:g} to {lengths[-1]:g} um"
+        cells = named[0] if len(named) == 1 else ", ".join(named[:-1]) + " and " + named[-1]
+        text.append(f"Thick-oxide devices in {cells} are drawn at L {span}, shorter than that, so {THICK:g} V is "
+                    f"the value they are compared with and not a rating that holds for them.")
+    text.append("The inverters hold no thick-oxide device, so their tables show the thin-oxide peaks alone.")
+    return " ".join(text)
+
+
 # Schematic runs
 
 def read_values(path, entry, corner, netlist):
     """One bench's figures at one corner from a run's spec/values.csv."""
-    wanted = {row_name(entry, figure, corner): figure.name for figure in MEASURED}
+    wanted = {row_name(entry, figure, corner): figure.name for figure in figures_of(entry.group, MEASURED)}
     try:
         with open(path, newline="") as handle:
             lines = list(csv.reader(handle))
@@ -305,7 +354,7 @@ def read_values(path, entry, corner, netlist):
     if not values:
         raise ReportError(f"{path} prints no figure of {entry.bench} at {corner}")
     check_translates(values, str(path))
-    absent = lacking(values)
+    absent = lacking(values, entry)
     if absent:
         raise ReportError(f"{path} has no {', '.join(row_name(entry, figure, corner) for figure in absent)}")
     return values
@@ -453,7 +502,7 @@ def value_table(group, corner, measured, schematic):
     groups += [(entry.cell, ["schematic only"] if entry.schematic_only else ["extracted", "schematic", "change %"])
                for entry in entries]
     rows = []
-    for figure in FIGURES:
+    for figure in figures_of(group):
         row = [figure.label, figure.unit]
         for entry in entries:
             row.append(cell_text(measured, figure, entry.bench, corner))
@@ -473,7 +522,7 @@ def ranking_table(corner, measured):
     groups = [(f"at {corner}", ["figure", "unit", "best", "worst"]),
               (f"ratio to {LEVELUP.label}", [entry.cell for entry in own])]
     rows = []
-    for figure in FIGURES:
+    for figure in figures_of("shifter"):
         if not figure.ranked:
             continue
         pool = candidates(measured, figure, corner)
@@ -514,7 +563,7 @@ def write_csv(path, measured, schematic):
         for entry in ENTRIES:
             for corner in CORNERS:
                 key = (entry.bench, corner)
-                for figure in FIGURES:
+                for figure in figures_of(entry.group):
                     value = measured[key].get(figure.name)
                     other = schematic.get(key, {}).get(figure.name)
                     percent = change(other, value) if figure.name != "translates" else None
@@ -560,6 +609,8 @@ def document(report, measured, schematic, missed, commit, dirty):
         "supplies in the 10 ns after an edge, less the static power. The leakage is the static power of each "
         "input state, and the mean of the two.",
         "",
+        stress_text(),
+        "",
         "sg13g2_LevelUp is simulated on the kit's I/O schematic only, because signoff extracts kit cells from "
         "sg13g2_stdcell alone. It is marked schematic only in every table and has no schematic rerun.",
         "",
@@ -571,11 +622,11 @@ def document(report, measured, schematic, missed, commit, dirty):
         "",
     ]
     notes = {
-        "Rankings": "Lower is better for every ranked figure. A's rise and fall times are ranked as delays, because "
-                    "a slower edge at A means a heavier input. A cell that does not translate at a corner is left "
-                    "out of that corner's best and worst, and so is a cell without an area. Values that print the "
-                    "same are a tie, and every tied cell is named. The ratio columns divide each shifter's figure "
-                    "by that of sg13g2_LevelUp at the same corner.",
+        "Rankings": "Lower is better for every ranked figure, the stress figures included. A's rise and fall times "
+                    "are ranked as delays, because a slower edge at A means a heavier input. A cell that does not "
+                    "translate at a corner is left out of that corner's best and worst, and so is a cell without "
+                    "an area. Values that print the same are a tie, and every tied cell is named. The ratio columns "
+                    "divide each shifter's figure by that of sg13g2_LevelUp at the same corner.",
         "Misses": "A cell that does not translate at a corner stays in the tables with its delays shown as a miss, "
                   "and must have its row in signoff/pending.",
     }

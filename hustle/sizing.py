@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from hustle import rules, schematic
+from hustle import benches, keepers, rules, schematic, vddl
 from hustle.docs import table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -243,7 +243,7 @@ def held_width(study):
     return sizes.pop()
 
 
-def document(results, low):
+def document(results, low, screen, lowest):
     rows, curves = [], []
     for result in results:
         study, chosen = result["study"], result["chosen"]
@@ -270,6 +270,10 @@ def document(results, low):
         "Sizing",
         "======",
         "",
+        keepers.screen_rst(screen),
+        "Load width",
+        "----------",
+        "",
         "Each up-shifter is sized by the thesis' method. Every NMOS is held, and the PMOS that sets the",
         f"output balance is swept upward from the kit's minimum width ({low:.2f} um) in {STEP:.2f} um steps on",
         "the schematic at tt. The first width where tpLH minus tpHL changes sign is chosen, and tp is the",
@@ -284,7 +288,7 @@ def document(results, low):
         "The runs column counts the widths up to each decision, the two reruns and the two extracted runs.",
         "Workers simulate a batch of widths at a time, so a few more widths may run past a decision, and",
         "they are left out here and in the swept curves.",
-    ] + curves + [""]
+    ] + curves + ["", keepers.extracted_rst(lowest, screen.limit)]
     return "\n".join(text)
 
 
@@ -300,6 +304,8 @@ def main(argv=None):
         shutil.rmtree(out)
     try:
         low = rules.get().size("pmosHV_minW")
+        screen = keepers.screen(arguments.workers, out / "keepers")
+        keepers.write_table(screen, out / "keepers.csv")
         results = []
         for study in STUDIES:
             result = size(study, arguments.workers, out / study.bench, low, arguments.high)
@@ -307,8 +313,10 @@ def main(argv=None):
             results.append(result)
             print(f"{study.cell}: {result['chosen'].width:.2f} um, tp {result['chosen'].tp:.1f} ps, "
                   f"{result['runs']} runs", flush=True)
-        text = document(results, low)
-    except (SizingError, rules.RuleError, schematic.SchematicError) as error:
+        lowest = keepers.extracted_lowest(arguments.workers, out / "ls_dcvsl_x1_vddl")
+        text = document(results, low, screen, lowest)
+    except (SizingError, keepers.KeeperError, vddl.VddlError, benches.BenchError, rules.RuleError,
+            schematic.SchematicError) as error:
         print(f"sizing: FAIL {error}", flush=True)
         return 1
     Path(arguments.doc).mkdir(parents=True, exist_ok=True)
@@ -318,6 +326,7 @@ def main(argv=None):
     misfits = [f"{result['study'].cell} draws {held_width(result['study']):.2f} um, the study chooses "
                f"{result['chosen'].width:.2f} um" for result in results
                if abs(held_width(result["study"]) - result["chosen"].width) > 1e-9]
+    misfits += keepers.misfits(screen, lowest)
     for line in misfits:
         print(f"sizing: FAIL {line}")
     return 1 if misfits else 0

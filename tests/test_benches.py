@@ -126,7 +126,17 @@ def run_deck(deck, folder, cells, process="tt", temp=25, vdd=1.2, vddh=3.3):
 
 
 def bench_entries():
-    return {entry["name"]: ROOT / entry["deck"] for entry in tomllib.loads(CONFIG.read_text())["bench"] if "deck" in entry}
+    """Every listed bench's deck, with the configuration's [vars] put into its path."""
+    config = tomllib.loads(CONFIG.read_text())
+    decks = {}
+    for entry in config["bench"]:
+        if "deck" not in entry:
+            continue
+        path = entry["deck"]
+        for name, value in config.get("vars", {}).items():
+            path = path.replace(f"${name}", value)
+        decks[entry["name"]] = ROOT / path
+    return decks
 
 
 def bench_decks():
@@ -616,3 +626,264 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="ngspice is not installed"):
         run_deck(ROOT / "benches/ls_dcvsl_x1.sp", tmp_path / "run", schematics())
+
+
+
+# Latch state and VDDH power with VDD off
+
+
+STAND_IN_CELL = "LS_DCVSL_X1"
+ISOLATION_CHAINS = {cell: [generator.chain_name(cell, state) for state in ("high", "low")]
+                    for cell in generator.ISOLATED}
+ISOLATION_FIGURES = ("state_mv", "vddh_nw", "x_low")
+
+# The firm stand-in draws 3.3 V over 10 Mohm from VDDH, and the slow one N1's voltage over 10 Mohm
+FIRM_VDDH_NW = 3.3**2 / 10e6 * 1e9
+SLOW_DRAW_OHMS = 10e6
+
+# A latch move must read within 1 mV of its hand value
+STATE_TOLERANCE_MV = 1.0
+
+
+def mos_lines(text):
+    """The subcircuit lines that the schematic reader takes: the MOS devices, without the stand-in's sources."""
+    kept = []
+    for line in text.split("\n"):
+        head = line.split()[0].lower() if line.split() else ""
+        if head in (".subckt", ".ends") or head.startswith(("x", "*")):
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def isolation_with(folder, shifters, levels=None, change=None):
+    """Generate the isolation bench with a netlist in place of each shifter, and the cells to run it with.
+
+    shifters maps each shifter to its netlist, in which a stand-in's subcircuit is named LS_DCVSL_X1. The
+    generator reads the netlist's MOS devices as the shifter's schematic, and ngspice runs the whole netlist,
+    changed by change where given. levels are .param settings that follow the netlists.
+    """
+    schematics = folder / "cells"
+    schematics.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / f"cells/{generator.ISOLATION_CELL}.spice", schematics)
+    netlists = []
+    for cell in generator.ISOLATED:
+        text = re.sub(rf"\b{STAND_IN_CELL}\b", cell, Path(shifters[cell]).read_text())
+        (schematics / f"{cell}.spice").write_text(mos_lines(text))
+        netlist = folder / f"{cell}.netlist.spice"
+        netlist.write_text(change(text) if change else text)
+        netlists.append(netlist)
+    settings = folder / "levels.spice"
+    levels = levels or {}
+    settings.write_text("* Stand-in levels\n" + "".join(f".param {name}={value}\n" for name, value in levels.items()))
+    deck = folder / "isolation.sp"
+    deck.write_text(generator.isolation_deck(schematics))
+    return deck, [ROOT / "cells/INV_LV_X1.spice", ROOT / f"cells/{generator.ISOLATION_CELL}.spice", *netlists, settings]
+
+
+def isolation_figures(values):
+    """The state, VDDH power and clamp figures of every chain and shifter, or an error naming what is absent or unread."""
+    owners = [chain for chains in ISOLATION_CHAINS.values() for chain in chains]
+    owners += [cell.lower() for cell in ISOLATION_CHAINS]
+    names = [f"{owner}_{figure}" for owner in owners for figure in ISOLATION_FIGURES]
+    absent = [name for name in names if name not in values]
+    unread = [name for name in names if name in values and math.isnan(values[name])]
+    if absent or unread:
+        raise BenchError(f"the isolation bench printed no {absent} and no number for {unread}")
+    return {name: values[name] for name in names}
+
+
+def state_limits(config=CONFIG):
+    """{shifter: largest latch move in mV} from the state rows of signoff/hustle.toml."""
+    rows = {row["figure"]: row for row in tomllib.loads(Path(config).read_text()).get("spec", [])}
+    limits = {}
+    for cell in ISOLATION_CHAINS:
+        row = rows.get(f"{generator.ISOLATION}.{cell.lower()}_state_mv")
+        if row is None or "max" not in row:
+            raise BenchError(f"signoff/hustle.toml has no state row with a max for {cell}")
+        limits[cell] = row["max"]
+    return limits
+
+
+def state_misses(figures):
+    """Shifters whose latch moved further than their row allows."""
+    limits = state_limits()
+    return [cell for cell in ISOLATION_CHAINS if not figures[f"{cell.lower()}_state_mv"] <= limits[cell]]
+
+
+def run_isolation(folder, shifter, levels=None, change=None, patch=None):
+    """The isolation figures of one run at tt with a stand-in, the deck patched first where given."""
+    deck, cells = isolation_with(folder, dict.fromkeys(generator.ISOLATED, shifter), levels, change)
+    if patch:
+        apply_patch(deck, CASES / patch, folder / "patched.sp")
+        deck = folder / "patched.sp"
+    figures = isolation_figures(run_deck(deck, folder / "run", cells))
+    print(", ".join(f"{name} {value:.4g}" for name, value in figures.items() if not name.endswith("x_low")))
+    return figures
+
+
+def state_hand_values(high_v, low_v, settled_v):
+    """Each chain's and shifter's largest latch move in mV, where N1 alone moves."""
+    hand = {}
+    for cell, (high, low) in ISOLATION_CHAINS.items():
+        hand[f"{high}_state_mv"] = abs(high_v - settled_v) * 1e3
+        hand[f"{low}_state_mv"] = abs(low_v - settled_v) * 1e3
+        hand[f"{cell.lower()}_state_mv"] = max(hand[f"{high}_state_mv"], hand[f"{low}_state_mv"])
+    return hand
+
+
+def state_hand_misses(figures, hand):
+    """Names of the state figures more than 1 mV from their hand value or with no number."""
+    return [name for name in hand if not abs(figures[name] - hand[name]) <= STATE_TOLERANCE_MV]
+
+
+def vddh_hand_misses(figures, hand_nw):
+    """Names of the chain and shifter VDDH figures more than 2 % from one hand value."""
+    return hand_misses(figures, {name: hand_nw for name in figures if name.endswith("_vddh_nw")})
+
+
+def slow_vddh_nw(settled_v):
+    return 3.3 * settled_v / SLOW_DRAW_OHMS * 1e9
+
+
+def test_latch_nets_follow_the_rule(tmp_path):
+    shutil.copy(CASES / "latch_nets.spice", tmp_path / f"{STAND_IN_CELL}.spice")
+    found = {"ISO_AND_X1": generator.latch_nets("ISO_AND_X1", ROOT / "cells"),
+             "LS_CM_X1": generator.latch_nets("LS_CM_X1", ROOT / "cells"),
+             "latch_nets.spice": generator.latch_nets(STAND_IN_CELL, tmp_path)}
+    print(found)
+    assert found == {"ISO_AND_X1": ["ISON", "XN"], "LS_CM_X1": ["N2"], "latch_nets.spice": ["N1", "N2"]}
+
+
+def test_slow_latch_fails_the_state_check(tmp_path):
+    figures = run_isolation(tmp_path, CASES / "slow_latch.spice")
+    hand = state_hand_values(0, 3.3, 1.65)
+    misses = state_misses(figures)
+    print(f"state against {hand}, outside 1 mV: {state_hand_misses(figures, hand)}; VDDH power against "
+          f"{slow_vddh_nw(1.65):.1f} nW at the DC point; over the state rows: {misses}")
+    assert state_hand_misses(figures, hand) == []
+    assert vddh_hand_misses(figures, slow_vddh_nw(1.65)) == []
+    assert misses == list(ISOLATION_CHAINS)
+
+
+def test_firm_latch_passes_with_hand_power(tmp_path):
+    figures = run_isolation(tmp_path, CASES / "firm_latch.spice")
+    misses = state_misses(figures)
+    print(f"VDDH power against 3.3 V^2 / 10 Mohm = {FIRM_VDDH_NW:.1f} nW; over the state rows: {misses}")
+    assert state_hand_misses(figures, state_hand_values(0, 0, 0)) == []
+    assert vddh_hand_misses(figures, FIRM_VDDH_NW) == []
+    assert all(value == 1 for name, value in figures.items() if name.endswith("_x_low"))
+    assert misses == []
+
+
+@pytest.mark.parametrize("settled_v, over", [(0.103, True), (0.097, False)])
+def test_state_edges(tmp_path, settled_v, over):
+    levels = {"latch_high": 0, "latch_low": 0, "latch_settled": settled_v}
+    figures = run_isolation(tmp_path, CASES / "slow_latch.spice", levels)
+    hand = state_hand_values(0, 0, settled_v)
+    misses = state_misses(figures)
+    print(f"N1 moves {settled_v * 1e3:g} mV; outside 1 mV of hand: {state_hand_misses(figures, hand)}; "
+          f"over the state rows: {misses}")
+    assert state_hand_misses(figures, hand) == []
+    assert misses == (list(ISOLATION_CHAINS) if over else [])
+
+
+@pytest.mark.parametrize("high_v, low_v", [(0.7, 1.7), (0.3, 1.3)])
+def test_larger_chain_is_printed_for_the_shifter(tmp_path, high_v, low_v):
+    levels = {"latch_high": high_v, "latch_low": low_v, "latch_settled": 1.0}
+    figures = run_isolation(tmp_path, CASES / "slow_latch.spice", levels)
+    hand = state_hand_values(high_v, low_v, 1.0)
+    print(f"hand {hand}; outside 1 mV: {state_hand_misses(figures, hand)}")
+    assert state_hand_misses(figures, hand) == []
+
+
+def test_hand_check_catches_a_planted_state_bug(tmp_path):
+    levels = {"latch_high": 1.3, "latch_low": 1.3, "latch_settled": 1.0}
+    figures = run_isolation(tmp_path, CASES / "slow_latch.spice", levels, patch="isolation_state_sense.patch")
+    misses = state_hand_misses(figures, state_hand_values(1.3, 1.3, 1.0))
+    print(f"isolation_state_sense.patch: outside 1 mV of the hand values: {misses}")
+    assert misses == ["dcvsl_high_state_mv"]
+
+
+def test_hand_check_catches_a_planted_vddh_bug(tmp_path):
+    figures = run_isolation(tmp_path, CASES / "firm_latch.spice", patch="isolation_vddh_sense.patch")
+    misses = vddh_hand_misses(figures, FIRM_VDDH_NW)
+    print(f"isolation_vddh_sense.patch: outside 2 % of {FIRM_VDDH_NW:.1f} nW: {misses}")
+    assert misses == ["dcvsl_high_vddh_nw"]
+
+
+def test_missing_latch_node_fails(tmp_path):
+    # Rename N1 in the simulated netlist only, so the bench probes a latch node that does not exist
+    with pytest.raises(BenchError) as caught:
+        run_isolation(tmp_path, CASES / "firm_latch.spice", change=lambda text: re.sub(r"\bN1\b", "N9", text))
+    print(caught.value)
+
+
+def test_garbled_state_value_fails(tmp_path):
+    values = run_deck(CASES / "garbled_isolation.sp", tmp_path, [])
+    print({name: value for name, value in values.items() if name.endswith("_state_mv")})
+    with pytest.raises(BenchError, match="ls_dcvsl_x1_state_mv") as caught:
+        isolation_figures(values)
+    print(caught.value)
+
+
+def test_missing_state_row_fails(tmp_path):
+    config = tmp_path / "hustle.toml"
+    config.write_text(CONFIG.read_text().replace('figure = "isolation.ls_cm_x1_state_mv"',
+                                                 'figure = "isolation.ls_cm_x1_moved_mv"'))
+    with pytest.raises(BenchError, match="LS_CM_X1") as caught:
+        state_limits(config)
+    print(caught.value)
+
+
+# A drifting latch with nothing to hold it, settled in the same latch state
+
+
+def settled_outputs(deck):
+    """The deck with each shifter output printed after the operating point."""
+    outputs = [f"h_{chain}" for chains in ISOLATION_CHAINS.values() for chain in chains]
+    prints = [f"let settled_{node} = v({node})" for node in outputs]
+    prints.append("print " + " ".join(f"settled_{node}" for node in outputs))
+    text = deck.read_text()
+    if text.count("\nop\n") != 1:
+        raise BenchError(f"{deck.name} has no single op")
+    deck.write_text(text.replace("\nop\n", "\nop\n" + "\n".join(prints) + "\n", 1))
+    return outputs
+
+
+def output_moves(folder, patch=None):
+    """The plain cell's bench, beside LS_CM_X1: {output node: volts moved to the operating point} and the figures."""
+    shifters = {"LS_DCVSL_X1": CASES / "plain_dcvsl.spice", "LS_CM_X1": ROOT / "cells/LS_CM_X1.spice"}
+    deck, cells = isolation_with(folder, shifters)
+    if patch:
+        apply_patch(deck, CASES / patch, folder / "patched.sp")
+        deck = folder / "patched.sp"
+    outputs = settled_outputs(deck)
+    values = run_deck(deck, folder / "run", cells)
+    names = [name for node in outputs for name in (f"kept_{node}", f"settled_{node}")]
+    unread = [name for name in names if math.isnan(values.get(name, math.nan))]
+    if unread:
+        raise BenchError(f"the bench printed no number for {unread}")
+    moves = {node: abs(values[f"settled_{node}"] - values[f"kept_{node}"]) for node in outputs}
+    print(", ".join(f"{node} {values[f'kept_{node}']:.3f} V to {values[f'settled_{node}']:.3f} V" for node in outputs))
+    log = (folder / "run/run.log").read_text()
+    if "Reset re-loads" not in log:
+        raise BenchError(f"{deck.name} took no operating point after a reset")
+    stepped = "gmin stepping" in log[log.index("Reset re-loads"):]
+    print(f"the operating point {'fell back on' if stepped else 'needed no'} gmin stepping")
+    return moves, isolation_figures(values), stepped
+
+
+def test_plain_latch_keeps_its_state_and_fails_on_its_drift(tmp_path):
+    moves, figures, _ = output_moves(tmp_path)
+    chains = ISOLATION_CHAINS["LS_DCVSL_X1"]
+    print("largest latch moves: " + ", ".join(f"{chain} {figures[f'{chain}_state_mv']:.0f} mV" for chain in chains))
+    assert all(moves[f"h_{chain}"] < 0.1 for chain in chains)
+    assert "LS_DCVSL_X1" in state_misses(figures)
+
+
+def test_default_newton_limit_settles_the_other_state(tmp_path):
+    moves, _, stepped = output_moves(tmp_path, "isolation_newton_limit.patch")
+    flipped = [node for node, move in moves.items() if move > 0.5 * 3.3]
+    print(f"outputs that changed state: {flipped}")
+    assert stepped
+    assert set(flipped) & {f"h_{chain}" for chain in ISOLATION_CHAINS["LS_DCVSL_X1"]}

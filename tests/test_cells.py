@@ -21,7 +21,7 @@ def test_cell_builds_at_its_library_width(name):
 def test_dcvsl_refuses_a_finger_count_it_does_not_draw(tmp_path):
     shutil.copy(schematic.SCHEMATICS / "LS_DCVSL_X1.spice", tmp_path)
     path = tmp_path / "LS_DCVSL_X1.spice"
-    path.write_text(path.read_text().replace("w=1.00u l=0.45u ng=1 m=2", "w=1.00u l=0.45u ng=1 m=3", 1))
+    path.write_text(path.read_text().replace("w=1.00u l=0.45u ng=1 m=3", "w=1.00u l=0.45u ng=1 m=4", 1))
     with pytest.raises(CellError, match="fingers"):
         build.build("LS_DCVSL_X1", tmp_path)
 

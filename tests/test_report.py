@@ -336,6 +336,149 @@ def test_schematic_run_that_fails_is_named(tmp_path):
     print(error.value)
 
 
+# gate stress
+
+SHIFTER_STRESS = ("thick_vgs_v", "thick_vgd_v", "thick_vds_v", "thick_vgs_over_ps", "thin_vgs_v")
+INVERTER_STRESS = ("thin_vgs_v", "thin_vgd_v", "thin_vds_v")
+
+
+def test_tables_show_the_stress_of_each_group():
+    shifter = [one.name for one in report.figures_of("shifter") if one.name in SHIFTER_STRESS + INVERTER_STRESS]
+    inverter = [one.name for one in report.figures_of("inverter") if one.name in SHIFTER_STRESS + INVERTER_STRESS]
+    print(f"shifter tables: {shifter}; inverter tables: {inverter}")
+    assert shifter == list(SHIFTER_STRESS) and inverter == list(INVERTER_STRESS)
+    assert all(figure(name).ranked for name in SHIFTER_STRESS)
+
+
+@pytest.mark.parametrize("bench", ["ls_dcvsl_x1", "ref_levelup"])
+@pytest.mark.parametrize("name", SHIFTER_STRESS)
+def test_stress_figure_absent_for_a_shifter_fails(tmp_path, bench, name):
+    data = fixture()
+    del rows(data)[f"spec.{bench}_{name}_ss"]
+    with pytest.raises(ReportError, match=rf"lacks 1 row of .*spec\.{bench}_{name}_ss") as error:
+        measured(tmp_path, data)
+    print(error.value)
+
+
+def test_stress_figure_absent_for_a_shifter_that_misses_fails(tmp_path):
+    data = with_miss(fixture(), "ls_cm_x1", "ss")
+    del rows(data)["spec.ls_cm_x1_thick_vgs_v_ss"]
+    with pytest.raises(ReportError, match=r"spec\.ls_cm_x1_thick_vgs_v_ss") as error:
+        measured(tmp_path, data)
+    print(error.value)
+
+
+def test_thin_peak_absent_for_an_inverter_fails(tmp_path):
+    data = fixture()
+    del rows(data)["spec.ref_inv_thin_vds_v_tt"]
+    with pytest.raises(ReportError, match=r"lacks 1 row of .*spec\.ref_inv_thin_vds_v_tt"):
+        measured(tmp_path, data)
+
+
+def test_inverter_needs_no_thick_rows(tmp_path):
+    data = fixture()
+    for key in [key for key in rows(data) if key.startswith("spec.inv_lv_x1_thick_")]:
+        del rows(data)[key]
+    values = measured(tmp_path, data)
+    print(f"INV_LV_X1 at tt: thin VGS {values[('inv_lv_x1', 'tt')]['thin_vgs_v']} V, no thick rows")
+    assert not any(name.startswith("thick_") for name in values[("inv_lv_x1", "tt")])
+
+
+def test_garbled_stress_figure_fails(tmp_path):
+    data = fixture()
+    rows(data)["spec.ls_dcvsl_x1_thick_vgs_v_tt"]["value"] = "3.472 V"
+    with pytest.raises(ReportError, match="spec.ls_dcvsl_x1_thick_vgs_v_tt has no numeric value"):
+        measured(tmp_path, data)
+
+
+def test_schematic_run_without_a_stress_figure_fails(tmp_path):
+    lines = [f"ls_dcvsl_x1_{one.name}_tt,tt,1.0,,schematic" for one in report.figures_of("shifter", report.MEASURED)
+             if one.name != "thick_vgd_v"]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(["row,where,value,unit,netlist"] + lines) + "\n")
+    with pytest.raises(ReportError, match="has no ls_dcvsl_x1_thick_vgd_v_tt"):
+        report.read_values(path, DCVSL, "tt", "schematic")
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_stress_peak_is_ranked_lower_is_better(order):
+    for name, pairs in (("thick_vgs_v", [(DCVSL, 3.472), (CM, 3.555), (LEVELUP, 3.787)]),
+                        ("thick_vgs_over_ps", [(CM, 0.0), (DCVSL, 876.9), (LEVELUP, 1413.1)]),
+                        ("thin_vgs_v", [(LEVELUP, 1.224), (DCVSL, 1.231), (CM, 1.235)])):
+        best, worst = report.rank(figure(name), dict(pairs if order == "forward" else reversed(pairs)))
+        print(f"{order} {name}: best {[one.cell for one in best]}, worst {[one.cell for one in worst]}")
+        assert (best, worst) == ([pairs[0][0]], [pairs[-1][0]]), name
+
+
+@pytest.mark.parametrize("lower", ["ls_dcvsl_x1", "ls_cm_x1"])
+def test_ranking_table_names_the_lower_stress_peak_best(tmp_path, lower):
+    data = fixture()
+    higher = "ls_cm_x1" if lower == "ls_dcvsl_x1" else "ls_dcvsl_x1"
+    rows(data)[f"spec.{lower}_thick_vgd_v_tt"]["value"] = 3.401
+    rows(data)[f"spec.{higher}_thick_vgd_v_tt"]["value"] = 3.402
+    rows(data)["spec.ref_levelup_thick_vgd_v_tt"]["value"] = 3.3
+    text = report.ranking_table("tt", measured(tmp_path, data))
+    line = next(line for line in text.split("\n") if line.startswith("thick-oxide VGD, peak "))
+    print(line)
+    assert re.search(rf"V +sg13g2_LevelUp \(schematic only\) 3\.300 +{entry(higher).cell} 3\.402 ", line)
+
+
+def test_levelup_stress_prints_in_its_schematic_only_column(tmp_path):
+    data = fixture()
+    rows(data)["spec.ref_levelup_thick_vgd_v_tt.schematic"] = rows(data).pop("spec.ref_levelup_thick_vgd_v_tt")
+    values = measured(tmp_path, data)
+    text = report.value_table("shifter", "tt", values, schematic_of(values))
+    header = next(line for line in text.split("\n") if line.startswith("figure "))
+    column = header.index("schematic only")
+    for name, printed in (("thick_vgs_v", "3.787"), ("thick_vgd_v", "3.665"), ("thick_vds_v", "3.787"),
+                          ("thick_vgs_over_ps", "1413"), ("thin_vgs_v", "1.224")):
+        line = next(line for line in text.split("\n") if line.startswith(figure(name).label + " "))
+        print(line)
+        assert line[column:].strip() == printed, name
+
+
+def test_document_says_what_the_stress_rows_are_compared_with(tmp_path):
+    loaded = report.load_report(write(tmp_path, fixture()))
+    values = report.signed_off(loaded)
+    text = report.document(loaded, values, schematic_of(values), [], "c29cf6c", True)
+    paragraph = next(part for part in text.split("\n\n") if part.startswith("The stress rows"))
+    print(paragraph)
+    assert "thin-oxide gate at 1.65 V and a thick-oxide gate at 3.3 V" in paragraph
+    assert "Thick-oxide devices in LS_DCVSL_X1, LS_CM_X1 and sg13g2_LevelUp are drawn at L 0.45 um" in paragraph
+    assert "not a rating that holds for them" in paragraph
+
+
+@pytest.mark.parametrize("nmos, pmos, short", [("0.599u", "0.5u", [0.599]), ("0.6u", "0.499u", [0.499]),
+                                               ("0.6u", "0.5u", [])])
+def test_thick_device_shorter_than_its_rated_length(tmp_path, monkeypatch, nmos, pmos, short):
+    (tmp_path / "LS_CM_X1.spice").write_text(
+        ".subckt LS_CM_X1 A X VDD VDDH VSS\n"
+        f"XMN1 n1 A VSS VSS sg13_hv_nmos w=1u l={nmos}\n"
+        f"XMP1 n1 n1 VDDH VDDH sg13_hv_pmos w=1u l={pmos}\n"
+        "XMNI X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+        ".ends\n")
+    monkeypatch.setattr(report.stress, "SCHEMATICS", tmp_path)
+    found = report.short_thick(CM)
+    print(f"NMOS L {nmos}, PMOS L {pmos}: shorter than rated {found}")
+    assert found == pytest.approx(short)
+
+
+def test_missing_schematic_for_the_length_note_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(report.stress, "SCHEMATICS", tmp_path)
+    with pytest.raises(ReportError, match="cannot read .*LS_CM_X1.spice"):
+        report.short_thick(CM)
+
+
+def test_csv_holds_the_stress_of_each_group(tmp_path):
+    values = measured(tmp_path)
+    report.write_csv(tmp_path / "topology.csv", values, schematic_of(values))
+    lines = (tmp_path / "topology.csv").read_text().split("\n")
+    levelup = [line for line in lines if line.startswith("sg13g2_LevelUp,ref_levelup,tt,thick_vgs_v,")]
+    inverter = [line for line in lines if line.startswith("INV_LV_X1,") and ",thick_" in line]
+    print(levelup)
+    assert levelup == ["sg13g2_LevelUp,ref_levelup,tt,thick_vgs_v,V,schematic only,3.787,,"] and not inverter
+
+
 # hand check
 
 @pytest.mark.parametrize("energy, passes", [(196.66575155, True), (196.6, False)])

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from hustle import schematic, sizing
+from hustle import keepers, schematic, sizing
 from hustle.sizing import Point, SizingError
 
 
@@ -126,13 +126,23 @@ def synthetic(study, width, corner, folder, schematic_run=True):
     return Point(width, 400 + 100 * (width - 0.335), 400.0, not (corner == "ss" and width >= 0.60))
 
 
+def keeper_stand_ins():
+    """A keeper screen of two made-up forms, and an extracted lowest VDDL at each corner."""
+    figures = {name: 1.0 for name in keepers.FIGURES}
+    outcomes = tuple(keepers.Outcome(form, {"ls_dcvsl_x1_tp": "met"}, figures | {"tp_tt": tp, "energy_tt": 190.0},
+                                     {"tt": 961, "ss": 950})
+                     for form, tp in ((keepers.FORMS[0], 447.0), (keepers.FORMS[4], 420.0)))
+    screen = keepers.Screen(outcomes, keepers.choose(outcomes, 1000.0), 1000.0, "E")
+    return screen, {"tt": (961, {961: True, 960: False}), "ss": (950, {950: True, 949: False})}
+
+
 @pytest.mark.parametrize("workers", [2, 3, 8])
 def test_document_does_not_depend_on_the_worker_count(tmp_path, monkeypatch, workers):
     monkeypatch.setattr(sizing, "simulate", synthetic)
     study = sizing.STUDIES[0]
     result = sizing.size(study, workers, tmp_path, 0.30, 1.20)
-    text = sizing.document([result], 0.30)
-    reference = sizing.document([sizing.size(study, 1, tmp_path / "one", 0.30, 1.20)], 0.30)
+    text = sizing.document([result], 0.30, *keeper_stand_ins())
+    reference = sizing.document([sizing.size(study, 1, tmp_path / "one", 0.30, 1.20)], 0.30, *keeper_stand_ins())
     print(f"{workers} workers: chosen {result['chosen'].width} um, {result['runs']} runs")
     assert result["chosen"].width == 0.34
     assert text == reference

@@ -7,35 +7,50 @@ from hustle.primitives.mos import Diffusion, Gate, join_gates
 NAME = "LS_DCVSL_X1"
 
 # fingers the floorplan draws for each device
-FINGERS = {"XMNI": 1, "XMPI": 1, "XMN1": 2, "XMN2": 2, "XMP1": 1, "XMP2": 1, "XMNO": 1, "XMPO": 1}
+FINGERS = {"XMNI": 1, "XMPI": 1, "XMN1": 3, "XMN2": 3, "XMP1": 1, "XMP2": 1, "XMK1": 1, "XMK2": 1,
+           "XMNO": 1, "XMPO": 1}
 
-# device columns on the site edges, 0.48 um apart, left to right
+# Device columns on the site edges, 0.48 um apart, left to right. The keepers sit under the loads,
+# so each cross-coupled gate runs straight through C1 as one poly line.
 COLUMNS = (
-    "output",        # X, drains of both output devices
-    "output_gate",   # N1 to the output stage
+    "output",         # X, drains of both output devices
+    "output_gate",    # N1 to the output stage
     "output_source",
-    "a",             # first MN1 finger, A arriving as poly from C2
-    "n1",            # MN1 and MP1 drains
-    "pair_left",     # second MN1 finger below, MP1 gate (N2) above
+    "a",              # first MN1 finger, A arriving as poly from C2
+    "n1_inner",       # drains of MN1's first two fingers
+    "a_second",
+    "a_source",
+    "a_third",
+    "n1",             # MN1's last drain and MK1's below, MP1's drain above
+    "pair_left",      # MK1 gate below and MP1 gate above, both N2
     "pair_source",
-    "pair_right",    # first MN2 finger below, MP2 gate (N1) above
-    "n2",            # MN2 and MP2 drains
-    "an",            # second MN2 finger, AN arriving as poly from C2; the input inverter's AN drain
-    "inverter_gate",   # MN2's outer source below, the input inverter's gate (A) above
-    "inverter_source",
+    "pair_right",     # MK2 gate below and MP2 gate above, both N1
+    "n2",             # MK2's drain and MN2's first below, MP2's drain above
+    "an_first",
+    "an_source",
+    "an",             # second MN2 finger, AN arriving as poly from C2
+    "n2_outer",       # MN2's last drain below, the input inverter's AN drain above
+    "an_third",       # third MN2 finger below, the input inverter's gate (A) above
+    "outer_source",   # VSS below, shared with the input inverter's source above
 )
 X = {name: round(template.SITE * (index + 1), 3) for index, name in enumerate(COLUMNS)}
+
 
 def build(folder=None):
     layout, width = common.begin(NAME, folder, FINGERS)
 
-    # draw the HV NMOS as one chain: output stage, MN1 and MN2 sharing their sources
+    # draw the HV NMOS as one chain: output stage, MN1, the keepers and MN2 sharing diffusions
     nmos = common.strip(layout, template.HV_NMOS, [
         Diffusion("X", X["output"]), Gate("N1", X["output_gate"], width["XMNO"]),
-        Diffusion("VSS", X["output_source"]), Gate("A", X["a"], width["XMN1"]), Diffusion("N1", X["n1"]),
-        Gate("A", X["pair_left"], width["XMN1"]), Diffusion("VSS", X["pair_source"]),
-        Gate("AN", X["pair_right"], width["XMN2"]), Diffusion("N2", X["n2"]), Gate("AN", X["an"], width["XMN2"]),
-        Diffusion("VSS", X["inverter_gate"])])
+        Diffusion("VSS", X["output_source"]),
+        Gate("A", X["a"], width["XMN1"]), Diffusion("N1", X["n1_inner"]),
+        Gate("A", X["a_second"], width["XMN1"]), Diffusion("VSS", X["a_source"]),
+        Gate("A", X["a_third"], width["XMN1"]), Diffusion("N1", X["n1"]),
+        Gate("N2", X["pair_left"], width["XMK1"]), Diffusion("VSS", X["pair_source"]),
+        Gate("N1", X["pair_right"], width["XMK2"]), Diffusion("N2", X["n2"]),
+        Gate("AN", X["an_first"], width["XMN2"]), Diffusion("VSS", X["an_source"]),
+        Gate("AN", X["an"], width["XMN2"]), Diffusion("N2", X["n2_outer"]),
+        Gate("AN", X["an_third"], width["XMN2"]), Diffusion("VSS", X["outer_source"])])
     join_gates(layout, nmos, "A", "below")
     join_gates(layout, nmos, "AN", "below")
 
@@ -47,9 +62,9 @@ def build(folder=None):
         Diffusion("N1", X["n1"]), Gate("N2", X["pair_left"], width["XMP1"]), Diffusion("VDDH", X["pair_source"]),
         Gate("N1", X["pair_right"], width["XMP2"]), Diffusion("N2", X["n2"])])
 
-    # draw the LV input inverter
-    inverter_low, inverter_high = shifter.input_inverter(layout, X["an"], X["inverter_gate"],
-                                                         X["inverter_source"], width)
+    # draw the LV input inverter, its source over the chain's last source
+    inverter_low, inverter_high = shifter.input_inverter(layout, X["n2_outer"], X["an_third"], X["outer_source"],
+                                                         width)
 
     # tie sources to their supplies and the HV NWell to VDDH
     for terminal in nmos.diffusions("VSS") + inverter_low.diffusions("VSS"):
@@ -68,10 +83,10 @@ def build(folder=None):
     # mark X on its drain column
     shifter.output_pin(layout, nmos.diffusions("X")[0], output_high.diffusions("X")[0])
 
-    # route the cross-coupled pair and the output gate; the second fingers' gates are joined below
-    common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]), common.pair(
-        [nmos], [output_high, loads], leave={(X["pair_left"], "bottom"), (X["pair_right"], "bottom")},
-        add=arriving))
+    # route the latch and the output gate; the other fingers' gates are joined below
+    joined = {(X[name], "bottom") for name in ("a_second", "a_third", "an_first", "an_third")}
+    common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]),
+                 common.pair([nmos], [output_high, loads], leave=joined, add=arriving))
 
     # route A and AN to the input inverter, with A's Via1 place
     shifter.input_side(layout, inputs, inverter_low, inverter_high)
