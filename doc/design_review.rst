@@ -288,8 +288,9 @@ decks.
        ``signoff/pending`` with its peak, width and device. The same figure is measured for
        sg13g2_LevelUp on its I/O schematic, whose thick devices are 0.45 um long too.
      - the stress rows in ``signoff run``: LS_DCVSL_X1 peaks at 3.472 V on XMP1 at tt after
-       extraction (3.777 V before its keepers), LS_CM_X1 at 3.555 V on XMPO, and sg13g2_LevelUp at
-       3.787 V, all under 3.3 V at ss but the LevelUp; the topology table's stress rows; the
+       extraction (3.777 V in a ``signoff sim`` of the landed cell without keepers), LS_CM_X1 at
+       3.555 V on XMPO, and sg13g2_LevelUp at 3.787 V, all under 3.3 V at ss but the LevelUp; the
+       topology table's stress rows; the
        stand-in whose gate dips a known 0.25 V, read to 1 mV, with two planted bugs that it
        catches, a device with drain and source swapped and a missing node
        (``tests/test_stress.py``).

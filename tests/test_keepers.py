@@ -507,8 +507,7 @@ def test_study_fails_when_the_committed_form_is_not_chosen(tmp_path, monkeypatch
     result = sizing.main(["--out", str(tmp_path / "out"), "--doc", str(tmp_path / "doc"), "--workers", "4"])
     printed = capsys.readouterr().out
     fails = [line for line in printed.split("\n") if "FAIL" in line]
-    with capsys.disabled():
-        print(f"\nexit {result}: {fails}")
+    print(f"stand-in study: exit {result}, {fails}")
     assert result == code
     text = (tmp_path / "doc/sizing.rst").read_text()
     assert text.index("Keepers of LS_DCVSL_X1") < text.index("Load width") < text.index("Lowest VDDL after extraction")
