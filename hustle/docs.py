@@ -1,6 +1,7 @@
 """Generated documents."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -14,6 +15,14 @@ def table(headers, rows):
     lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(headers, widths)).rstrip(), rule]
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     return "\n".join(lines + [rule])
+
+
+def significant(value, digits=3):
+    """value to digits significant figures, never in exponent form."""
+    if value == 0:
+        return "0"
+    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{places}f}"
 
 
 def template_rst():

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hustle import benches, schematic, vddl
-from hustle.docs import table
+from hustle.docs import significant, table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/hustle.toml"
@@ -304,7 +304,7 @@ def run_benches(form, folder, cores, rows):
     (folder / "sim.log").write_text(log)
 
     # signoff sim exits 1 when a row misses, which the stress rows always do
-    if done.returncode not in (0, 1):
+    if done.returncode not in vddl.ACCEPTED_EXITS:
         raise KeeperError(f"signoff sim failed on form {form.name} (exit {done.returncode}): see {folder / 'sim.log'}")
     verdicts = read_verdicts(log, rows, folder / "sim.log")
     figures = read_values(folder / "benches_run/spec/values.csv")
@@ -456,14 +456,6 @@ def misfits(result, extracted):
 
 
 # Reports
-
-def significant(value, digits=3):
-    """value to digits significant figures, never in exponent form."""
-    if value == 0:
-        return "0"
-    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
-    return f"{value:.{places}f}"
-
 
 def write_table(result, path):
     with open(path, "w", newline="") as handle:

@@ -133,8 +133,7 @@ def show(figure, value):
     if figure.name == "translates":
         return "yes" if value == 1 else "no"
     if figure.decimals is None:
-        digits = 0 if value == 0 else max(0, 2 - math.floor(math.log10(abs(value))))
-        return f"{value:.{digits}f}"
+        return docs.significant(value)
     return f"{value:.{figure.decimals}f}"
 
 

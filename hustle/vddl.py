@@ -74,7 +74,8 @@ def millivolts(text):
 def read_values(path, bench, corner, schematic):
     """{mV: translates} from the values.csv that signoff sim leaves, for one corner."""
     try:
-        rows = list(csv.DictReader(Path(path).open()))
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
     except OSError as error:
         raise VddlError(f"cannot read {path}: {error.strerror}") from None
     wanted = "schematic" if schematic else "layout"
