@@ -7,10 +7,11 @@ export PYTHONDONTWRITEBYTECODE := 1
 CELLS := INV_LV_X1 LS_DCVSL_X1 LS_CM_X1 ISO_AND_X1 BUF_HV_X1 TAP FILL FILL3
 BLOCK_THREADS ?= 3
 WORKERS ?= $(shell nproc)
+UNIT_WORKERS ?= 2
 
-.PHONY: all venv gds lef geometry views benches extract block docs equivalence sizing test unit template signoff results pending clean
+.PHONY: all venv gds lef geometry lib views benches extract block docs equivalence sizing test unit template signoff results pending clean
 
-all: venv gds lef geometry views benches extract block docs
+all: venv gds lef geometry extract lib views benches block docs
 
 venv: .venv/done
 
@@ -29,10 +30,13 @@ lef: gds
 geometry: gds
 	$(PYTHON) -m hustle.summary --gds build/gds --out build/geometry
 
-# rebuild the committed Liberty, Verilog and CDL views into build/ for comparison
-views: venv
-	$(PYTHON) -m hustle.liberty --out build/lib
-	$(PYTHON) -m hustle.verilog --out build/verilog
+# characterise every logic cell on its extracted netlist at tt and ss
+lib: extract
+	$(PYTHON) -m hustle.characterize --out build/lib --workers $(WORKERS)
+
+# rebuild the committed Verilog, with the Liberty's delays, and the CDL into build/ for comparison
+views: lib
+	$(PYTHON) -m hustle.verilog --liberty build/lib/hustle_tt.lib --out build/verilog
 	$(PYTHON) -m hustle.cdl --out build/cdl
 
 # write the generated benches into build/ for comparison with the committed ones
@@ -42,20 +46,39 @@ benches: venv
 extract: gds lef
 	signoff extract signoff/hustle.toml $(CELLS)
 
-# place and route the block on the cells just built, then merge its GDS
-block: gds lef
+# place and route the block on the cells just built, merge its GDS, extract its wires and time it at each corner
+block: gds lef lib
 	mkdir -p build/block
 	BLOCK_LEF=build/lef BLOCK_OUT=build/block openroad -exit -no_init -threads $(BLOCK_THREADS) \
 		-log build/block/flow.log block/flow.tcl
 	BLOCK_LEF=build/lef BLOCK_GDS=build/gds BLOCK_OUT=build/block $(PYTHON) -m block.merge_gds
+	BLOCK_OUT=build/block openroad -exit -no_init -threads 1 -log build/block/extract.log block/extract.tcl
+	BLOCK_OUT=build/block BLOCK_LIB_DIR=build/lib BLOCK_CORNER=tt sta -no_init -exit block/timing.tcl
+	BLOCK_OUT=build/block BLOCK_LIB_DIR=build/lib BLOCK_CORNER=ss sta -no_init -exit block/timing.tcl
 
 docs: venv block
 	$(PYTHON) -m hustle.docs --out build/doc --block build/block/hustle_block.figures
 
-test: unit template equivalence sizing signoff results pending
+# Run template first, because it rebuilds build/gds, which the sizing study and signoff run read.
+# The unit tests then run beside the sizing study, and each part finishes even when another fails.
+test: template equivalence
+	$(MAKE) --no-print-directory --keep-going -j 2 $(PARTS)
+	@$(MAKE) --no-print-directory pending
 
+# Label each line with its part, and run the part under bash with pipefail so that the pipe keeps its failure.
+PARTS := part-unit part-sizing part-signoff part-results
+.PHONY: $(PARTS)
+$(PARTS): SHELL := /bin/bash
+$(PARTS): part-%:
+	@set -o pipefail; $(MAKE) --no-print-directory $* 2>&1 | sed -u 's/^/$* | /'
+
+# signoff run compares the sizing study's doc/sizing.rst with the one just built, and results reads its report
+part-signoff: part-sizing
+part-results: part-signoff
+
+# Hand out single tests rather than files, because test_benches.py holds nine tenths of the time.
 unit: venv
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(UNIT_WORKERS) --dist worksteal tests
 
 template: gds
 	$(PYTHON) -m hustle.template_check $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))

@@ -3,9 +3,10 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from hustle import rules, template
+from hustle import liberty, library, rules, template
 
 
 def table(headers, rows):
@@ -141,7 +142,159 @@ def read_block_figures(path):
     return figures, cells
 
 
-def block_rst(figures, cells):
+EDGES = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class Stage:
+    pin: str
+    cell: str
+    edge: str
+    delay: float
+    time: float
+    slew: float
+    load: float | None
+
+
+@dataclass(frozen=True)
+class BlockTiming:
+    corner: str
+    lanes: dict
+    paths: dict
+
+
+def timing_path(figures_path, corner):
+    """The timing figures of a corner, beside the block flow's figures file."""
+    figures_path = Path(figures_path)
+    return figures_path.with_name(f"{figures_path.stem}.timing_{corner}")
+
+
+def read_block_timing(path):
+    """block/timing.tcl's figures of one corner, with every lane's delays and stages; fails on anything odd."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise FiguresError(f"cannot read the block timing {path}: {error.strerror}") from error
+    corner, lanes, paths, current = None, {}, {}, None
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "corner" and len(words) == 2 and corner is None:
+                corner = words[1]
+            elif words[0] == "lane" and len(words) == 6 and words[2::2] == list(EDGES):
+                lane = int(words[1])
+                if lane in lanes:
+                    raise ValueError(line)
+                lanes[lane] = {"rise": float(words[3]), "fall": float(words[5])}
+            elif words[0] == "path" and len(words) == 3 and words[2] in EDGES:
+                current = (int(words[1]), words[2])
+                if current in paths:
+                    raise ValueError(line)
+                paths[current] = []
+            elif words[0] == "stage" and len(words) == 8 and current and words[3] in EDGES:
+                load = None if words[7] == "-" else float(words[7])
+                paths[current].append(Stage(*words[1:4], *(float(word) for word in words[4:7]), load))
+            else:
+                raise ValueError(line)
+        except ValueError:
+            raise FiguresError(f"{path}:{number}: cannot read {line!r}") from None
+    if corner is None:
+        raise FiguresError(f"{path} names no corner")
+    if not lanes:
+        raise FiguresError(f"{path} gives no lanes")
+    if sorted(lanes) != list(range(len(lanes))):
+        raise FiguresError(f"{path} numbers its lanes {sorted(lanes)}, not from 0 without a gap")
+    extra = sorted(set(paths) - {(lane, edge) for lane in lanes for edge in EDGES})
+    if extra:
+        raise FiguresError(f"{path} has a path for lane {extra[0][0]}, which it does not list")
+    for lane, delays in sorted(lanes.items()):
+        for edge in EDGES:
+            stages = paths.get((lane, edge))
+            if not stages:
+                raise FiguresError(f"{path} gives no stages for lane {lane} to a {edge}")
+            if abs(stages[-1].time - delays[edge]) > 5e-5:
+                raise FiguresError(f"{path}: lane {lane} to a {edge} takes {delays[edge]} ns, "
+                                   f"but its stages end at {stages[-1].time} ns")
+    return BlockTiming(corner, lanes, paths)
+
+
+def worst_lane(lanes):
+    """The lane and output edge of the greatest delay, the first in lane order on a tie."""
+    return max(((lane, edge) for lane in sorted(lanes) for edge in EDGES), key=lambda key: lanes[key[0]][key[1]])
+
+
+def thousandths(value):
+    """ns as ps or pF as fF, to 0.1."""
+    return f"{value * 1000:.1f}"
+
+
+def lane_shifter(timing, lane):
+    shifters = {cell.name for cell in library.CELLS if cell.level_shifter}
+    found = {stage.cell for edge in EDGES for stage in timing.paths[(lane, edge)] if stage.cell in shifters}
+    return ", ".join(sorted(found)) or "none"
+
+
+def timing_rst(timings):
+    """The timing section of block.rst, with every lane at every corner and each corner's worst path."""
+    lanes = sorted(timings[0].lanes)
+    for timing in timings[1:]:
+        if sorted(timing.lanes) != lanes:
+            raise FiguresError(f"corners {timings[0].corner} and {timing.corner} time different lanes")
+    headers = ["lane", "shifter"] + [f"{timing.corner} {edge}" for timing in timings for edge in EDGES]
+    rows = [[str(lane), lane_shifter(timings[0], lane)]
+            + [thousandths(timing.lanes[lane][edge]) for timing in timings for edge in EDGES] for lane in lanes]
+    text = [
+        "Timing",
+        "------",
+        "",
+        "``make block`` extracts the routed wires with OpenRCX (``block/extract.tcl``) and the kit's",
+        "``IHP_rcx_patterns.rules`` into ``build/block/hustle_block.spef``. OpenSTA (``block/timing.tcl``)",
+        "then reads the characterised Liberty of each corner, that SPEF and ``block/hustle_block.sdc``,",
+        "and times every lane from ``a[i]`` to ``x[i]`` to both edges at the output. The rules hold a",
+        "single model (DensityModel 0), so the same SPEF serves tt and ss and only the Liberty changes",
+        "between the corners. The script fails on an unconstrained endpoint, on any OpenSTA warning or",
+        "error in its log, on a lane without a path and on a missing Liberty or SPEF file. The figures",
+        "below come from the same ``make block`` run as those above.",
+        "",
+        "Each delay below runs from the input port to the output port and leaves out the SDC's input",
+        "delay. The edge is the one at ``x[i]``, which is the inverse of the edge at ``a[i]``, because",
+        "INV_LV_X1 is the lane's only inverting stage. All times are in ps.",
+        "",
+        table(headers, rows),
+        "",
+        "As a hand check, ``tests/test_block.py`` simulates lane 0 in ngspice from the cells' extracted",
+        "netlists, with each net's total SPEF capacitance as a lumped load and the SDC's input ramp",
+        "and output load, and the delay to each edge at ``x[0]`` must lie within 10 % of OpenSTA's at tt",
+        "and ss.",
+        "",
+        "The slowest path of each corner follows, stage by stage. Time counts from the input port, slew",
+        "is taken from 20 % to 80 % of the pin's own supply and load is the net's total capacitance at",
+        "its driver.",
+        "",
+    ]
+    for timing in timings:
+        lane, edge = worst_lane(timing.lanes)
+        stages = [(stage.pin, {"in": "input port", "out": "output port"}.get(stage.cell, stage.cell), stage.edge,
+                   thousandths(stage.delay), thousandths(stage.time), thousandths(stage.slew),
+                   "" if stage.load is None else thousandths(stage.load))
+                  for stage in timing.paths[(lane, edge)]]
+        title = f"Worst path at {timing.corner}"
+        text += [
+            title,
+            "~" * len(title),
+            "",
+            f"At {timing.corner} the slowest lane is lane {lane}, with {thousandths(timing.lanes[lane][edge])} ps "
+            f"to a {edge} at ``x[{lane}]``.",
+            "",
+            table(["pin", "cell", "edge", "delay (ps)", "time (ps)", "slew (ps)", "load (fF)"], stages),
+            "",
+        ]
+    return text
+
+
+def block_rst(figures, cells, timings):
     width, height = figures["core_um"]
     rows = [
         ("core", f"{width:.2f} x {height:.2f} um in {int(figures['rows'][0])} rows"),
@@ -152,7 +305,8 @@ def block_rst(figures, cells):
         ("routing violations", f"{int(figures['violations'][0])}"),
     ]
     text = [
-        ".. Generated by hustle/docs.py from the figures that block/flow.tcl writes; edit those, not this file.",
+        ".. Generated by hustle/docs.py from the figures that block/flow.tcl and block/timing.tcl write; edit those,",
+        "   not this file.",
         "",
         "Routed block",
         "============",
@@ -183,6 +337,7 @@ def block_rst(figures, cells):
         "",
         table(["cell", "placed"], sorted(cells.items())),
         "",
+        *timing_rst(timings),
     ]
     return "\n".join(text)
 
@@ -190,7 +345,7 @@ def block_rst(figures, cells):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the generated documents.")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--block", help="the block flow's figures file, for block.rst")
+    parser.add_argument("--block", help="the block flow's figures file, for block.rst, with the timing files beside it")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -204,10 +359,15 @@ def main(argv=None):
     if arguments.block:
         try:
             figures, cells = read_block_figures(arguments.block)
+            timings = [read_block_timing(timing_path(arguments.block, corner)) for corner in liberty.CORNERS]
+            for corner, timing in zip(liberty.CORNERS, timings):
+                if timing.corner != corner:
+                    raise FiguresError(f"{timing_path(arguments.block, corner)} names corner {timing.corner}")
+            text = block_rst(figures, cells, timings)
         except FiguresError as error:
             print(f"block: {error}")
             return 1
-        (out / "block.rst").write_text(block_rst(figures, cells))
+        (out / "block.rst").write_text(text)
         print(f"wrote {out / 'block.rst'}")
     return 0
 

@@ -1,7 +1,6 @@
-"""Liberty skeleton writer."""
+"""Liberty writer."""
 
-import argparse
-import sys
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,6 +25,8 @@ class Corner:
     vddh: float
     temp: float
     lib: str
+    res: str = "typ"
+    cap: str = "typ"
 
     @property
     def library_name(self):
@@ -106,152 +107,69 @@ def corner_from(entry, path):
     lib = entry.get("lib")
     if not (isinstance(lib, list) and len(lib) == 1 and isinstance(lib[0], str) and lib[0].endswith(".lib")):
         fail(f"lib must list exactly one .lib file, not {lib!r}")
-    return Corner(name, process, vdd, vddh, float(temp), lib[0])
+    res = entry.get("res", "typ")
+    cap = entry.get("cap", "typ")
+    for value, what in ((res, "res"), (cap, "cap")):
+        if value not in ("typ", "bcs", "wcs"):
+            fail(f"{what} must be typ, bcs or wcs, not {value!r}")
+    return Corner(name, process, vdd, vddh, float(temp), lib[0], res, cap)
 
 
-# Functions
+# Reader
 
-def tokenize(text):
-    tokens = []
-    position = 0
-    while position < len(text):
-        char = text[position]
-        if char.isspace():
-            position += 1
-        elif char in "!'()|+^&*":
-            tokens.append(char)
-            position += 1
-        elif char.isalnum() or char == "_":
-            end = position
-            while end < len(text) and (text[end].isalnum() or text[end] == "_"):
-                end += 1
-            tokens.append(text[position:end])
-            position = end
-        else:
-            raise LibertyError(f"function {text!r} has an unknown character {char!r}")
-    return tokens
+def block_end(text, start):
+    """Index just past the brace that closes the group whose opening brace is at start."""
+    depth = 0
+    for position in range(start, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                return position + 1
+    raise LibertyError("a group is not closed")
 
 
-def parse_function(text):
-    """Parse a Liberty function into nested tuples: pin, const, not, and, xor, or."""
-    tokens = tokenize(text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        token = peek()
-        position += 1
-        return token
-
-    def starts_operand(token):
-        return token is not None and (token in "!(" or token[0].isalnum() or token[0] == "_")
-
-    def parse_or():
-        node = parse_xor()
-        while peek() in ("|", "+"):
-            take()
-            node = ("or", node, parse_xor())
-        return node
-
-    def parse_xor():
-        node = parse_and()
-        while peek() == "^":
-            take()
-            node = ("xor", node, parse_and())
-        return node
-
-    # Liberty writes AND as &, * or a bare space between operands
-    def parse_and():
-        node = parse_unary()
-        while peek() in ("&", "*") or starts_operand(peek()):
-            if peek() in ("&", "*"):
-                take()
-            node = ("and", node, parse_unary())
-        return node
-
-    def parse_unary():
-        token = take()
-        if token is None:
-            raise LibertyError(f"function {text!r} ends early")
-        if token == "!":
-            node = ("not", parse_unary())
-        elif token == "(":
-            node = parse_or()
-            if take() != ")":
-                raise LibertyError(f"function {text!r} has an unclosed parenthesis")
-        elif token in ("0", "1"):
-            node = ("const", int(token))
-        elif token[0].isalpha() or token[0] == "_":
-            node = ("pin", token)
-        else:
-            raise LibertyError(f"function {text!r} has an unexpected {token!r}")
-        while peek() == "'":
-            take()
-            node = ("not", node)
-        return node
-
-    node = parse_or()
-    if peek() is not None:
-        raise LibertyError(f"function {text!r} has an unexpected {peek()!r}")
-    return node
+def groups(text, kind):
+    """(name, body) of each group of one kind in text, such as cell (NAME) { ... }, in order."""
+    found = []
+    for match in re.finditer(rf"\b{kind} \(([^)]*)\) \{{", text):
+        end = block_end(text, match.end() - 1)
+        found.append((match.group(1).strip(), text[match.end():end - 1]))
+    return found
 
 
-def function_pins(node):
-    if node[0] == "pin":
-        return {node[1]}
-    if node[0] == "const":
-        return set()
-    return set().union(*(function_pins(child) for child in node[1:]))
-
-
-def evaluate(node, values):
-    kind = node[0]
-    if kind == "pin":
-        return values[node[1]]
-    if kind == "const":
-        return node[1]
-    if kind == "not":
-        return 1 - evaluate(node[1], values)
-    left, right = evaluate(node[1], values), evaluate(node[2], values)
-    if kind == "and":
-        return left & right
-    if kind == "or":
-        return left | right
-    return left ^ right
-
-
-def cell_functions(cell):
-    """Parsed output functions of a cell, each checked against the cell's own pins."""
-    inputs = {pin.name for pin in cell.pins if pin.direction == "input"}
-    outputs = {pin.name for pin in cell.pins if pin.direction == "output"}
-    functions = {}
-    for output, text in cell.functions.items():
-        if output not in outputs:
-            raise LibertyError(f"{cell.name} has a function for {output}, which is not an output pin")
-        node = parse_function(text)
-        unknown = sorted(function_pins(node) - inputs)
-        if unknown:
-            raise LibertyError(f"{cell.name} function {output} = {text!r} names {', '.join(unknown)}, "
-                               f"which is not an input pin")
-        functions[output] = node
-    missing = sorted(outputs - set(functions))
-    if missing:
-        raise LibertyError(f"{cell.name} has no function for {', '.join(missing)}")
-    return functions
+def numbers(text, what):
+    try:
+        return [float(entry) for entry in text.replace("\\", " ").replace('"', " ").split(",")]
+    except ValueError:
+        raise LibertyError(f"{what} has a value that is not a number") from None
 
 
 # Writer
 
 def check_cell(cell):
+    names = [pin.name for pin in cell.pins]
     for pin in cell.pins:
         if pin.direction not in ("input", "output"):
             raise LibertyError(f"{cell.name} pin {pin.name} has direction {pin.direction!r}")
         if pin.supply not in library.SUPPLIES or pin.supply == "VSS":
             raise LibertyError(f"{cell.name} pin {pin.name} has supply {pin.supply!r}")
-    cell_functions(cell)
+    inputs = {pin.name for pin in cell.pins if pin.direction == "input"}
+    outputs = {pin.name for pin in cell.pins if pin.direction == "output"}
+    for output, function in cell.functions.items():
+        if output not in outputs:
+            raise LibertyError(f"{cell.name} has a function for {output}, which is not an output pin")
+        unknown = sorted(library.function_pins(function) - inputs)
+        if unknown:
+            raise LibertyError(f"{cell.name} function {output} names {', '.join(unknown)}, which is not an input pin")
+        if library.operators(function) > 2:
+            raise LibertyError(f"{cell.name} function {output} has more than two operators")
+    missing = sorted(outputs - set(cell.functions))
+    if missing:
+        raise LibertyError(f"{cell.name} has no function for {', '.join(missing)}")
+    if len(set(names)) != len(names):
+        raise LibertyError(f"{cell.name} names a pin twice")
     if cell.level_shifter:
         shift_direction(cell)
     if cell.isolation:
@@ -281,10 +199,18 @@ def voltage_range(values):
     return f"({number(min(values))}, {number(max(values))})"
 
 
-def header(corner):
+def value(figure):
+    return f"{figure:.6g}"
+
+
+def index(values):
+    return ", ".join(value(entry) for entry in values)
+
+
+def header(corner, slews, loads):
     return [
-        "/* Generated by hustle/liberty.py from hustle/library.py and the locked limits. */",
-        "/* Do not edit by hand; run python -m hustle.liberty instead. */",
+        "/* Generated by hustle/characterize.py from ngspice runs on the netlists that signoff extract writes. */",
+        "/* Do not edit by hand; run make instead. */",
         "",
         f"library ({corner.library_name}) {{",
         "  delay_model : table_lookup;",
@@ -320,10 +246,69 @@ def header(corner):
         f"  voltage_map (VDD, {number(corner.vdd)});",
         f"  voltage_map (VDDH, {number(corner.vddh)});",
         "  voltage_map (VSS, 0);",
+        "",
+        "  lu_table_template (delay_7x7) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{index(slews)}\");",
+        f"    index_2 (\"{index(loads)}\");",
+        "  }",
+        "  power_lut_template (energy_7x7) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{index(slews)}\");",
+        f"    index_2 (\"{index(loads)}\");",
+        "  }",
     ]
 
 
-def cell_lines(cell, corners):
+def table(kind, template, slews, loads, entries, indent="        "):
+    rows = []
+    for slew_index in range(len(slews)):
+        row = ", ".join(value(entries[(slew_index, load_index)]) for load_index in range(len(loads)))
+        rows.append(f"{indent}  \"{row}\"")
+    return [f"{indent}{kind} ({template}) {{",
+            f"{indent}  index_1 (\"{index(slews)}\");",
+            f"{indent}  index_2 (\"{index(loads)}\");",
+            f"{indent}  values ( \\",
+            *[line + (", \\" if number_ < len(rows) - 1 else " \\") for number_, line in enumerate(rows)],
+            f"{indent}  );",
+            f"{indent}}}"]
+
+
+def timing_lines(cell, output, figures):
+    lines = []
+    timing = [entry for entry in figures["timing"] if entry["arc"].output == output]
+    for entry in timing:
+        arc = entry["arc"]
+        several = sum(1 for other in timing if other["arc"].pin == arc.pin) > 1
+        condition = "&".join(name if level else f"!{name}" for name, level in arc.side)
+        lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";"]
+        if several:
+            lines.append(f"        when : \"{condition}\";")
+        lines += [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+        for kind, key in (("cell_rise", ("cell", "rise")), ("rise_transition", ("transition", "rise")),
+                          ("cell_fall", ("cell", "fall")), ("fall_transition", ("transition", "fall"))):
+            lines += table(kind, "delay_7x7", entry["slews"], entry["loads"], entry["tables"][key])
+        lines.append("      }")
+    for entry in timing:
+        arc = entry["arc"]
+        several = sum(1 for other in timing if other["arc"].pin == arc.pin) > 1
+        condition = "&".join(name if level else f"!{name}" for name, level in arc.side)
+        for supply in ("VDD", "VDDH"):
+            lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
+            if several:
+                lines.append(f"        when : \"{condition}\";")
+            lines.append(f"        related_pg_pin : {supply};")
+            for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                lines += table(kind, "energy_7x7", entry["slews"], entry["loads"],
+                               entry["tables"][("power", supply, edge)])
+            lines.append("      }")
+    return lines
+
+
+def cell_lines(cell, corners, figures=None):
+    """Lines of one cell; a logic cell needs its characterised figures."""
     check_cell(cell)
     lines = ["", f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
 
@@ -334,6 +319,8 @@ def cell_lines(cell, corners):
         lines += ["    is_physical_only : true;", "    dont_use : true;", "    dont_touch : true;"]
     elif cell.kind != "logic":
         raise LibertyError(f"{cell.name} has unknown kind {cell.kind!r}")
+    if cell.kind == "logic" and figures is None:
+        raise LibertyError(f"{cell.name} has no characterised figures")
 
     # Describe the shifter
     if cell.level_shifter:
@@ -351,6 +338,14 @@ def cell_lines(cell, corners):
     if cell.isolation:
         lines.append("    is_isolation_cell : true;")
 
+    # Add leakage in every input state
+    if figures is not None:
+        states = figures["leakage"]
+        lines.append(f"    cell_leakage_power : {value(sum(power for _, power in states) / len(states))};")
+        for condition, power in states:
+            lines += ["    leakage_power () {", f"      when : \"{condition}\";", f"      value : {value(power)};",
+                      "    }"]
+
     # Add supplies
     for supply in library.SUPPLIES:
         kind = "primary_ground" if supply == "VSS" else "primary_power"
@@ -362,51 +357,52 @@ def cell_lines(cell, corners):
         lines += [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
         if cell.level_shifter and pin.direction == "input":
             lines.append("      level_shifter_data_pin : true;")
-        if cell.isolation and pin.name == cell.isolation_enable:
-            lines.append("      isolation_cell_enable_pin : true;")
+        if cell.isolation and pin.direction == "input":
+            if pin.name == cell.isolation_enable:
+                lines.append("      isolation_cell_enable_pin : true;")
+            else:
+                lines.append("      isolation_cell_data_pin : true;")
         if pin.name in cell.functions:
-            lines.append(f"      function : \"{cell.functions[pin.name]}\";")
-        lines += [f"      related_power_pin : {pin.supply};", "      related_ground_pin : VSS;", "    }"]
+            lines.append(f"      function : \"{library.expression(cell.functions[pin.name], 'liberty')}\";")
+        lines += [f"      related_power_pin : {pin.supply};", "      related_ground_pin : VSS;"]
+        if figures is not None and pin.direction == "input":
+            capacitance = figures["capacitance"].get(pin.name)
+            if capacitance is None:
+                raise LibertyError(f"{cell.name} pin {pin.name} has no measured capacitance")
+            lines += [f"      capacitance : {value((capacitance['rise'] + capacitance['fall']) / 2)};",
+                      f"      rise_capacitance : {value(capacitance['rise'])};",
+                      f"      rise_capacitance_range ({index(capacitance['rise_range'])});",
+                      f"      fall_capacitance : {value(capacitance['fall'])};",
+                      f"      fall_capacitance_range ({index(capacitance['fall_range'])});",
+                      f"      max_transition : {value(figures['max_transition'])};"]
+        if figures is not None and pin.direction == "output":
+            lines.append(f"      max_capacitance : {value(pin.max_capacitance)};")
+            lines += timing_lines(cell, pin.name, figures)
+        lines.append("    }")
     lines.append("  }")
     return lines
 
 
-def render(corner, corners, cells=None):
-    lines = header(corner)
+def render(corner, corners, figures, slews, loads, cells=None):
+    """One corner's library; figures holds {(cell, corner): ...} for the logic cells that it lists."""
+    lines = header(corner, slews, loads)
     for cell in library.CELLS if cells is None else cells:
-        lines += cell_lines(cell, corners)
+        if cell.kind == "logic" and (cell.name, corner.name) not in figures:
+            continue
+        lines += cell_lines(cell, corners, figures.get((cell.name, corner.name)))
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write(out=None, limits=LIMITS):
+def write(out, limits, figures, slews, loads, cells=None):
     corners = read_corners(limits)
     texts = {}
     for corner in corners:
-        path = (ROOT / corner.lib) if out is None else Path(out) / Path(corner.lib).name
-        texts[path] = render(corner, corners)
+        path = Path(out) / Path(corner.lib).name
+        texts[path] = render(corner, corners, figures, slews, loads, cells)
 
     # Write only once every corner has rendered
     for path, text in texts.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     return list(texts)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the Liberty skeletons of HUSTLE.")
-    parser.add_argument("--out", help="folder for the .lib files (default: the paths in the limits file)")
-    parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners")
-    args = parser.parse_args(argv)
-    try:
-        paths = write(args.out, args.limits)
-    except LibertyError as error:
-        print(f"liberty: {error}", file=sys.stderr)
-        return 1
-    for path in paths:
-        print(f"liberty: wrote {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

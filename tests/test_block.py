@@ -5,11 +5,12 @@ import re
 import shutil
 import subprocess
 import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import pytest
 
-from hustle import build, docs, lef, library
+from hustle import build, characterize, docs, lef, liberty, library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/block"
@@ -144,7 +145,8 @@ def test_figures_are_read(tmp_path):
                     "wire_length_um 553\nvias 118\nviolations 0\ncell TAP 18\n")
     figures, cells = docs.read_block_figures(path)
     assert figures["core_um"] == [41.28, 55.44] and cells == {"TAP": 18}
-    assert "41.28 x 55.44 um in 6 rows" in docs.block_rst(figures, cells)
+    timings = [docs.read_block_timing(CASES / f"timing_{corner}") for corner in ("tt", "ss")]
+    assert "41.28 x 55.44 um in 6 rows" in docs.block_rst(figures, cells, timings)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -163,3 +165,443 @@ def test_odd_figures_fail(tmp_path, text, says):
 def test_missing_figures_fail(tmp_path):
     with pytest.raises(docs.FiguresError, match="cannot read"):
         docs.read_block_figures(tmp_path / "absent")
+
+
+# timing figures
+
+def test_timing_figures_are_read():
+    timing = docs.read_block_timing(CASES / "timing_tt")
+    print(f"corner {timing.corner}, lanes {timing.lanes}")
+    assert timing.corner == "tt" and timing.lanes[1] == {"rise": 0.7818, "fall": 0.8232}
+    assert [stage.pin for stage in timing.paths[(0, "fall")]] == ["a[0]", "invert_0/Y", "x[0]"]
+    assert timing.paths[(0, "rise")][1].load is None and timing.paths[(0, "rise")][2].load == 0.0137
+
+
+def replaced(text, old, new):
+    assert old in text
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: replaced(text, "corner tt\n", ""), "names no corner"),
+    (lambda text: replaced(text, "lane 1 rise 0.7818", "lane 1 rise fast"), "cannot read"),
+    (lambda text: replaced(text, "stage x[1] out rise 0.7818 0.7818 0.0845 -", "stage x[1] out rise 0.7818"),
+     "cannot read"),
+    (lambda text: replaced(text, "lane 0 rise", "lane 0 up"), "cannot read"),
+    (lambda text: "stage a[0] in fall 0 0 0.05 0.0048\n" + text, "cannot read"),
+    (lambda text: replaced(text, "lane 1 rise", "lane 2 rise"), "not from 0 without a gap"),
+    (lambda text: text + "lane 0 rise 0.1 fall 0.1\n", "cannot read"),
+    (lambda text: text.split("path 1 fall")[0], "no stages for lane 1 to a fall"),
+    (lambda text: text.split("path 0 rise")[0], "no stages for lane 0 to a rise"),
+    (lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("lane")), "gives no lanes"),
+    (lambda text: text + "path 2 rise\nstage a[2] in fall 0 0 0.05 0.0048\n", "which it does not list"),
+    (lambda text: replaced(text, "lane 1 rise 0.7818", "lane 1 rise 0.7819"), "but its stages end at"),
+    (lambda text: replaced(text, "lane 1 rise 0.7818", "lane 1 rise 0.7817"), "but its stages end at"),
+])
+def test_odd_timing_figures_fail(tmp_path, change, says):
+    path = tmp_path / "hustle_block.timing_tt"
+    path.write_text(change((CASES / "timing_tt").read_text()))
+    with pytest.raises(docs.FiguresError, match=says) as caught:
+        docs.read_block_timing(path)
+    print(f"refused: {caught.value}")
+
+
+def test_missing_timing_figures_fail(tmp_path):
+    with pytest.raises(docs.FiguresError, match="cannot read the block timing") as caught:
+        docs.read_block_timing(tmp_path / "hustle_block.timing_tt")
+    print(f"refused: {caught.value}")
+
+
+@pytest.mark.parametrize("lanes, worst", [
+    ({0: {"rise": 0.70, "fall": 0.80}, 1: {"rise": 0.90, "fall": 0.60}}, (1, "rise")),
+    ({0: {"rise": 0.90, "fall": 0.60}, 1: {"rise": 0.70, "fall": 0.80}}, (0, "rise")),
+    ({0: {"rise": 0.70, "fall": 0.81}, 1: {"rise": 0.80, "fall": 0.60}}, (0, "fall")),
+    ({0: {"rise": 0.80, "fall": 0.60}, 1: {"rise": 0.70, "fall": 0.81}}, (1, "fall")),
+    ({0: {"rise": 0.80, "fall": 0.60}, 1: {"rise": 0.80, "fall": 0.70}}, (0, "rise")),
+])
+def test_worst_lane_is_the_slowest(lanes, worst):
+    found = docs.worst_lane(lanes)
+    print(f"worst of {lanes}: lane {found[0]} to a {found[1]}")
+    assert found == worst
+
+
+FIGURES_TEXT = ("core_um 41.28 55.44\nrows 6\ncore_area_um2 2288.56\nutilisation_pct 49.6\n"
+                "wire_length_um 553\nvias 118\nviolations 0\ncell TAP 18\n")
+
+
+def test_block_doc_gives_each_corner_worst_path(tmp_path):
+    (tmp_path / "figures").write_text(FIGURES_TEXT)
+    figures, cells = docs.read_block_figures(tmp_path / "figures")
+    timings = [docs.read_block_timing(CASES / f"timing_{corner}") for corner in ("tt", "ss")]
+    text = docs.block_rst(figures, cells, timings)
+    print("\n".join(line for line in text.split("\n") if "slowest lane" in line))
+    assert "At tt the slowest lane is lane 1, with 823.2 ps to a fall at ``x[1]``." in text
+    assert "At ss the slowest lane is lane 0, with 1550.4 ps to a rise at ``x[0]``." in text
+    rows = [line.split() for line in text.split("\n")]
+    assert ["1", "LS_CM_X1", "781.8", "823.2", "1366.9", "1402.5"] in rows
+    assert ["shift_1/X", "LS_CM_X1", "fall", "433.5", "491.5", "95.5", "8.9"] in rows
+    assert ["invert_1/Y", "INV_LV_X1", "fall", "58.0", "58.0", "44.7", "13.3"] in rows
+
+
+def test_block_doc_with_corners_of_other_lanes_fails(tmp_path):
+    path = tmp_path / "hustle_block.timing_ss"
+    text = (CASES / "timing_ss").read_text().split("path 1 rise")[0]
+    path.write_text(replaced(text, "lane 1 rise 1.3669 fall 1.4025\n", ""))
+    timings = [docs.read_block_timing(CASES / "timing_tt"), docs.read_block_timing(path)]
+    with pytest.raises(docs.FiguresError, match="time different lanes") as caught:
+        docs.timing_rst(timings)
+    print(f"refused: {caught.value}")
+
+
+def test_block_doc_reads_the_timing_beside_the_figures(tmp_path):
+    (tmp_path / "hustle_block.figures").write_text(FIGURES_TEXT)
+    for corner in ("tt", "ss"):
+        shutil.copy(CASES / f"timing_{corner}", tmp_path / f"hustle_block.timing_{corner}")
+    assert docs.main(["--out", str(tmp_path / "doc"), "--block", str(tmp_path / "hustle_block.figures")]) == 0
+    text = (tmp_path / "doc/block.rst").read_text()
+    print("\n".join(line for line in text.split("\n") if "slowest lane" in line))
+    assert "At ss the slowest lane is lane 0" in text
+
+
+@pytest.mark.parametrize("timing_ss, says", [
+    (None, "cannot read the block timing"),
+    ("timing_tt", "hustle_block.timing_ss names corner tt"),
+])
+def test_block_doc_without_its_timing_fails(tmp_path, capsys, timing_ss, says):
+    (tmp_path / "hustle_block.figures").write_text(FIGURES_TEXT)
+    shutil.copy(CASES / "timing_tt", tmp_path / "hustle_block.timing_tt")
+    if timing_ss:
+        shutil.copy(CASES / timing_ss, tmp_path / "hustle_block.timing_ss")
+    assert docs.main(["--out", str(tmp_path / "doc"), "--block", str(tmp_path / "hustle_block.figures")]) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert says in printed and not (tmp_path / "doc/block.rst").exists()
+
+
+# extraction and timing scripts
+
+EXTRACT = ROOT / "block/extract.tcl"
+TIMING = ROOT / "block/timing.tcl"
+SDC = ROOT / "block/hustle_block.sdc"
+NETLIST = ROOT / "block/hustle_block.v"
+
+
+def setting(name, default):
+    return Path(os.environ.get(name) or default)
+
+
+def built(path):
+    """A file that make builds; a missing one fails the test."""
+    if not Path(path).is_file():
+        raise BlockError(f"{path} is missing; run make first")
+    return Path(path)
+
+
+BLOCK_OUT = setting("BLOCK_OUT", ROOT / "build/block")
+LIB_DIR = setting("BLOCK_LIB_DIR", ROOT / "build/lib")
+
+
+def run_script(command, script, environment, what):
+    if shutil.which(command[0]) is None:
+        raise BlockError(f"{command[0]} is not installed")
+    print(f"running {script.name} {what}", flush=True)
+    try:
+        done = subprocess.run(command + [str(script)], cwd=ROOT, env=dict(os.environ, **environment),
+                              capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise BlockError(f"{script.name} ran over 120 s") from None
+    log = done.stdout + done.stderr
+    print("\n".join(line for line in log.split("\n") if line.startswith(("extract:", "timing:", "Error", "Warning"))))
+    return done.returncode, log
+
+
+def run_extract(out):
+    return run_script(["openroad", "-exit", "-no_init", "-threads", "1"], EXTRACT, {"BLOCK_OUT": str(out)}, f"in {out}")
+
+
+def run_timing(out, corner="tt", sdc=SDC, lib_dir=None, script=TIMING):
+    environment = {"BLOCK_OUT": str(out), "BLOCK_CORNER": corner, "BLOCK_SDC": str(sdc),
+                   "BLOCK_LIB_DIR": str(lib_dir or LIB_DIR), "BLOCK_NETLIST": str(NETLIST)}
+    return run_script(["sta", "-no_init", "-exit"], script, environment, f"at {corner} in {out}")
+
+
+def patched_copy(folder, source, patch):
+    copy = folder / "block"
+    copy.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source, copy / source.name)
+    done = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=folder,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BlockError(f"{patch.name} does not apply: {done.stdout}{done.stderr}")
+    return copy / source.name
+
+
+def spef_nets(path):
+    """{net: total capacitance in pF} of a SPEF file; fails on a *D_NET line it cannot read."""
+    names, totals, in_map = {}, {}, False
+    for number, line in enumerate(Path(path).read_text().split("\n"), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "*NAME_MAP":
+            in_map = True
+            continue
+        if in_map and re.fullmatch(r"\*\d+", words[0]) and len(words) == 2:
+            names[words[0]] = words[1]
+            continue
+        in_map = False
+        if words[0] == "*D_NET":
+            try:
+                totals[names.get(words[1], words[1])] = float(words[2])
+            except (IndexError, ValueError):
+                raise BlockError(f"{path}:{number}: cannot read {line!r}") from None
+    return totals
+
+
+def netlist_nets(netlist):
+    text = Path(netlist).read_text()
+    nets = set()
+    for _, width, names in re.findall(r"(?m)^\s*(input|output|wire)\s*(?:\[(\d+):0\])?\s*([\w, ]+);", text):
+        for name in names.replace(",", " ").split():
+            nets.update([f"{name}[{bit}]" for bit in range(int(width) + 1)] if width else [name])
+    return nets
+
+
+def test_extraction_writes_every_signal_net(tmp_path):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.odb"), tmp_path)
+    code, log = run_extract(tmp_path)
+    assert code == 0
+    nets = spef_nets(tmp_path / "hustle_block.spef")
+    missing = sorted(netlist_nets(NETLIST) - set(nets))
+    print(f"{len(nets)} nets in the SPEF, missing from it: {missing}")
+    assert nets and missing == [] and all(total > 0 for total in nets.values())
+
+
+def test_extraction_without_a_routed_block_fails(tmp_path):
+    code, log = run_extract(tmp_path)
+    assert code != 0 and "extract: FAIL" in log and "hustle_block.odb is missing" in log
+    assert not (tmp_path / "hustle_block.spef").exists()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_timing_covers_every_lane(tmp_path, corner):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, corner)
+    assert code == 0
+    timing = docs.read_block_timing(tmp_path / f"hustle_block.timing_{corner}")
+    lanes = sorted({int(bit) for bit in re.findall(r"\ba\[(\d+)\]", NETLIST.read_text())})
+    print(f"{corner}: lanes {sorted(timing.lanes)}, worst {docs.worst_lane(timing.lanes)}")
+    assert timing.corner == corner and sorted(timing.lanes) == lanes
+    assert (tmp_path / f"hustle_block.timing_{corner}.rpt").is_file()
+
+
+@pytest.mark.parametrize("patch, says", [
+    ("unconstrained.patch", "timing: FAIL Warning: There are 8 unconstrained endpoints"),
+    ("lane_without_path.patch", "timing: FAIL lane 3 has no path"),
+    ("unknown_port.patch", "timing: FAIL OpenSTA reported Warning"),
+])
+def test_timing_stops_on_a_planted_fault(tmp_path, patch, says):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, sdc=patched_copy(tmp_path, SDC, CASES / patch))
+    assert code != 0 and says in log
+    assert not (tmp_path / "hustle_block.timing_tt").exists()
+
+
+def test_timing_stops_on_a_report_line_it_cannot_read(tmp_path):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, script=patched_copy(tmp_path, TIMING, CASES / "fanout_column.patch"))
+    assert code != 0 and "timing: FAIL lane 0 rise: cannot read the report line" in log
+    assert not (tmp_path / "hustle_block.timing_tt").exists()
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text[:len(text) // 2], "syntax error"),
+    (lambda text: re.sub(r"(?m)^\*D_NET (\S+) \S+", r"*D_NET \1 lots", text, count=1), "syntax error"),
+    (lambda text: re.sub(r"(?s)\*D_NET .*?\*END\n", "", text, count=1), "leaves drivers unannotated"),
+])
+def test_timing_with_a_garbled_spef_fails(tmp_path, change, says):
+    (tmp_path / "hustle_block.spef").write_text(change(built(BLOCK_OUT / "hustle_block.spef").read_text()))
+    code, log = run_timing(tmp_path)
+    assert code != 0 and says in log
+    assert not (tmp_path / "hustle_block.timing_tt").exists()
+
+
+def test_timing_without_spef_fails(tmp_path):
+    code, log = run_timing(tmp_path)
+    assert code != 0 and "hustle_block.spef is missing" in log
+
+
+def test_timing_without_liberty_fails(tmp_path):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, lib_dir=tmp_path / "nolib")
+    assert code != 0 and "hustle_tt.lib is missing" in log
+
+
+# hand check of lane 0 in ngspice
+
+HAND_LANE = 0
+TOLERANCE = 0.10
+
+# The lane inverts once, in INV_LV_X1, so each edge at x comes from the other edge at a
+INPUT_EDGE = {"rise": "fall", "fall": "rise"}
+
+
+def sdc_value(command, target, sdc=SDC):
+    found = re.search(rf"(?m)^{command} ([0-9.]+)(?: -\w+ \w+)* \[{target}\]\s*$", Path(sdc).read_text())
+    if not found:
+        raise BlockError(f"{sdc} has no {command} on {target}")
+    return float(found[1])
+
+
+def lane_instances(netlist, lane):
+    """(cell, instance, {pin: net}) of every instance that touches a net of the lane."""
+    found = []
+    for cell, name, body in re.findall(r"(?m)^\s*(\w+)\s+(\w+)\s*\(([^;]*)\);", Path(netlist).read_text()):
+        pins = dict(re.findall(r"\.(\w+)\(([^)]+)\)", body))
+        if any(net.endswith(f"[{lane}]") for net in pins.values()):
+            found.append((cell, name, pins))
+    if not found:
+        raise BlockError(f"{netlist} has no lane {lane}")
+    return found
+
+
+def node(net):
+    return re.sub(r"\W", "_", net)
+
+
+@dataclass(frozen=True)
+class Simulated:
+    corner: str
+    edge: str
+    input_edge: str
+    delay: float
+
+
+def lane_deck(corner, lane, edge, caps, folder):
+    """An ngspice deck of one lane from the extracted netlists, each net loaded with its SPEF total."""
+    cells = {cell.name: cell for cell in library.CELLS}
+    supplies = {"VDD": corner.vdd, "VDDH": corner.vddh}
+    rails = {"VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+    start, end = f"a[{lane}]", f"x[{lane}]"
+    instances = lane_instances(NETLIST, lane)
+    lines = [f"* lane {lane} at {corner.name}, {edge} at {end}", *characterize.model_lines(corner)]
+    used = sorted({cell for cell, _, _ in instances})
+    lines += [f".include {characterize.netlist_path(cells[cell])}" for cell in used]
+    lines += [f"Vdd vdd 0 {corner.vdd}", f"Vddh vddh 0 {corner.vddh}"]
+    nets, levels = set(), {}
+    for cell, name, pins in instances:
+        if set(cells[cell].ports) - set(rails) != set(pins):
+            raise BlockError(f"{name} connects {sorted(pins)}, not every signal port of {cell}")
+        ports = [rails.get(port) or node(pins[port]) for port in cells[cell].ports]
+        lines.append(f"X{name} {' '.join(ports)} {cell}")
+        nets.update(pins.values())
+        for pin, net in pins.items():
+            levels[net] = supplies[cells[cell].pin(pin).supply]
+    if start not in nets or end not in nets:
+        raise BlockError(f"lane {lane} does not run from {start} to {end}")
+
+    # Drive a with the SDC's ramp and hold every side input such as iso low
+    ramp = sdc_value("set_input_transition", "all_inputs") / (characterize.SLEW_HIGH - characterize.SLEW_LOW)
+    low, high = (levels[start], 0) if INPUT_EDGE[edge] == "fall" else (0, levels[start])
+    lines.append(f"Va {node(start)} 0 pwl(0 {low} 2n {low} {2 + ramp:.6g}n {high})")
+    for net in sorted(nets - {start, end}):
+        if not net.endswith(f"[{lane}]"):
+            lines.append(f"V{node(net)} {node(net)} 0 0")
+
+    # Load each net with its SPEF total, and x with the SDC's load too
+    for net in sorted(nets):
+        if net not in caps:
+            raise BlockError(f"the SPEF has no net {net}")
+        load = caps[net] + (sdc_value("set_load", "all_outputs") if net == end else 0)
+        lines.append(f"C{node(net)} {node(net)} 0 {load:.6g}p")
+    lines += [".control", "tran 1p 8n",
+              f"meas tran delay trig v({node(start)}) val={levels[start] / 2} {INPUT_EDGE[edge]}=1 "
+              f"targ v({node(end)}) val={levels[end] / 2} td=1n {edge}=1",
+              "quit", ".endc", ".end"]
+    (folder / "lane.sp").write_text("\n".join(lines) + "\n")
+    characterize.write_spiceinit(folder)
+    return folder / "lane.sp"
+
+
+def simulate_lane(corner, lane, edge, caps, folder):
+    deck = lane_deck(corner, lane, edge, caps, folder)
+    print(f"simulating lane {lane} at {corner.name} to a {edge} at x[{lane}] in {folder}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise BlockError("ngspice ran over 300 s") from None
+    output = done.stdout + done.stderr
+    (folder / "lane.log").write_text(output)
+    found = re.search(r"(?m)^delay\s*=\s*(\S+)", output)
+    if done.returncode != 0 or re.search(r"(?im)^error", output) or not found:
+        raise BlockError(f"ngspice gave no delay, see {folder / 'lane.log'}")
+    return Simulated(corner.name, edge, INPUT_EDGE[edge], float(found[1]) * 1e9)
+
+
+def compare_lane(simulated, timing, lane):
+    """Fail unless OpenSTA's path for the lane and edge starts on the simulated edge and is within tolerance."""
+    stages = timing.paths[(lane, simulated.edge)]
+    sta = timing.lanes[lane][simulated.edge]
+    ratio = simulated.delay / sta
+    print(f"lane {lane} at {simulated.corner}, {simulated.edge} at x: ngspice {simulated.delay:.4f} ns, "
+          f"OpenSTA {sta:.4f} ns at {timing.corner} from a {stages[0].edge} at a, ratio {ratio:.3f}")
+    if stages[0].edge != simulated.input_edge:
+        raise BlockError(f"OpenSTA starts from a {stages[0].edge} at a[{lane}], ngspice from a {simulated.input_edge}")
+    if abs(ratio - 1) > TOLERANCE:
+        raise BlockError(f"ngspice and OpenSTA differ by {100 * (ratio - 1):.1f} %")
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return {corner.name: corner for corner in liberty.read_corners()}
+
+
+@pytest.fixture(scope="module")
+def lane_runs(tmp_path_factory, corners):
+    """Lane 0 simulated at both corners to both edges at x."""
+    caps = spef_nets(built(BLOCK_OUT / "hustle_block.spef"))
+    return {(name, edge): simulate_lane(corner, HAND_LANE, edge, caps, tmp_path_factory.mktemp(f"lane_{name}_{edge}"))
+            for name, corner in corners.items() for edge in docs.EDGES}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_lane_agrees_with_ngspice(lane_runs, corner, edge):
+    timing = docs.read_block_timing(built(BLOCK_OUT / f"hustle_block.timing_{corner}"))
+    compare_lane(lane_runs[(corner, edge)], timing, HAND_LANE)
+
+
+@pytest.mark.parametrize("sta, passes", [(1.0, True), (0.910, True), (0.908, False), (1.109, True), (1.112, False)])
+def test_hand_check_tolerance(sta, passes):
+    timing = docs.read_block_timing(CASES / "timing_tt")
+    timing = replace(timing, lanes={**timing.lanes, 0: {"rise": sta, "fall": 0.8057}})
+    simulated = Simulated("tt", "rise", "fall", 1.0)
+    if passes:
+        compare_lane(simulated, timing, 0)
+    else:
+        with pytest.raises(BlockError, match="differ by"):
+            compare_lane(simulated, timing, 0)
+
+
+def test_hand_check_catches_the_input_delay_left_in(lane_runs):
+    timing = docs.read_block_timing(built(BLOCK_OUT / "hustle_block.timing_tt"))
+    delay = sdc_value("set_input_delay", "all_inputs")
+    lanes = {lane: {edge: value + delay for edge, value in delays.items()} for lane, delays in timing.lanes.items()}
+    with pytest.raises(BlockError, match="differ by"):
+        compare_lane(lane_runs[("tt", "rise")], replace(timing, lanes=lanes), HAND_LANE)
+
+
+def test_hand_check_catches_the_other_corner(lane_runs):
+    timing = docs.read_block_timing(built(BLOCK_OUT / "hustle_block.timing_ss"))
+    with pytest.raises(BlockError, match="differ by"):
+        compare_lane(lane_runs[("tt", "rise")], timing, HAND_LANE)
+
+
+def test_hand_check_catches_a_swapped_edge(lane_runs):
+    timing = docs.read_block_timing(built(BLOCK_OUT / "hustle_block.timing_tt"))
+    paths = dict(timing.paths)
+    paths[(HAND_LANE, "rise")], paths[(HAND_LANE, "fall")] = paths[(HAND_LANE, "fall")], paths[(HAND_LANE, "rise")]
+    lanes = dict(timing.lanes)
+    lanes[HAND_LANE] = {"rise": timing.lanes[HAND_LANE]["fall"], "fall": timing.lanes[HAND_LANE]["rise"]}
+    with pytest.raises(BlockError, match="starts from a rise"):
+        compare_lane(lane_runs[("tt", "rise")], replace(timing, lanes=lanes, paths=paths), HAND_LANE)
