@@ -437,6 +437,97 @@ def test_timing_without_liberty_fails(tmp_path):
     assert code != 0 and "hustle_tt.lib is missing" in log
 
 
+# hand check of the extracted wire capacitance
+
+TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+# OpenRCX adds vias, pin shapes and coupling to the drawn wires' area and edge capacitance, so the
+# block's SPEF total lies above that estimate, by 1.35 times on the routed block
+WIRE_RATIO = (1.0, 2.0)
+
+
+def routing_layers(lef=TECH_LEF):
+    """{layer: (width um, pF/um2, pF/um)} of each routing layer of the kit's technology LEF."""
+    layers = {}
+    for name, body in re.findall(r"\nLAYER (\w+)\s*\n(.*?)\nEND \1", Path(lef).read_text(), re.DOTALL):
+        if not re.search(r"TYPE\s+ROUTING", body):
+            continue
+        try:
+            layers[name] = tuple(float(re.search(pattern, body)[1]) for pattern in (
+                r"\n\s*WIDTH\s+([\d.]+)\s*;", r"CPERSQDIST\s+([\d.Ee+-]+)", r"EDGECAPACITANCE\s+([\d.Ee+-]+)"))
+        except TypeError:
+            raise BlockError(f"{lef} gives no width or capacitance for {name}") from None
+    if not layers:
+        raise BlockError(f"{lef} has no routing layer")
+    return layers
+
+
+def drawn_wire_capacitance(def_path, layers):
+    """{net: pF} of each routed net's wire segments in a DEF, by area and edge capacitance alone."""
+    text = Path(def_path).read_text()
+    units = re.search(r"UNITS DISTANCE MICRONS (\d+) ;", text)
+    section = re.search(r"\nNETS \d+ ;(.*?)\nEND NETS", text, re.DOTALL)
+    if not units or not section:
+        raise BlockError(f"{def_path} has no units or no NETS section")
+    scale = int(units[1])
+    point = r"\( (\d+) (\d+)(?: \d+)? \)"
+    estimates = {}
+    for entry in section[1].split("\n    - ")[1:]:
+        name = entry.split()[0].replace("\\", "")
+        total = 0.0
+        for layer, x1, y1, x2, y2 in re.findall(rf"(?:ROUTED|NEW) (\w+) {point} \( ([\d*]+) ([\d*]+)(?: \d+)? \)",
+                                                entry):
+            if layer not in layers:
+                raise BlockError(f"{def_path}: net {name} has a wire on {layer}, which is no routing layer")
+            width, area, edge = layers[layer]
+            length = (abs(int(x2 if x2 != "*" else x1) - int(x1)) + abs(int(y2 if y2 != "*" else y1) - int(y1))) / scale
+            total += length * (width * area + 2 * edge)
+        estimates[name] = total
+    return estimates
+
+
+def wire_ratio(extracted, drawn):
+    """The block's extracted wire capacitance over its drawn estimate, over the nets that both hold."""
+    missing = sorted(name for name, value in drawn.items() if value > 0 and name not in extracted)
+    if missing:
+        raise BlockError(f"the SPEF has no net {missing[0]}")
+    routed = [name for name, value in drawn.items() if value > 0]
+    return sum(extracted[name] for name in routed) / sum(drawn[name] for name in routed)
+
+
+def test_extracted_wires_match_the_drawn_estimate():
+    drawn = drawn_wire_capacitance(built(BLOCK_OUT / "hustle_block.def"), routing_layers())
+    extracted = spef_nets(built(BLOCK_OUT / "hustle_block.spef"))
+    ratio = wire_ratio(extracted, drawn)
+    print(f"SPEF {sum(extracted.values()) * 1000:.1f} fF over {len(extracted)} nets, drawn estimate "
+          f"{sum(drawn.values()) * 1000:.1f} fF, ratio {ratio:.2f}")
+    assert WIRE_RATIO[0] <= ratio <= WIRE_RATIO[1]
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_wire_check_catches_a_scaled_extraction(factor):
+    drawn = drawn_wire_capacitance(built(BLOCK_OUT / "hustle_block.def"), routing_layers())
+    scaled = {name: value * factor for name, value in spef_nets(built(BLOCK_OUT / "hustle_block.spef")).items()}
+    ratio = wire_ratio(scaled, drawn)
+    print(f"SPEF scaled by {factor}: ratio {ratio:.2f}")
+    assert not WIRE_RATIO[0] <= ratio <= WIRE_RATIO[1]
+
+
+def test_wire_check_fails_on_a_missing_net_or_layer(tmp_path):
+    drawn = drawn_wire_capacitance(built(BLOCK_OUT / "hustle_block.def"), routing_layers())
+    extracted = spef_nets(built(BLOCK_OUT / "hustle_block.spef"))
+    del extracted["iso"]
+    with pytest.raises(BlockError, match="the SPEF has no net iso"):
+        wire_ratio(extracted, drawn)
+    layers = routing_layers()
+    del layers["Metal3"]
+    with pytest.raises(BlockError, match="Metal3, which is no routing layer"):
+        drawn_wire_capacitance(BLOCK_OUT / "hustle_block.def", layers)
+    (tmp_path / "empty.def").write_text("VERSION 5.8 ;\nEND DESIGN\n")
+    with pytest.raises(BlockError, match="no units or no NETS section"):
+        drawn_wire_capacitance(tmp_path / "empty.def", layers)
+
+
 # hand check of lane 0 in ngspice
 
 HAND_LANE = 0
