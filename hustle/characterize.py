@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
-from hustle import kit, library, liberty
+from hustle import kit, library, liberty, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "extracted"
@@ -33,7 +33,6 @@ HOLD_NS = 10.0
 STEP_PS = 5
 SETTLE_NS = 20.0
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 POINTS = "points.txt"
 ARC_COLUMNS = 6
 MISSES = "misses.csv"
@@ -44,29 +43,7 @@ class CharacterizeError(Exception):
     pass
 
 
-# Corners and models
-
-def model_lines(corner):
-    """The kit's model sections for a corner, and its temperature."""
-    models = kit.kit_root() / "libs.tech" / "ngspice" / "models"
-    process = corner.process
-    return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
-        f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-        f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-        f".lib {models / 'cornerHBT.lib'} hbt_typ",
-        f".lib {models / 'cornerDIO.lib'} dio_{process}",
-        f".temp {liberty.number(corner.temp)}",
-    ]
-
-
-def write_spiceinit(folder):
-    """Load the kit's compact models and hold ngspice to one thread in this run folder."""
-    osdi = kit.kit_root() / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
+# Corners
 
 def supply_volts(corner, supply):
     return {"VDD": corner.vdd, "VDDH": corner.vddh}[supply]
@@ -82,27 +59,14 @@ def netlist_path(cell, netlists=NETLISTS):
 
 
 def internal_nets(cell, path):
-    """Nets of the extracted subcircuit other than its ports."""
-    ports = None
-    nets = set()
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            if fields[1] != cell.name:
-                raise CharacterizeError(f"{cell.name}: {path} holds subcircuit {fields[1]}")
-            ports = fields[2:]
-        elif fields[0].lower() == ".ends" or ports is None:
-            continue
-        elif fields[0][0] in "Xx":
-            nets.update(fields[1:5])
-        elif fields[0][0] in "CcRr":
-            nets.update(fields[1:3])
-        else:
-            raise CharacterizeError(f"{cell.name}: {path} has a line that is not a device or capacitor: {line}")
+    """Nets of the extracted subcircuit's devices other than its ports."""
+    try:
+        ports, devices = stress.subcircuit(path, cell.name)
+    except stress.StressError as error:
+        raise CharacterizeError(f"{cell.name}: {error}") from None
     if ports != cell.ports:
         raise CharacterizeError(f"{cell.name}: {path} has ports {ports}, not {cell.ports}")
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
     return sorted(nets - set(ports))
 
 
@@ -187,7 +151,7 @@ def arc_deck(cell, corner, arc, slew_ns, netlist):
     start, end, stop = edge_window(slew_ns)
     volts = liberty.number(supply_volts(corner, cell.pin(arc.pin).supply))
     output = node(arc.output)
-    lines = [f"* {cell.name} {arc.name} at {corner.name}, input slew {slew_ns} ns", *model_lines(corner),
+    lines = [f"* {cell.name} {arc.name} at {corner.name}, input slew {slew_ns} ns", *kit.model_lines(corner),
              f".include {netlist}", ".param cload=1f before=0 after=0",
              f"Vdd vdd 0 {liberty.number(corner.vdd)}", f"Vddh vddh 0 {liberty.number(corner.vddh)}",
              f"Vin {node(arc.pin)} 0 pwl(0 {{before}} {start:.6g}n {{before}} {end:.6g}n {{after}})"]
@@ -208,7 +172,7 @@ def arc_deck(cell, corner, arc, slew_ns, netlist):
 
 def leakage_deck(cell, corner, netlist, nets):
     names = inputs(cell)
-    lines = [f"* {cell.name} leakage at {corner.name}", *model_lines(corner), f".include {netlist}",
+    lines = [f"* {cell.name} leakage at {corner.name}", *kit.model_lines(corner), f".include {netlist}",
              ".param " + " ".join(f"start_{node(name)}=0 end_{node(name)}=0" for name in names),
              f"Vdd vdd 0 {liberty.number(corner.vdd)}", f"Vddh vddh 0 {liberty.number(corner.vddh)}"]
     for name in names:
@@ -247,10 +211,11 @@ def run_deck(folder, text, what):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    write_spiceinit(folder)
+    kit.write_spiceinit(folder)
     (folder / "run.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     except OSError as error:
         raise CharacterizeError(f"{what}: cannot run ngspice: {error.strerror}") from None
     (folder / "run.log").write_text(result.stdout + result.stderr)

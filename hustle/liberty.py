@@ -276,28 +276,35 @@ def table(kind, template, slews, loads, entries, indent="        "):
             f"{indent}}}"]
 
 
-def timing_lines(cell, output, figures):
-    lines = []
-    timing = [entry for entry in figures["timing"] if entry["arc"].output == output]
+def arc_conditions(timing):
+    """The when of each arc, needed only where one pin reaches the output under several side states."""
+    conditions = []
     for entry in timing:
         arc = entry["arc"]
         several = sum(1 for other in timing if other["arc"].pin == arc.pin) > 1
-        condition = "&".join(name if level else f"!{name}" for name, level in arc.side)
+        conditions.append("&".join(name if level else f"!{name}" for name, level in arc.side) if several else "")
+    return conditions
+
+
+def timing_lines(output, figures):
+    lines = []
+    timing = [entry for entry in figures["timing"] if entry["arc"].output == output]
+    conditions = arc_conditions(timing)
+    for entry, condition in zip(timing, conditions):
+        arc = entry["arc"]
         lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";"]
-        if several:
+        if condition:
             lines.append(f"        when : \"{condition}\";")
         lines += [f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
         for kind, key in (("cell_rise", ("cell", "rise")), ("rise_transition", ("transition", "rise")),
                           ("cell_fall", ("cell", "fall")), ("fall_transition", ("transition", "fall"))):
             lines += table(kind, "delay_7x7", entry["slews"], entry["loads"], entry["tables"][key])
         lines.append("      }")
-    for entry in timing:
+    for entry, condition in zip(timing, conditions):
         arc = entry["arc"]
-        several = sum(1 for other in timing if other["arc"].pin == arc.pin) > 1
-        condition = "&".join(name if level else f"!{name}" for name, level in arc.side)
         for supply in ("VDD", "VDDH"):
             lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
-            if several:
+            if condition:
                 lines.append(f"        when : \"{condition}\";")
             lines.append(f"        related_pg_pin : {supply};")
             for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
@@ -377,7 +384,7 @@ def cell_lines(cell, corners, figures=None):
                       f"      max_transition : {value(figures['max_transition'])};"]
         if figures is not None and pin.direction == "output":
             lines.append(f"      max_capacitance : {value(pin.max_capacitance)};")
-            lines += timing_lines(cell, pin.name, figures)
+            lines += timing_lines(pin.name, figures)
         lines.append("    }")
     lines.append("  }")
     return lines

@@ -48,12 +48,11 @@ def run(name):
         raise ReferenceError(f"bench {name} tests no kit cell")
     root = kit.kit_root()
     io_netlist = root / entry.kit_netlist
-    osdi = sorted((root / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not io_netlist.is_file() or not osdi:
-        raise ReferenceError(f"the kit's netlist {io_netlist} or its OSDI models are missing")
+    if not io_netlist.is_file():
+        raise ReferenceError(f"the kit's netlist {io_netlist} is missing")
     bench = ROOT / "benches" / f"{name}.sp"
     (folder / "deck.sp").write_text(deck_text(bench, header, netlist, io_netlist))
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    kit.write_spiceinit(folder)
 
     # run ngspice in the run folder, where it finds the OSDI models
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

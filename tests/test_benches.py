@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from hustle import benches as generator
-from hustle import schematic
+from hustle import kit, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/benches"
@@ -52,16 +52,15 @@ class BenchError(Exception):
 
 
 def kit_models():
-    """The kit's MOS corner libraries and OSDI models, or an error naming what is missing."""
+    """The kit's MOS corner libraries, or an error naming what is missing."""
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set")
     ngspice = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
     libraries = [ngspice / "models/cornerMOSlv.lib", ngspice / "models/cornerMOShv.lib"]
-    osdi = sorted((ngspice / "osdi").glob("*.osdi"))
     missing = [str(path) for path in libraries if not path.is_file()]
-    if missing or not osdi:
-        raise BenchError(f"the kit's ngspice models are missing: {missing or ngspice / 'osdi'}")
-    return libraries, osdi
+    if missing:
+        raise BenchError(f"the kit's ngspice models are missing: {missing}")
+    return libraries
 
 
 def schematics():
@@ -75,7 +74,7 @@ def run_deck(deck, folder, cells, process="tt", temp=25, vdd=1.2, vddh=3.3):
     """
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not installed")
-    libraries, osdi = kit_models()
+    libraries = kit_models()
     deck = Path(deck)
     if not deck.is_file():
         raise BenchError(f"bench deck {deck} does not exist")
@@ -92,7 +91,7 @@ def run_deck(deck, folder, cells, process="tt", temp=25, vdd=1.2, vddh=3.3):
     text += body + [f".param vdd={vdd} vddh={vddh}", ".end", ""]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text("\n".join(text))
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi))
+    kit.write_spiceinit(folder)
 
     print(f"running {deck.name} at {process}", flush=True)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))

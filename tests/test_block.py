@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from hustle import build, characterize, docs, lef, liberty, library
+from hustle import build, characterize, docs, kit, lef, liberty, library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/block"
@@ -575,7 +575,7 @@ def lane_deck(corner, lane, edge, caps, folder):
     rails = {"VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
     start, end = f"a[{lane}]", f"x[{lane}]"
     instances = lane_instances(NETLIST, lane)
-    lines = [f"* lane {lane} at {corner.name}, {edge} at {end}", *characterize.model_lines(corner)]
+    lines = [f"* lane {lane} at {corner.name}, {edge} at {end}", *kit.model_lines(corner)]
     used = sorted({cell for cell, _, _ in instances})
     lines += [f".include {characterize.netlist_path(cells[cell])}" for cell in used]
     lines += [f"Vdd vdd 0 {corner.vdd}", f"Vddh vddh 0 {corner.vddh}"]
@@ -610,7 +610,7 @@ def lane_deck(corner, lane, edge, caps, folder):
               f"targ v({node(end)}) val={levels[end] / 2} td=1n {edge}=1",
               "quit", ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(lines) + "\n")
-    characterize.write_spiceinit(folder)
+    kit.write_spiceinit(folder)
     return folder / "lane.sp"
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from hustle import characterize, library, liberty
+from hustle import characterize, kit, library, liberty
 from hustle.library import Cell, Pin
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -178,7 +178,7 @@ def simulate(folder, text):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    characterize.write_spiceinit(folder)
+    kit.write_spiceinit(folder)
     (folder / "run.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(result.stdout + result.stderr)
@@ -315,7 +315,7 @@ def energy_deck(cell, corner, netlist, slew_ns, load_pf):
     in_volts = volts(corner, cell.pin(pin).supply)
     stop = START_NS + slew_ns / 0.6 + HOLD_NS
     lines = [f"* {cell.name} energy at {corner.name}, input slew {slew_ns} ns, load {load_pf} pF",
-             *characterize.model_lines(corner), f".include {netlist}"]
+             *kit.model_lines(corner), f".include {netlist}"]
     for edge, before, after in (("rise", 0, in_volts), ("fall", in_volts, 0)):
         nodes = {pin: f"in_{edge}", output: f"out_{edge}", "VDD": f"vdd_{edge}", "VDDH": f"vddh_{edge}", "VSS": "0"}
         lines += [f"Vdd_{edge} vdd_{edge} 0 {corner.vdd:.6g}", f"Vddh_{edge} vddh_{edge} 0 {corner.vddh:.6g}",
@@ -397,7 +397,7 @@ def timing_deck(cell, corner, netlist, slew_ns, load_pf):
     """Every arc and input edge of a cell on its own instance, each with its delay and slew measures."""
     stop = START_NS + slew_ns / 0.6 + HOLD_NS
     lines = [f"* {cell.name} delay and slew at {corner.name}, input slew {slew_ns} ns, load {load_pf} pF",
-             *characterize.model_lines(corner), f".include {netlist}",
+             *kit.model_lines(corner), f".include {netlist}",
              f"Vdd vdd 0 {corner.vdd:.6g}", f"Vddh vddh 0 {corner.vddh:.6g}"]
     edges = []
     for pin, output, sense, side in ARCS[cell.name]:
