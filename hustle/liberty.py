@@ -253,8 +253,9 @@ def header(corner, slews, loads):
         f"    index_1 (\"{index(slews)}\");",
         f"    index_2 (\"{index(loads)}\");",
         "  }",
+        # OpenSTA's internal-power model takes input_transition_time as the slew axis, as the kit's Liberty names it
         "  power_lut_template (energy_7x7) {",
-        "    variable_1 : input_net_transition;",
+        "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 (\"{index(slews)}\");",
         f"    index_2 (\"{index(loads)}\");",

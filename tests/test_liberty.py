@@ -1,13 +1,18 @@
 """Liberty writer tests."""
 
+import importlib.util
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
 from hustle import characterize, library, liberty
 from hustle.library import Cell, Pin
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/liberty"
 
 SLEWS = characterize.SLEWS_NS
 LOADS = tuple(round(0.1 * share, 6) for share in characterize.LOAD_SHARES)
@@ -116,6 +121,150 @@ def test_opensta_complains_of_unknown_port(tmp_path):
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, timeout=60)
     assert "Warning" in result.stdout + result.stderr
+
+
+# A user's power flow
+
+# Toggle every input at 0.2 of a 5 ns clock, 40 M transitions a second
+FLOW_PERIOD_NS = 5
+FLOW_ACTIVITY = 0.2
+FLOW_PROBLEM = re.compile(r"(?im)^.*\b(critical|error|warning)\b.*$")
+FLOW_TOTAL = re.compile(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$")
+
+
+class FlowError(Exception):
+    pass
+
+
+def user_netlist(cells=library.CELLS):
+    """A Verilog module with one instance of every logic cell, each pin on a port of its own."""
+    logic = [cell for cell in cells if cell.kind == "logic"]
+    ports = [(pin.direction, f"{cell.name.lower()}_{pin.name.lower()}") for cell in logic for pin in cell.pins]
+    lines = [f"module user_block ({', '.join(name for _, name in ports)});"]
+    lines += [f"  {direction} {name};" for direction, name in ports]
+    for cell in logic:
+        pins = ", ".join(f".{pin.name}({cell.name.lower()}_{pin.name.lower()})" for pin in cell.pins)
+        lines.append(f"  {cell.name} {cell.name.lower()}_0 ({pins});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def flow_script(liberty_path, folder):
+    """An OpenSTA script that times and powers the user block, as the final report of a flow does."""
+    (folder / "user_block.v").write_text(user_netlist())
+    (folder / "user_block.sdc").write_text("\n".join([
+        f"create_clock -name user -period {FLOW_PERIOD_NS}",
+        "set_input_delay 0.5 -clock user [all_inputs]",
+        "set_output_delay 0.5 -clock user [all_outputs]",
+        "set_input_transition 0.05 [all_inputs]",
+        "set_load 0.01 [all_outputs]", ""]))
+    script = folder / "user_block.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {liberty_path}",
+        f"read_verilog {folder / 'user_block.v'}",
+        "link_design user_block",
+        f"read_sdc {folder / 'user_block.sdc'}",
+        "report_checks",
+        "report_check_types -max_slew -max_capacitance -violators",
+        f"set_power_activity -input -activity {FLOW_ACTIVITY}",
+        "report_power", ""]))
+    return script
+
+
+def flow_power(output, returncode):
+    """(internal, switching, leakage, total) in W from the flow's output; any complaint or a missing report fails."""
+    problems = FLOW_PROBLEM.findall(output)
+    if problems or returncode != 0:
+        lines = [line for line in output.split("\n") if FLOW_PROBLEM.match(line)]
+        raise FlowError(f"OpenSTA exits {returncode} with {len(lines)} complaints: {' | '.join(lines[:3])}")
+    if "VIOLATED" in output:
+        raise FlowError("report_check_types finds a slew or capacitance violation")
+    totals = FLOW_TOTAL.findall(output)
+    if len(totals) != 1:
+        raise FlowError(f"report_power gives {len(totals)} Total lines, not one")
+    try:
+        power = tuple(float(value) for value in totals[0])
+    except ValueError:
+        raise FlowError(f"cannot read the Total line {' '.join(totals[0])!r}") from None
+    if not (power[0] > 0 and power[1] > 0 and power[3] > 0):
+        raise FlowError(f"report_power gives internal {power[0]} W, switching {power[1]} W and total {power[3]} W")
+    return power
+
+
+def run_flow(liberty_path, folder):
+    sta = tool("sta")
+    script = flow_script(liberty_path, folder)
+    print(f"running a user's timing and power report on {Path(liberty_path).name}", flush=True)
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    (folder / "user_block.log").write_text(output)
+    power = flow_power(output, result.returncode)
+    print(f"internal {power[0]:.3g} W, switching {power[1]:.3g} W, leakage {power[2]:.3g} W, total {power[3]:.3g} W")
+    return power
+
+
+def test_user_netlist_holds_every_logic_cell():
+    text = user_netlist()
+    for cell in library.CELLS:
+        assert (f"  {cell.name} " in text) == (cell.kind == "logic"), cell.name
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_user_flow_powers_the_committed_liberty(tmp_path, corner):
+    run_flow(ROOT / f"lib/hustle_{corner}.lib", tmp_path)
+
+
+def test_user_flow_powers_the_written_liberty(built, tmp_path):
+    for path in built:
+        folder = tmp_path / path.stem
+        folder.mkdir()
+        run_flow(path, folder)
+
+
+def test_user_flow_fails_on_the_old_power_axis(tmp_path):
+    source = tmp_path / "liberty_old_axis.py"
+    shutil.copy(ROOT / "hustle/liberty.py", source)
+    done = subprocess.run(["patch", "--no-backup-if-mismatch", str(source), str(CASES / "old_power_axis.patch")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("liberty_old_axis", source)
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    paths = writer.write(tmp_path / "lib", liberty.LIMITS, all_figures(), SLEWS, LOADS)
+    assert "variable_1 : input_net_transition;" in paths[0].read_text().split("power_lut_template")[1]
+    with pytest.raises(FlowError, match="(?i)critical|unsupported"):
+        run_flow(paths[0], tmp_path)
+
+
+REPORT = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Combinational          3.75e-05   1.95e-05   8.61e-10   5.70e-05 100.0%
+----------------------------------------------------------------
+Total                  3.75e-05   1.95e-05   8.61e-10   5.70e-05 100.0%
+"""
+
+
+def test_power_report_is_read():
+    assert flow_power(REPORT, 0) == (3.75e-05, 1.95e-05, 8.61e-10, 5.70e-05)
+
+
+@pytest.mark.parametrize("output, returncode, says", [
+    (REPORT + "Warning: user_block.sdc line 3, unknown port.\n", 0, "complaints"),
+    ("[CRITICAL STA-0226] InternalPower.cc line 166, unsupported table axes\n", 0, "complaints"),
+    ("Error: cannot open lib.\n" + REPORT, 0, "complaints"),
+    (REPORT, 1, "exits 1"),
+    (REPORT.replace("Total  ", "Totals "), 0, "0 Total lines"),
+    (REPORT + REPORT.split("\n", 5)[-1], 0, "2 Total lines"),
+    ("", 0, "0 Total lines"),
+    (REPORT.replace("Total                  3.75e-05", "Total                  3.75e-0x"), 0, "cannot read"),
+    (REPORT.replace("Total                  3.75e-05", "Total                  0.00e+00"), 0, "internal 0"),
+    (REPORT + "max slew\\n  X  0.1  2.5  -2.4 (VIOLATED)\n", 0, "violation"),
+], ids=["warning", "critical", "error", "exit", "no total", "two totals", "empty", "garbled", "no internal",
+        "violation"])
+def test_flow_complaints_and_missing_report_fail(output, returncode, says):
+    with pytest.raises(FlowError, match=says):
+        flow_power(output, returncode)
 
 
 # Header
