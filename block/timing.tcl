@@ -27,15 +27,18 @@ set lib_dir [setting BLOCK_LIB_DIR build/lib]
 set out_dir [setting BLOCK_OUT build/block]
 set netlist [setting BLOCK_NETLIST block/hustle_block.v]
 set constraints [setting BLOCK_SDC block/hustle_block.sdc]
+set activity [setting BLOCK_ACTIVITY 0.2]
 set design hustle_block
 set liberty $lib_dir/hustle_$corner.lib
 set spef $out_dir/$design.spef
 set figures $out_dir/$design.timing_$corner
 set report $figures.rpt
 set log $figures.log
+set power_figures $out_dir/$design.power_$corner
+set power_report $power_figures.rpt
 
 # Clear the last run and check the inputs
-file delete -force $figures $report $log
+file delete -force $figures $report $log $power_figures $power_report
 foreach input [list $liberty $netlist $constraints $spef] {
   if {![file isfile $input]} {
     fail "$input is missing"
@@ -140,6 +143,77 @@ foreach index $lanes {
   lappend lane_lines "lane $index rise [dict get $delays rise] fall [dict get $delays fall]"
 }
 
+# Hold iso low and toggle every a at the stated activity
+# The timing above is captured first, so the case analysis touches only the
+# power. OpenSTA's activity propagation ignores case analysis, so iso also
+# gets no transitions and a duty of 0; otherwise it would toggle at the default
+# input activity and charge ISO_AND_X1 for its ISO arc.
+if {![string is double -strict $activity] || $activity < 0} {
+  fail "the activity $activity is no number of transitions a clock period"
+}
+set_case_analysis 0 [get_ports iso]
+set_power_activity -input_ports [get_ports iso] -activity 0 -duty 0
+set_power_activity -input_ports [get_ports a*] -activity $activity
+
+# Find the transition rate that the activity gives
+set period {}
+foreach clock [all_clocks] {
+  set clock_period [get_property $clock period]
+  if {$period eq "" || $clock_period < $period} {
+    set period $clock_period
+  }
+}
+if {$period eq ""} {
+  fail "the SDC defines no clock for the activity"
+}
+set rate [expr {$activity / ($period * 1e-9)}]
+foreach index $lanes {
+  set density [lindex [get_property [get_ports "a\[$index\]"] activity] 0]
+  if {abs($density - $rate) > 1e-3 * $rate} {
+    fail "a\[$index\] toggles $density times a second, not $rate"
+  }
+}
+puts "timing: power with iso held low and activity $activity on a, [format %.4g $rate] transitions a second"
+
+# Report the power of the block and of every instance
+set power_pattern {([-0-9.e+]+)\s+([-0-9.e+]+)\s+([-0-9.e+]+)\s+([-0-9.e+]+)}
+set design_text [captured {report_power -digits 4}]
+set instance_text [captured {report_power -instances [get_cells *] -digits 4}]
+set total_line {}
+foreach line [split $design_text \n] {
+  if {[regexp "^Total\\s+$power_pattern\\s+\[0-9.\]+%\\s*\$" $line -> internal switching leakage total]} {
+    set total_line [format "total %.4e %.4e %.4e %.4e" $internal $switching $leakage $total]
+  }
+}
+if {$total_line eq ""} {
+  fail "report_power gives no total"
+}
+set instances {}
+foreach cell [get_cells *] {
+  dict set instances [get_full_name $cell] [get_property $cell ref_name]
+}
+set instance_lines {}
+set reported {}
+set reading 0
+foreach line [split $instance_text \n] {
+  if {!$reading} {
+    set reading [regexp {^-+$} $line]
+  } elseif {[regexp "^\\s*$power_pattern\\s+(\\S+)\\s*\$" $line -> internal switching leakage total name]} {
+    if {![dict exists $instances $name] || [dict exists $reported $name]} {
+      fail "report_power names an instance $name that the design does not hold or names it twice"
+    }
+    dict set reported $name 1
+    lappend instance_lines [format "instance %s %s %.4e %.4e %.4e %.4e" $name [dict get $instances $name] \
+      $internal $switching $leakage $total]
+  } elseif {[string trim $line] ne ""} {
+    fail "cannot read the power report line '$line'"
+  }
+}
+if {[llength $instance_lines] != [dict size $instances]} {
+  fail "report_power gives [llength $instance_lines] of [dict size $instances] instances"
+}
+puts "timing: power [lindex $total_line 4] W in all, [llength $instance_lines] instances"
+
 # Fail on any warning or error in the log
 log_end
 set channel [open $log]
@@ -157,5 +231,16 @@ set channel [open $figures.part w]
 puts $channel "corner $corner"
 puts $channel [join [concat $lane_lines $path_lines] \n]
 close $channel
+set channel [open $power_report w]
+puts $channel "$design_text\n$instance_text"
+close $channel
+set channel [open $power_figures.part w]
+puts $channel "corner $corner"
+puts $channel "activity $activity period [format %.4f $period] rate [format %.4e $rate]"
+puts $channel "held iso 0"
+puts $channel [join [lsort -dictionary $instance_lines] \n]
+puts $channel $total_line
+close $channel
 file rename -force $figures.part $figures
-puts "timing: wrote $figures and $report"
+file rename -force $power_figures.part $power_figures
+puts "timing: wrote $figures, $power_figures and their reports"

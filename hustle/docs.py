@@ -163,10 +163,22 @@ class BlockTiming:
     paths: dict
 
 
-def timing_path(figures_path, corner):
-    """The timing figures of a corner, beside the block flow's figures file."""
+def corner_path(figures_path, kind, corner):
+    """The timing or power figures of a corner, beside the block flow's figures file."""
     figures_path = Path(figures_path)
-    return figures_path.with_name(f"{figures_path.stem}.timing_{corner}")
+    return figures_path.with_name(f"{figures_path.stem}.{kind}_{corner}")
+
+
+def corner_figures(figures_path, kind, reader):
+    """Each corner's timing or power figures, read by reader; a file that names another corner fails."""
+    found = []
+    for corner in liberty.CORNERS:
+        path = corner_path(figures_path, kind, corner)
+        figures = reader(path)
+        if figures.corner != corner:
+            raise FiguresError(f"{path} names corner {figures.corner}")
+        found.append(figures)
+    return found
 
 
 def read_block_timing(path):
@@ -296,7 +308,138 @@ def timing_rst(timings):
     return text
 
 
-def block_rst(figures, cells, timings):
+POWER_KINDS = ("internal", "switching", "leakage", "total")
+
+
+@dataclass(frozen=True)
+class Power:
+    internal: float
+    switching: float
+    leakage: float
+    total: float
+
+
+@dataclass(frozen=True)
+class BlockPower:
+    corner: str
+    activity: float
+    period: float
+    rate: float
+    held: dict
+    instances: dict
+    total: Power
+
+
+def close(value, expected):
+    """Equal within the rounding of report_power's five digits, summed over the block."""
+    return math.isclose(value, expected, rel_tol=1e-3, abs_tol=1e-15)
+
+
+def read_block_power(path):
+    """block/timing.tcl's power figures of one corner, in W, per instance and in total; fails on anything odd."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise FiguresError(f"cannot read the block power {path}: {error.strerror}") from error
+    corner, stated, held, instances, total = None, None, {}, {}, None
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "corner" and len(words) == 2 and corner is None:
+                corner = words[1]
+            elif words[0] == "activity" and len(words) == 6 and words[2::2] == ["period", "rate"] and not stated:
+                stated = tuple(float(word) for word in words[1::2])
+                if stated[0] < 0 or stated[1] <= 0 or stated[2] < 0:
+                    raise ValueError(line)
+            elif words[0] == "held" and len(words) == 3 and words[2] in ("0", "1") and words[1] not in held:
+                held[words[1]] = int(words[2])
+            elif words[0] == "instance" and len(words) == 7 and words[1] not in instances:
+                instances[words[1]] = (words[2], Power(*(float(word) for word in words[3:])))
+            elif words[0] == "total" and len(words) == 5 and total is None:
+                total = Power(*(float(word) for word in words[1:]))
+            else:
+                raise ValueError(line)
+        except ValueError:
+            raise FiguresError(f"{path}:{number}: cannot read {line!r}") from None
+    for figure, found in (("corner", corner), ("activity", stated), ("instances", instances), ("total", total)):
+        if not found:
+            raise FiguresError(f"{path} gives no {figure}")
+    activity, period, rate = stated
+    if not close(rate, activity / (period * 1e-9)):
+        raise FiguresError(f"{path}: an activity of {activity:g} a {period:g} ns period is not {rate:g} transitions "
+                           "a second")
+    for name, (_, power) in sorted(instances.items()):
+        if not close(power.internal + power.switching + power.leakage, power.total):
+            raise FiguresError(f"{path}: the power of {name} does not add up to its total {power.total} W")
+    for kind in POWER_KINDS:
+        summed = sum(getattr(power, kind) for _, power in instances.values())
+        if not close(summed, getattr(total, kind)):
+            raise FiguresError(f"{path}: the instances' {kind} power adds up to {summed:.4e} W, "
+                               f"not the total {getattr(total, kind)} W")
+    return BlockPower(corner, activity, period, rate, held, instances, total)
+
+
+def power_by_cell(power):
+    """{cell: (instances, Power)} of the block, summed over the instances of each cell."""
+    cells = {}
+    for cell, entry in power.instances.values():
+        count, summed = cells.get(cell, (0, Power(0, 0, 0, 0)))
+        cells[cell] = (count + 1, Power(*(getattr(summed, kind) + getattr(entry, kind) for kind in POWER_KINDS)))
+    return cells
+
+
+def power_row(corner, cell, count, power):
+    return [corner, cell, str(count), f"{power.internal * 1e6:.2f}", f"{power.switching * 1e6:.2f}",
+            f"{power.leakage * 1e9:.3f}", f"{power.total * 1e6:.2f}"]
+
+
+def power_rst(powers):
+    """The power section of block.rst, per cell type and in total at every corner."""
+    first = powers[0]
+    for power in powers[1:]:
+        if (power.activity, power.period, power.held) != (first.activity, first.period, first.held):
+            raise FiguresError(f"corners {first.corner} and {power.corner} state different activities")
+    if first.held != {"iso": 0}:
+        raise FiguresError(f"the power figures hold {first.held or 'no port'}, not iso low")
+    rows = []
+    for power in powers:
+        rows += [power_row(power.corner, cell, count, summed)
+                 for cell, (count, summed) in sorted(power_by_cell(power).items())]
+        rows.append(power_row(power.corner, "block", len(power.instances), power.total))
+    return [
+        "Power",
+        "-----",
+        "",
+        "Once the lanes are timed, ``block/timing.tcl`` holds ``iso`` low by case analysis, sets an",
+        f"activity of {first.activity:g} transitions a clock period (its ``BLOCK_ACTIVITY`` setting) on every ``a[i]``",
+        "and reports the block's power with ``report_power`` from the same Liberty and SPEF. The SDC's",
+        f"{first.period:g} ns clock makes that {first.rate / 1e6:g} million transitions a second. "
+        "OpenSTA does not carry case",
+        "analysis into its activities, so ``iso`` is also given no transitions and a duty of 0.",
+        "Switching power charges the nets that a cell drives, the SDC's output load included, and is",
+        "booked to the driving cell. The ``a[i]`` nets are driven from outside the block and are left",
+        "out. The figures below come from the same ``make block`` run as those above. Each row sums",
+        "the instances of one cell, and the block rows give OpenSTA's totals.",
+        "",
+        table(["corner", "cell", "instances", "internal (uW)", "switching (uW)", "leakage (nW)", "total (uW)"],
+              rows),
+        "",
+        "As a hand check, ``tests/test_block.py`` simulates lane 0 in ngspice on the deck of the timing",
+        "check, with ``iso`` low, over a full period of ``a[0]``, and integrates the power drawn from VDD",
+        "and VDDH. A rising and a falling ``a[0]`` draw different energies, because the supplies pay",
+        "for a net's charge only when it rises, so half the period's energy is taken as the energy of",
+        "one transition. That energy times the transition rate must lie within 10 % of OpenSTA's total",
+        "power of lane 0's four instances at tt and ss, and a Liberty with every internal-power value",
+        "doubled must fail the check. OpenSTA adds the VDD and VDDH groups of a pin without weighting,",
+        "so this check cannot see the two groups swapped. The characteriser's test of the split",
+        "between the supplies, against a second simulation, is the one that does.",
+        "",
+    ]
+
+
+def block_rst(figures, cells, timings, powers):
     width, height = figures["core_um"]
     rows = [
         ("core", f"{width:.2f} x {height:.2f} um in {int(figures['rows'][0])} rows"),
@@ -340,6 +483,7 @@ def block_rst(figures, cells, timings):
         table(["cell", "placed"], sorted(cells.items())),
         "",
         *timing_rst(timings),
+        *power_rst(powers),
     ]
     return "\n".join(text)
 
@@ -347,7 +491,8 @@ def block_rst(figures, cells, timings):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the generated documents.")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--block", help="the block flow's figures file, for block.rst, with the timing files beside it")
+    parser.add_argument("--block", help="the block flow's figures file, for block.rst, with the timing and power "
+                        "files beside it")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -361,11 +506,9 @@ def main(argv=None):
     if arguments.block:
         try:
             figures, cells = read_block_figures(arguments.block)
-            timings = [read_block_timing(timing_path(arguments.block, corner)) for corner in liberty.CORNERS]
-            for corner, timing in zip(liberty.CORNERS, timings):
-                if timing.corner != corner:
-                    raise FiguresError(f"{timing_path(arguments.block, corner)} names corner {timing.corner}")
-            text = block_rst(figures, cells, timings)
+            timings = corner_figures(arguments.block, "timing", read_block_timing)
+            powers = corner_figures(arguments.block, "power", read_block_power)
+            text = block_rst(figures, cells, timings, powers)
         except FiguresError as error:
             print(f"block: {error}")
             return 1

@@ -146,7 +146,8 @@ def test_figures_are_read(tmp_path):
     figures, cells = docs.read_block_figures(path)
     assert figures["core_um"] == [41.28, 55.44] and cells == {"TAP": 18}
     timings = [docs.read_block_timing(CASES / f"timing_{corner}") for corner in ("tt", "ss")]
-    assert "41.28 x 55.44 um in 6 rows" in docs.block_rst(figures, cells, timings)
+    powers = [docs.read_block_power(CASES / f"power_{corner}") for corner in ("tt", "ss")]
+    assert "41.28 x 55.44 um in 6 rows" in docs.block_rst(figures, cells, timings, powers)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -233,7 +234,8 @@ def test_block_doc_gives_each_corner_worst_path(tmp_path):
     (tmp_path / "figures").write_text(FIGURES_TEXT)
     figures, cells = docs.read_block_figures(tmp_path / "figures")
     timings = [docs.read_block_timing(CASES / f"timing_{corner}") for corner in ("tt", "ss")]
-    text = docs.block_rst(figures, cells, timings)
+    powers = [docs.read_block_power(CASES / f"power_{corner}") for corner in ("tt", "ss")]
+    text = docs.block_rst(figures, cells, timings, powers)
     print("\n".join(line for line in text.split("\n") if "slowest lane" in line))
     assert "At tt the slowest lane is lane 1, with 823.2 ps to a fall at ``x[1]``." in text
     assert "At ss the slowest lane is lane 0, with 1550.4 ps to a rise at ``x[0]``." in text
@@ -257,10 +259,12 @@ def test_block_doc_reads_the_timing_beside_the_figures(tmp_path):
     (tmp_path / "hustle_block.figures").write_text(FIGURES_TEXT)
     for corner in ("tt", "ss"):
         shutil.copy(CASES / f"timing_{corner}", tmp_path / f"hustle_block.timing_{corner}")
+        shutil.copy(CASES / f"power_{corner}", tmp_path / f"hustle_block.power_{corner}")
     assert docs.main(["--out", str(tmp_path / "doc"), "--block", str(tmp_path / "hustle_block.figures")]) == 0
     text = (tmp_path / "doc/block.rst").read_text()
-    print("\n".join(line for line in text.split("\n") if "slowest lane" in line))
+    print("\n".join(line for line in text.split("\n") if "slowest lane" in line or line.startswith("ss  ")))
     assert "At ss the slowest lane is lane 0" in text
+    assert ["ss", "block", "32", "36.04", "18.96", "7.274", "55.00"] in [line.split() for line in text.split("\n")]
 
 
 @pytest.mark.parametrize("timing_ss, says", [
@@ -272,6 +276,118 @@ def test_block_doc_without_its_timing_fails(tmp_path, capsys, timing_ss, says):
     shutil.copy(CASES / "timing_tt", tmp_path / "hustle_block.timing_tt")
     if timing_ss:
         shutil.copy(CASES / timing_ss, tmp_path / "hustle_block.timing_ss")
+    for corner in ("tt", "ss"):
+        shutil.copy(CASES / f"power_{corner}", tmp_path / f"hustle_block.power_{corner}")
+    assert docs.main(["--out", str(tmp_path / "doc"), "--block", str(tmp_path / "hustle_block.figures")]) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert says in printed and not (tmp_path / "doc/block.rst").exists()
+
+
+# power figures
+
+def test_power_figures_are_read():
+    power = docs.read_block_power(CASES / "power_tt")
+    print(f"corner {power.corner}, activity {power.activity}, {len(power.instances)} instances, total {power.total}")
+    assert (power.corner, power.activity, power.period, power.rate) == ("tt", 0.2, 10.0, 2e7)
+    assert power.held == {"iso": 0} and len(power.instances) == 32
+    assert power.instances["shift_0"] == ("LS_DCVSL_X1", docs.Power(2.8277e-06, 7.1512e-07, 5.1264e-11, 3.5429e-06))
+    assert power.total == docs.Power(4.1415e-05, 2.3242e-05, 8.6103e-10, 6.4658e-05)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: replaced(text, "corner tt\n", ""), "gives no corner"),
+    (lambda text: replaced(text, "activity 0.2 period 10.0000 rate 2.0000e+07\n", ""), "gives no activity"),
+    (lambda text: "\n".join(line for line in text.split("\n") if not line.startswith("instance")),
+     "gives no instances"),
+    (lambda text: text.split("total")[0], "gives no total"),
+    (lambda text: replaced(text, "rate 2.0000e+07", "rate fast"), "cannot read"),
+    (lambda text: replaced(text, "period 10.0000", "period 0"), "cannot read"),
+    (lambda text: replaced(text, "rate 2.0000e+07", "rate 1.0000e+07"), "is not 1e\\+07 transitions a second"),
+    (lambda text: replaced(text, "held iso 0", "held iso low"), "cannot read"),
+    (lambda text: text + "held iso 1\n", "cannot read"),
+    (lambda text: replaced(text, "LS_DCVSL_X1 2.8277e-06", "LS_DCVSL_X1 2.8277e-O6"), "cannot read"),
+    (lambda text: replaced(text, " 5.1264e-11 3.5429e-06", " 3.5429e-06"), "cannot read"),
+    (lambda text: text + "instance shift_0 LS_DCVSL_X1 0 0 0 0\n", "cannot read"),
+    (lambda text: text + "total 0 0 0 0\n", "cannot read"),
+    (lambda text: text + "speed 3\n", "cannot read"),
+    (lambda text: replaced(text, "5.1264e-11 3.5429e-06", "5.1264e-11 3.5529e-06"), "power of shift_0 does not add"),
+    (lambda text: replaced(text, "total 4.1415e-05", "total 4.1460e-05"), "internal power adds up to"),
+    (lambda text: replaced(text, "total 4.1415e-05", "total 4.1370e-05"), "internal power adds up to"),
+    (lambda text: replaced(text, "8.6103e-10 6.4658e-05", "8.6276e-10 6.4658e-05"), "leakage power adds up to"),
+], ids=["no corner", "no activity", "no instances", "no total", "garbled rate", "no period", "other rate",
+        "held in words", "held twice", "garbled power", "short instance", "instance twice", "total twice",
+        "unknown line", "instance sum", "total above", "total below", "leakage total"])
+def test_odd_power_figures_fail(tmp_path, change, says):
+    path = tmp_path / "hustle_block.power_tt"
+    path.write_text(change((CASES / "power_tt").read_text()))
+    with pytest.raises(docs.FiguresError, match=says) as caught:
+        docs.read_block_power(path)
+    print(f"refused: {caught.value}")
+
+
+@pytest.mark.parametrize("total", ["4.1456e-05", "4.1374e-05"])
+def test_power_figures_within_rounding_are_read(tmp_path, total):
+    path = tmp_path / "hustle_block.power_tt"
+    path.write_text(replaced((CASES / "power_tt").read_text(), "total 4.1415e-05", f"total {total}"))
+    power = docs.read_block_power(path)
+    print(f"internal {power.total.internal} W read against 4.1415e-05 W in the instances")
+
+
+def test_missing_power_figures_fail(tmp_path):
+    with pytest.raises(docs.FiguresError, match="cannot read the block power") as caught:
+        docs.read_block_power(tmp_path / "hustle_block.power_tt")
+    print(f"refused: {caught.value}")
+
+
+def test_block_doc_gives_power_per_cell():
+    powers = [docs.read_block_power(CASES / f"power_{corner}") for corner in ("tt", "ss")]
+    text = "\n".join(docs.power_rst(powers))
+    rows = [line.split() for line in text.split("\n")]
+    print("\n".join(line for line in text.split("\n") if line.startswith(("tt ", "ss "))))
+    assert ["tt", "LS_DCVSL_X1", "4", "11.29", "3.48", "0.205", "14.77"] in rows
+    assert ["tt", "INV_LV_X1", "8", "0.26", "1.40", "0.436", "1.66"] in rows
+    assert ["tt", "block", "32", "41.41", "23.24", "0.861", "64.66"] in rows
+    assert ["ss", "BUF_HV_X1", "8", "7.58", "8.96", "0.834", "16.55"] in rows
+    assert "activity of 0.2 transitions a clock period" in text and "20 million" in text
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: replaced(text, "activity 0.2", "activity 0.1").replace("rate 2.0000e+07", "rate 1.0000e+07"),
+     "state different activities"),
+    (lambda text: replaced(text, "held iso 0", "held iso 1"), "state different activities"),
+])
+def test_block_doc_with_unequal_power_settings_fails(tmp_path, change, says):
+    path = tmp_path / "hustle_block.power_ss"
+    path.write_text(change((CASES / "power_ss").read_text()))
+    powers = [docs.read_block_power(CASES / "power_tt"), docs.read_block_power(path)]
+    with pytest.raises(docs.FiguresError, match=says) as caught:
+        docs.power_rst(powers)
+    print(f"refused: {caught.value}")
+
+
+def test_block_doc_without_iso_held_low_fails(tmp_path):
+    powers = []
+    for corner in ("tt", "ss"):
+        path = tmp_path / f"hustle_block.power_{corner}"
+        path.write_text(replaced((CASES / f"power_{corner}").read_text(), "held iso 0\n", ""))
+        powers.append(docs.read_block_power(path))
+    with pytest.raises(docs.FiguresError, match="not iso low") as caught:
+        docs.power_rst(powers)
+    print(f"refused: {caught.value}")
+
+
+@pytest.mark.parametrize("power_ss, says", [
+    (None, "cannot read the block power"),
+    ("power_tt", "hustle_block.power_ss names corner tt"),
+])
+def test_block_doc_without_its_power_fails(tmp_path, capsys, power_ss, says):
+    (tmp_path / "hustle_block.figures").write_text(FIGURES_TEXT)
+    for corner in ("tt", "ss"):
+        shutil.copy(CASES / f"timing_{corner}", tmp_path / f"hustle_block.timing_{corner}")
+    shutil.copy(CASES / "power_tt", tmp_path / "hustle_block.power_tt")
+    if power_ss:
+        shutil.copy(CASES / power_ss, tmp_path / "hustle_block.power_ss")
     assert docs.main(["--out", str(tmp_path / "doc"), "--block", str(tmp_path / "hustle_block.figures")]) == 1
     printed = capsys.readouterr().out
     print(printed)
@@ -319,9 +435,10 @@ def run_extract(out):
     return run_script(["openroad", "-exit", "-no_init", "-threads", "1"], EXTRACT, {"BLOCK_OUT": str(out)}, f"in {out}")
 
 
-def run_timing(out, corner="tt", sdc=SDC, lib_dir=None, script=TIMING):
+def run_timing(out, corner="tt", sdc=SDC, lib_dir=None, script=TIMING, activity=""):
     environment = {"BLOCK_OUT": str(out), "BLOCK_CORNER": corner, "BLOCK_SDC": str(sdc),
-                   "BLOCK_LIB_DIR": str(lib_dir or LIB_DIR), "BLOCK_NETLIST": str(NETLIST)}
+                   "BLOCK_LIB_DIR": str(lib_dir or LIB_DIR), "BLOCK_NETLIST": str(NETLIST),
+                   "BLOCK_ACTIVITY": activity}
     return run_script(["sta", "-no_init", "-exit"], script, environment, f"at {corner} in {out}")
 
 
@@ -383,16 +500,52 @@ def test_extraction_without_a_routed_block_fails(tmp_path):
     assert not (tmp_path / "hustle_block.spef").exists()
 
 
+@pytest.fixture(scope="module")
+def scripted(tmp_path_factory):
+    """A folder in which timing.tcl has run at tt and ss on the built SPEF and Liberty."""
+    folder = tmp_path_factory.mktemp("timing")
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), folder)
+    for corner in ("tt", "ss"):
+        code, log = run_timing(folder, corner)
+        if code != 0:
+            raise BlockError(f"timing.tcl failed at {corner}")
+    return folder
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_timing_covers_every_lane(tmp_path, corner):
-    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
-    code, log = run_timing(tmp_path, corner)
-    assert code == 0
-    timing = docs.read_block_timing(tmp_path / f"hustle_block.timing_{corner}")
+def test_timing_covers_every_lane(scripted, corner):
+    timing = docs.read_block_timing(scripted / f"hustle_block.timing_{corner}")
     lanes = sorted({int(bit) for bit in re.findall(r"\ba\[(\d+)\]", NETLIST.read_text())})
     print(f"{corner}: lanes {sorted(timing.lanes)}, worst {docs.worst_lane(timing.lanes)}")
     assert timing.corner == corner and sorted(timing.lanes) == lanes
-    assert (tmp_path / f"hustle_block.timing_{corner}.rpt").is_file()
+    assert (scripted / f"hustle_block.timing_{corner}.rpt").is_file()
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_power_covers_every_instance(scripted, corner):
+    power = docs.read_block_power(scripted / f"hustle_block.power_{corner}")
+    names = set(re.findall(r"(?m)^\s*\w+\s+(\w+)\s*\(", NETLIST.read_text())) - {"hustle_block"}
+    print(f"{corner}: {len(power.instances)} instances, {power.total.total * 1e6:.2f} uW in all")
+    assert power.corner == corner and set(power.instances) == names and power.held == {"iso": 0}
+    assert (scripted / f"hustle_block.power_{corner}.rpt").is_file()
+
+
+@pytest.mark.parametrize("patch, says", [
+    ("power_without_total.patch", "timing: FAIL report_power gives no total"),
+    ("power_of_some_instances.patch", "timing: FAIL report_power gives 4 of 32 instances"),
+])
+def test_timing_stops_without_a_whole_power_report(tmp_path, patch, says):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, script=patched_copy(tmp_path, TIMING, CASES / patch))
+    assert code != 0 and says in log
+    assert not (tmp_path / "hustle_block.power_tt").exists() and not (tmp_path / "hustle_block.timing_tt").exists()
+
+
+def test_timing_stops_on_an_activity_that_is_no_number(tmp_path):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, activity="often")
+    assert code != 0 and "timing: FAIL the activity often is no number" in log
+    assert not (tmp_path / "hustle_block.power_tt").exists()
 
 
 @pytest.mark.parametrize("patch, says", [
@@ -568,14 +721,23 @@ class Simulated:
     delay: float
 
 
-def lane_deck(corner, lane, edge, caps, folder):
-    """An ngspice deck of one lane from the extracted netlists, each net loaded with its SPEF total."""
+# A full period of a: it rises at 2 ns, falls at 7 ns and the lane settles by 12 ns at ss
+PERIOD_RISE, PERIOD_FALL, PERIOD_END = 2, 7, 12
+HALVES = {"rise": (1, PERIOD_FALL), "fall": (PERIOD_FALL, PERIOD_END)}
+
+
+def lane_deck(corner, lane, caps, folder, edge=None):
+    """An ngspice deck of one lane from the extracted netlists, each net loaded with its SPEF total.
+
+    With an edge at x the deck measures the lane's delay to it; without one it runs a full period of a and
+    integrates the power drawn from VDD and VDDH."""
     cells = {cell.name: cell for cell in library.CELLS}
     supplies = {"VDD": corner.vdd, "VDDH": corner.vddh}
     rails = {"VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
     start, end = f"a[{lane}]", f"x[{lane}]"
     instances = lane_instances(NETLIST, lane)
-    lines = [f"* lane {lane} at {corner.name}, {edge} at {end}", *kit.model_lines(corner)]
+    title = f"{edge} at {end}" if edge else f"a full period of {start}"
+    lines = [f"* lane {lane} at {corner.name}, {title}", *kit.model_lines(corner)]
     used = sorted({cell for cell, _, _ in instances})
     lines += [f".include {characterize.netlist_path(cells[cell])}" for cell in used]
     lines += [f"Vdd vdd 0 {corner.vdd}", f"Vddh vddh 0 {corner.vddh}"]
@@ -593,8 +755,13 @@ def lane_deck(corner, lane, edge, caps, folder):
 
     # Drive a with the SDC's ramp and hold every side input such as iso low
     ramp = sdc_value("set_input_transition", "all_inputs") / (characterize.SLEW_HIGH - characterize.SLEW_LOW)
-    low, high = (levels[start], 0) if INPUT_EDGE[edge] == "fall" else (0, levels[start])
-    lines.append(f"Va {node(start)} 0 pwl(0 {low} 2n {low} {2 + ramp:.6g}n {high})")
+    if edge:
+        low, high = (levels[start], 0) if INPUT_EDGE[edge] == "fall" else (0, levels[start])
+        lines.append(f"Va {node(start)} 0 pwl(0 {low} 2n {low} {2 + ramp:.6g}n {high})")
+    else:
+        level = levels[start]
+        lines.append(f"Va {node(start)} 0 pwl(0 0 {PERIOD_RISE}n 0 {PERIOD_RISE + ramp:.6g}n {level} "
+                     f"{PERIOD_FALL}n {level} {PERIOD_FALL + ramp:.6g}n 0)")
     for net in sorted(nets - {start, end}):
         if not net.endswith(f"[{lane}]"):
             lines.append(f"V{node(net)} {node(net)} 0 0")
@@ -605,28 +772,44 @@ def lane_deck(corner, lane, edge, caps, folder):
             raise BlockError(f"the SPEF has no net {net}")
         load = caps[net] + (sdc_value("set_load", "all_outputs") if net == end else 0)
         lines.append(f"C{node(net)} {node(net)} 0 {load:.6g}p")
-    lines += [".control", "tran 1p 8n",
-              f"meas tran delay trig v({node(start)}) val={levels[start] / 2} {INPUT_EDGE[edge]}=1 "
-              f"targ v({node(end)}) val={levels[end] / 2} td=1n {edge}=1",
-              "quit", ".endc", ".end"]
+    lines.append(".control")
+    if edge:
+        lines += ["tran 1p 8n",
+                  f"meas tran delay trig v({node(start)}) val={levels[start] / 2} {INPUT_EDGE[edge]}=1 "
+                  f"targ v({node(end)}) val={levels[end] / 2} td=1n {edge}=1"]
+    else:
+        lines.append(f"tran 1p {PERIOD_END}n")
+        for source, supply in (("Vdd", "vdd"), ("Vddh", "vddh")):
+            lines.append(f"let power_{supply} = -v({supply})*i({source})")
+            for half, (begin, finish) in HALVES.items():
+                lines.append(f"meas tran energy_{supply}_{half} integ power_{supply} from={begin}n to={finish}n")
+    lines += ["quit", ".endc", ".end"]
     (folder / "lane.sp").write_text("\n".join(lines) + "\n")
     kit.write_spiceinit(folder)
     return folder / "lane.sp"
 
 
-def simulate_lane(corner, lane, edge, caps, folder):
-    deck = lane_deck(corner, lane, edge, caps, folder)
-    print(f"simulating lane {lane} at {corner.name} to a {edge} at x[{lane}] in {folder}", flush=True)
+def run_deck(deck, names):
+    """{name: value} of the measurements that an ngspice deck prints; fails unless it prints every one."""
+    folder = deck.parent
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300)
     except subprocess.TimeoutExpired:
         raise BlockError("ngspice ran over 300 s") from None
     output = done.stdout + done.stderr
     (folder / "lane.log").write_text(output)
-    found = re.search(r"(?m)^delay\s*=\s*(\S+)", output)
-    if done.returncode != 0 or re.search(r"(?im)^error", output) or not found:
-        raise BlockError(f"ngspice gave no delay, see {folder / 'lane.log'}")
-    return Simulated(corner.name, edge, INPUT_EDGE[edge], float(found[1]) * 1e9)
+    found = {name: re.search(rf"(?m)^{name}\s*=\s*(\S+)", output) for name in names}
+    missing = [name for name, match in found.items() if not match]
+    if done.returncode != 0 or re.search(r"(?im)^error", output) or missing:
+        raise BlockError(f"ngspice gave no {', '.join(missing) or 'clean run'}, see {folder / 'lane.log'}")
+    return {name: float(match[1]) for name, match in found.items()}
+
+
+def simulate_lane(corner, lane, edge, caps, folder):
+    deck = lane_deck(corner, lane, caps, folder, edge)
+    print(f"simulating lane {lane} at {corner.name} to a {edge} at x[{lane}] in {folder}", flush=True)
+    delay = run_deck(deck, ["delay"])["delay"]
+    return Simulated(corner.name, edge, INPUT_EDGE[edge], delay * 1e9)
 
 
 def compare_lane(simulated, timing, lane):
@@ -696,3 +879,143 @@ def test_hand_check_catches_a_swapped_edge(lane_runs):
     lanes[HAND_LANE] = {"rise": timing.lanes[HAND_LANE]["fall"], "fall": timing.lanes[HAND_LANE]["rise"]}
     with pytest.raises(BlockError, match="starts from a rise"):
         compare_lane(lane_runs[("tt", "rise")], replace(timing, lanes=lanes, paths=paths), HAND_LANE)
+
+
+# hand check of lane 0's power in ngspice
+
+@dataclass(frozen=True)
+class LaneEnergy:
+    corner: str
+    energies: dict
+
+    def half(self, half):
+        return sum(value for (_, name), value in self.energies.items() if name == half)
+
+    @property
+    def period(self):
+        return sum(self.energies.values())
+
+
+def simulate_period(corner, lane, caps, folder):
+    """Energy in J drawn from VDD and VDDH while a rises and settles, and while it falls and settles."""
+    deck = lane_deck(corner, lane, caps, folder)
+    print(f"simulating lane {lane} at {corner.name} over a full period of a[{lane}] in {folder}", flush=True)
+    names = {(supply, half): f"energy_{supply}_{half}" for supply in ("vdd", "vddh") for half in HALVES}
+    found = run_deck(deck, list(names.values()))
+    energy = LaneEnergy(corner.name, {key: found[name] for key, name in names.items()})
+    print(f"lane {lane} at {corner.name}: " + ", ".join(f"{supply} {half} {value * 1e15:.1f} fJ"
+                                                      for (supply, half), value in energy.energies.items()))
+    return energy
+
+
+def lane_power(power, lane):
+    """OpenSTA's total power of the lane's instances, in W."""
+    names = [name for _, name, _ in lane_instances(NETLIST, lane)]
+    missing = [name for name in names if name not in power.instances]
+    if missing:
+        raise BlockError(f"the power figures of {power.corner} have no {missing[0]}")
+    return sum(power.instances[name][1].total for name in names)
+
+
+def compare_power(energy, power, lane):
+    """Fail unless half the lane's energy over a period, at the figures' transition rate, is within tolerance."""
+    sta = lane_power(power, lane)
+    simulated = energy.period / 2 * power.rate
+    ratio = simulated / sta
+    print(f"lane {lane} at {energy.corner}: ngspice {energy.period * 1e15:.1f} fJ a period, "
+          f"{energy.period / 2 * 1e15:.1f} fJ a transition, {simulated * 1e6:.3f} uW at {power.rate:.4g} a second; "
+          f"OpenSTA {sta * 1e6:.3f} uW at {power.corner}; ratio {ratio:.3f}")
+    if abs(ratio - 1) > TOLERANCE:
+        raise BlockError(f"ngspice and OpenSTA differ by {100 * (ratio - 1):.1f} % in power")
+    return ratio
+
+
+@pytest.fixture(scope="module")
+def period_runs(tmp_path_factory, corners):
+    """Lane 0 simulated over a full period of a at both corners."""
+    caps = spef_nets(built(BLOCK_OUT / "hustle_block.spef"))
+    return {name: simulate_period(corner, HAND_LANE, caps, tmp_path_factory.mktemp(f"period_{name}"))
+            for name, corner in corners.items()}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_lane_power_agrees_with_ngspice(period_runs, scripted, corner):
+    compare_power(period_runs[corner], docs.read_block_power(scripted / f"hustle_block.power_{corner}"), HAND_LANE)
+
+
+def made_up_energy(ratio, power):
+    """A period's energy that gives the ratio against the figures' lane 0."""
+    return LaneEnergy(power.corner, {("vdd", "rise"): 2 * ratio * lane_power(power, HAND_LANE) / power.rate})
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0, True), (0.901, True), (0.899, False), (1.099, True), (1.101, False)])
+def test_power_check_tolerance(ratio, passes):
+    power = docs.read_block_power(CASES / "power_tt")
+    energy = made_up_energy(ratio, power)
+    if passes:
+        compare_power(energy, power, HAND_LANE)
+    else:
+        with pytest.raises(BlockError, match="differ by"):
+            compare_power(energy, power, HAND_LANE)
+
+
+def test_power_check_fails_on_a_missing_instance(tmp_path):
+    path = tmp_path / "hustle_block.power_tt"
+    text = (CASES / "power_tt").read_text()
+    line = next(line for line in text.split("\n") if line.startswith("instance isolate_0 "))
+    path.write_text(replaced(text, line + "\n", ""))
+    with pytest.raises(docs.FiguresError, match="instances' internal power adds up"):
+        docs.read_block_power(path)
+    power = docs.read_block_power(CASES / "power_tt")
+    instances = {name: entry for name, entry in power.instances.items() if name != "isolate_0"}
+    with pytest.raises(BlockError, match="have no isolate_0") as caught:
+        compare_power(made_up_energy(1.0, power), replace(power, instances=instances), HAND_LANE)
+    print(f"refused: {caught.value}")
+
+
+def doubled_energies(text):
+    """A Liberty with every internal-power value doubled."""
+    def doubled(match):
+        values = re.sub(r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?", lambda number: f"{2 * float(number[0]):.6g}", match[2])
+        return match[1] + values + match[3]
+    text, count = re.subn(r"((?:rise|fall)_power \(energy_7x7\) \{.*?values \()(.*?)(\);)", doubled, text,
+                          flags=re.DOTALL)
+    if count == 0:
+        raise BlockError("the Liberty has no internal-power table")
+    return text
+
+
+def test_power_check_catches_doubled_energies(tmp_path, period_runs):
+    (tmp_path / "lib").mkdir()
+    text = built(LIB_DIR / "hustle_tt.lib").read_text()
+    (tmp_path / "lib/hustle_tt.lib").write_text(doubled_energies(text))
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, lib_dir=tmp_path / "lib")
+    assert code == 0
+    with pytest.raises(BlockError, match="differ by") as caught:
+        compare_power(period_runs["tt"], docs.read_block_power(tmp_path / "hustle_block.power_tt"), HAND_LANE)
+    print(f"refused: {caught.value}")
+
+
+def test_power_check_catches_iso_left_toggling(tmp_path, period_runs):
+    shutil.copy(built(BLOCK_OUT / "hustle_block.spef"), tmp_path)
+    code, log = run_timing(tmp_path, script=patched_copy(tmp_path, TIMING, CASES / "iso_toggling.patch"))
+    assert code == 0
+    with pytest.raises(BlockError, match="differ by") as caught:
+        compare_power(period_runs["tt"], docs.read_block_power(tmp_path / "hustle_block.power_tt"), HAND_LANE)
+    print(f"refused: {caught.value}")
+
+
+@pytest.mark.parametrize("half", ["rise", "fall"])
+def test_power_check_catches_a_single_edge(period_runs, scripted, half):
+    energy = period_runs["tt"]
+    single = LaneEnergy(energy.corner, {("both", "rise"): 2 * energy.half(half)})
+    with pytest.raises(BlockError, match="differ by") as caught:
+        compare_power(single, docs.read_block_power(scripted / "hustle_block.power_tt"), HAND_LANE)
+    print(f"{half} alone: {caught.value}")
+
+
+def test_power_check_catches_the_other_corner(period_runs, scripted):
+    with pytest.raises(BlockError, match="differ by") as caught:
+        compare_power(period_runs["tt"], docs.read_block_power(scripted / "hustle_block.power_ss"), HAND_LANE)
+    print(f"refused: {caught.value}")
