@@ -232,6 +232,18 @@ def record_rows():
                           f'unit = "{unit}"', f'corners = ["{corner}"]',
                           'reason = "recorded at each corner for the topology table"', "stretch = true",
                           f'about = "{entry.cell} {figure} at {corner}, recorded for the topology table"']
+
+    # Add the settled state of every isolation chain, from which the table states each shifter's output with VDD off
+    for cell in ISOLATED:
+        for state in ("high", "low"):
+            chain = chain_name(cell, state)
+            for figure, (unit, words) in ISOLATION_RECORDED.items():
+                for corner in CORNERS:
+                    lines += ["", "[[spec]]", f'name = "{ISOLATION}_{chain}_{figure}_{corner}"',
+                              f'figure = "{ISOLATION}.{chain}_{figure}"', f'unit = "{unit}"', f'corners = ["{corner}"]',
+                              'reason = "recorded at each corner for the topology table"', "stretch = true",
+                              f'about = "{words} of {cell} with VDD off after A was {state}, at {corner}, recorded for '
+                              f'the topology table"']
     return "\n".join(lines) + "\n"
 
 
@@ -241,12 +253,35 @@ ISOLATION = "isolation"
 ISOLATION_CELL = "ISO_AND_X1"
 ISOLATED = ("LS_DCVSL_X1", "LS_CM_X1")
 
-# VDD and the driver's input fall from 5 ns to 6 ns, and each chain's nodes are kept at 199 ns
+# VDD and the driver's input fall from 5 ns to 6 ns
 POWER_DOWN = ("5n", "6n")
-KEPT_AT = "199n"
 
 # Newton iterations of the operating point with VDD off (ngspice's own limit is 100)
 SETTLE_ITERATIONS = 1000
+
+# Runs with VDD off: 200 ns first, then each extension ten times longer, every run 2000 maximum steps long.
+# LS_CM_X1 settles on its extraction after five extensions at tt (20 ms) and three at ss (200 us), so six leave a
+# tenfold margin at tt.
+FIRST_RUN = 200e-9
+STEPS = 2000
+EXTENSIONS = 6
+
+# A latch node is settled when it ends within 100 mV of the operating point and moves no more than 1 mV over the
+# run's last tenth
+STATE_LIMIT_MV = 100
+DRIFT_LIMIT_MV = 1
+TAIL = 0.1
+
+# Current tolerance of every analysis with VDD off, a thousandth of ngspice's default
+ABSTOL = 1e-15
+
+# Figures that the isolation bench prints for every chain and shifter, and for every chain alone
+SHIFTER_FIGURES = ("vddh_nw", "state_mv", "x_low", "drift_mv", "length_us", "settled")
+CHAIN_FIGURES = ("h_level",)
+
+# Chain figures that the topology table reads, each at each corner
+ISOLATION_RECORDED = {"settled": ("", "settled flag"), "h_level": ("", "settled output level as a share of VDDH"),
+                      "length_us": ("us", "length of the last transient")}
 
 
 def chain_name(cell, state):
@@ -281,8 +316,26 @@ def latch_nets(cell, folder):
     return sorted((gates & driven) - diodes - set(ports))
 
 
-def isolation_deck(folder=schematic.SCHEMATICS):
-    """Each shifter driving ISO_AND_X1 with ISO high while VDD falls to 0 V, from A high and from A low."""
+def span(seconds):
+    """A run's length in the unit that reads best."""
+    for unit, scale in (("s", 1), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if seconds >= scale:
+            return f"{seconds / scale:g} {unit}"
+    return f"{seconds / 1e-12:g} ps"
+
+
+def worse(first, second):
+    """A control-block expression for the larger of two scalar expressions."""
+    return f"({first} + {second} + abs({first} - {second}))/2"
+
+
+def isolation_deck(folder=schematic.SCHEMATICS, extensions=EXTENSIONS):
+    """Each shifter driving ISO_AND_X1 with ISO high while VDD falls to 0 V, from A high and from A low.
+
+    The transient is made up to extensions times ten times longer until every latch node has settled.
+    """
+    if isinstance(extensions, bool) or not isinstance(extensions, int) or extensions < 0:
+        raise BenchError(f"the isolation bench takes a whole number of extensions, not {extensions!r}")
     for cell in (*ISOLATED, ISOLATION_CELL):
         if not (Path(folder) / f"{cell}.spice").is_file():
             raise BenchError(f"{Path(folder) / cell}.spice does not exist, and the isolation bench instantiates it")
@@ -326,21 +379,58 @@ def isolation_deck(folder=schematic.SCHEMATICS):
             latches[chain] = [f"h_{chain}", f"x_{chain}"]
             latches[chain] += [f"xshift_{chain}_{net.lower()}" for net in latch_nets(cell, folder)]
             latches[chain] += [f"xiso_{chain}_{net.lower()}" for net in latch_nets(ISOLATION_CELL, folder)]
+    names = [chain for _, _, chain in chains]
 
     lines += ["", ".param " + " ".join(f"state_{name}=0" for name in probes),
               "", "* Start the operating point from the state that the transient left",
               ".nodeset " + " ".join(f"{probe}={{state_{name}}}" for name, probe in probes.items())]
-    lines += ["", ".control", "set num_threads=1", "",
-              "* Run the transient from here, as the other benches do", "tran 10p 200n", "set transient = $curplot",
-              "", "* Keep X's highest value after VDD has fallen, and every node at the end"]
-    for _, _, chain in chains:
-        lines.append(f"meas tran peak_{chain} max v(x_{chain}) from={POWER_DOWN[1]} to=200n")
-    lines += [f"meas tran kept_{name} find {probe} at={KEPT_AT}" for name, probe in probes.items()]
-    lines += [f'set peak_{chain} = "$&peak_{chain}"' for _, _, chain in chains]
-    lines += [f'set kept_{name} = "$&kept_{name}"' for name in probes]
+
+    # Runs that grow tenfold until every chain settles, each followed by an operating point with VDD off
+    lines += [
+        "", ".control", "set num_threads=1", "",
+        f"* A run is settled when every latch node ends within {STATE_LIMIT_MV} mV of the operating point taken from "
+        f"its end, moves no more than",
+        f"* {DRIFT_LIMIT_MV} mV over its last tenth, and does both again in a rerun at half the maximum step. The "
+        f"first run is {span(FIRST_RUN)} long, and",
+        f"* while a chain is not settled the run is made ten times longer, {extensions} times at most "
+        f"(to {span(FIRST_RUN * 10**extensions)}). Every run is",
+        f"* {STEPS} maximum steps long, and the PWL breakpoints keep the power-down edge exact.",
+        f"set run_length = {FIRST_RUN:g}",
+        "set extension = 0",
+        "set checking = 0",
+        "set finished = 0",
+        "while $finished eq 0",
+        f"let step = $run_length/{STEPS}/(1 + $checking)",
+        'set run_step = "$&step"',
+        "",
+        f"* Tighten abstol from 1 pA to {ABSTOL * 1e15:g} fA after every reset, which restores the default. A latch "
+        f"node with nothing",
+        "* to hold it drifts on a fraction of a pA, which the default tolerance takes as converged.",
+        f"option abstol={ABSTOL:g}",
+        "",
+        "* Integrate with Gear's method. With steps far longer than a settled node's time constant, trapezoidal",
+        "* integration rings from point to point by tens of mV and never meets the drift condition.",
+        "option method=gear",
+        "tran $run_step $run_length 0 $run_step",
+        "set transient = $curplot",
+        "",
+        "* Keep every node at the end of the run",
+        "let last = length(time) - 1",
+    ]
+    for name, probe in probes.items():
+        lines += [f"let kept_{name} = {probe}[$&last]", f'set kept_{name} = "$&kept_{name}"']
+    lines += ["", "* Move of each latch node over the run's last tenth, taken from one step early so that all of it "
+                  "counts",
+              f"let tail = time ge ({1 - TAIL:g}*$run_length - $run_step)"]
+    for chain in names:
+        nodes = latches[chain]
+        lines.append(f"let {chain}_drifts = vector({len(nodes)})")
+        lines += [f"let {chain}_drifts[{index}] = vecmax({probes[name]}*tail - 1e3*(1 - tail)) - "
+                  f"vecmin({probes[name]}*tail + 1e3*(1 - tail))" for index, name in enumerate(nodes)]
+        lines += [f"let {chain}_drift_mv = vecmax({chain}_drifts)*1e3", f'set drift_{chain} = "$&{chain}_drift_mv"']
     lines += ["", "* Settle with VDD at 0 V from that state", "alterparam state_on=0"]
     lines += [f"alterparam state_{name}=$kept_{name}" for name in probes]
-    lines += ["reset", "",
+    lines += ["reset", f"option abstol={ABSTOL:g}", "",
               f"* Raise the Newton limit from 100 to {SETTLE_ITERATIONS} iterations. From a drifting latch the operating "
               "point can need about 300,",
               "* and the gmin stepping that ngspice falls back on drops the nodesets and can settle the other latch "
@@ -348,38 +438,90 @@ def isolation_deck(folder=schematic.SCHEMATICS):
               "* The option follows reset, which restores the default.",
               f"option itl1={SETTLE_ITERATIONS}",
               "op",
-              "", "* Largest move of a latch node from the transient's end to the operating point, in mV"]
-    for _, _, chain in chains:
+              "set operating = $curplot",
+              "", "* Largest move of a latch node from the run's end to the operating point, in mV"]
+    for chain in names:
         nodes = latches[chain]
         lines.append(f"let {chain}_moves = vector({len(nodes)})")
         lines += [f"let {chain}_moves[{index}] = abs({probes[name]} - ($kept_{name}))" for index, name in enumerate(nodes)]
         lines.append(f"let {chain}_state_mv = vecmax({chain}_moves)*1e3")
-    lines += ["", "* VDDH power of each chain, and whether X stayed low in the transient and stays low"]
-    for _, _, chain in chains:
+    lines += ["", "* Test both conditions on every chain"]
+    for chain in names:
+        conditions = f"({chain}_state_mv le {STATE_LIMIT_MV}) * ({chain}_drift_mv le {DRIFT_LIMIT_MV})"
+        lines += [f"let {chain}_drift_mv = $drift_{chain}", f"let {chain}_holds = {conditions}"]
+    lines += ["echo isolation run of $run_length s at a step of $run_step s: "
+              "move and drift in mV and whether both hold"]
+    lines += [f"echo {chain} $&{chain}_state_mv $&{chain}_drift_mv $&{chain}_holds" for chain in names]
+
+    # A failed check counts as a chain that does not hold, so it extends the run too
+    holds = " * ".join(f"{chain}_holds" for chain in names)
+    checked = " * ".join(f"{chain}_holds * $run_holds_{chain}" for chain in names)
+    lines += ["", "* Check a run in which every chain holds, and extend one that does not while extensions are left",
+              "if $checking eq 0"]
+    for chain in names:
+        lines += [f'set run_state_{chain} = "$&{chain}_state_mv"', f'set run_drift_{chain} = "$&{chain}_drift_mv"',
+                  f'set run_holds_{chain} = "$&{chain}_holds"']
+    lines += [f"let extend = (1 - {holds}) * ($extension lt {extensions})", "set checking = 1",
+              "else",
+              f"let extend = (1 - {checked}) * ($extension lt {extensions})", "set finished = 1",
+              "end",
+              "if extend",
+              "let longer = $run_length*10",
+              'set run_length = "$&longer"',
+              "let next = $extension + 1",
+              'set extension = "$&next"',
+              "set checking = 0",
+              "set finished = 0",
+              "end",
+              "",
+              "* Start the next run from the driven state of the first",
+              "if $finished eq 0",
+              "alterparam state_on=1"]
+    lines += [f"alterparam state_{name}=0" for name in probes]
+    lines += ["reset", "end", "end", "",
+              "* Print X's highest value after VDD has fallen and every node at the end, from the check",
+              "setplot $transient"]
+    lines += [f"meas tran peak_{chain} max v(x_{chain}) from={POWER_DOWN[1]} to=$run_length" for chain in names]
+    lines += [f"meas tran kept_{name} find {probe} at=$run_length" for name, probe in probes.items()]
+    lines += [f'set peak_{chain} = "$&peak_{chain}"' for chain in names]
+    lines += ["setplot $operating", "", "* Take the worse of the last run and its check, which must both hold"]
+    for chain in names:
+        lines += [f"let {chain}_state_mv = {worse(f'{chain}_state_mv', f'$run_state_{chain}')}",
+                  f"let {chain}_drift_mv = {worse(f'{chain}_drift_mv', f'$run_drift_{chain}')}",
+                  f"let {chain}_settled = {chain}_holds * $run_holds_{chain}",
+                  f"let {chain}_length_us = $run_length*1e6"]
+    lines += ["", "* VDDH power of each chain, whether X stayed low in the transient and stays low, and the level of "
+                  "the shifter's output as a share of VDDH"]
+    for chain in names:
         lines += [f"let {chain}_vddh_nw = -v(vddh_{chain})*i(vh_{chain})*1e9",
-                  f"let {chain}_x_low = ($peak_{chain} le 0.1*v(vddh_{chain})) * (v(x_{chain}) le 0.1*v(vddh_{chain}))"]
+                  f"let {chain}_x_low = ($peak_{chain} le 0.1*v(vddh_{chain})) * (v(x_{chain}) le 0.1*v(vddh_{chain}))",
+                  f"let {chain}_h_level = v(h_{chain})/v(vddh_{chain})"]
 
     # Take each shifter's figures from the worse of its two chains
     for cell in ISOLATED:
         high, low = (chain_name(cell, state) for state in ("high", "low"))
         name = cell.lower()
-        lines += [f"let {name}_vddh_nw = ({high}_vddh_nw + {low}_vddh_nw + abs({high}_vddh_nw - {low}_vddh_nw))/2",
-                  f"let {name}_state_mv = ({high}_state_mv + {low}_state_mv + abs({high}_state_mv - {low}_state_mv))/2",
-                  f"let {name}_x_low = {high}_x_low * {low}_x_low"]
-    printed = [f"{chain}_vddh_nw {chain}_state_mv {chain}_x_low" for _, _, chain in chains]
-    printed += [f"{cell.lower()}_vddh_nw {cell.lower()}_state_mv {cell.lower()}_x_low" for cell in ISOLATED]
+        lines += [f"let {name}_{figure} = {worse(f'{high}_{figure}', f'{low}_{figure}')}"
+                  for figure in ("vddh_nw", "state_mv", "drift_mv", "length_us")]
+        lines += [f"let {name}_x_low = {high}_x_low * {low}_x_low",
+                  f"let {name}_settled = {high}_settled * {low}_settled"]
+    printed = [f"{chain}_{figure}" for chain in names for figure in (*SHIFTER_FIGURES, *CHAIN_FIGURES)]
+    printed += [f"{cell.lower()}_{figure}" for cell in ISOLATED for figure in SHIFTER_FIGURES]
     lines += ["print " + " ".join(printed), "",
               "* Stop here, because batch mode would otherwise run the last analysis again and print all of it",
               "quit", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
-def write(out=FOLDER, names=None, folder=schematic.SCHEMATICS):
-    """Write the named benches (default: all), or none if one cannot be written."""
+def write(out=FOLDER, names=None, folder=schematic.SCHEMATICS, extensions=EXTENSIONS):
+    """Write the named benches (default: all), or none if one cannot be written.
+
+    extensions caps the isolation bench's longer runs; a study that writes a bench for every form passes 0.
+    """
     chosen = BENCHES if not names else [bench(name) for name in names if name != ISOLATION]
     texts = {entry.name: deck(entry, folder) for entry in chosen}
     if not names or ISOLATION in names:
-        texts[ISOLATION] = isolation_deck(folder)
+        texts[ISOLATION] = isolation_deck(folder, extensions)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     paths = []

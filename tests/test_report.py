@@ -493,3 +493,104 @@ def test_hand_check_holds_the_table_to_a_rerun(tmp_path, monkeypatch, energy, pa
     else:
         with pytest.raises(ReportError, match="prints energy_fj of LS_DCVSL_X1 at tt as 196.67, a rerun"):
             report.hand_check(values, tmp_path)
+
+
+# outputs with VDD off
+
+# Settled flag and output level as a share of VDDH of each isolation chain, and the run length in us at each corner,
+# as the signoff sim runs of the extracted cells gave them
+ISOLATION_CHAINS = {"dcvsl_high": (1, 1.0), "dcvsl_low": (1, 0.0), "cm_high": (1, 0.0), "cm_low": (1, 0.0)}
+ISOLATION_LENGTHS_US = {"tt": 20000, "ss": 200}
+
+
+def with_isolation(data, changes=None):
+    """The fixture with the isolation record rows, each chain's figures at each corner replaced from changes."""
+    for chain, figures in ISOLATION_CHAINS.items():
+        for corner in report.CORNERS:
+            found = dict(zip(("settled", "h_level", "length_us"), (*figures, ISOLATION_LENGTHS_US[corner])))
+            found |= (changes or {}).get((chain, corner), {})
+            for name, value in found.items():
+                rows(data)[f"spec.isolation_{chain}_{name}_{corner}"] = {"value": value, "recorded": True,
+                                                                        "scale": None}
+    return data
+
+
+def vdd_off_rows(tmp_path, changes=None):
+    states = report.vdd_off(report.load_report(write(tmp_path, with_isolation(fixture(), changes))))
+    text = report.vdd_off_table(states)
+    print(text)
+    return {tuple(line.split()[:2]): line for line in text.split("\n") if line.startswith("LS_")}
+
+
+def test_outputs_with_vdd_off_are_stated_for_each_shifter_state_and_corner(tmp_path):
+    lines = vdd_off_rows(tmp_path)
+    assert sorted(lines) == [(cell, corner) for cell in ("LS_CM_X1", "LS_DCVSL_X1") for corner in ("ss", "tt")]
+    assert lines[("LS_DCVSL_X1", "tt")].split()[2:] == ["held", "(X", "high)", "20", "ms", "held", "(X", "low)", "20",
+                                                        "ms"]
+    assert lines[("LS_CM_X1", "ss")].split()[2:] == ["X", "low", "200", "us", "held", "(X", "low)", "200", "us"]
+
+
+@pytest.mark.parametrize("level, says", [(0.9, "held (X high)"), (0.899, "X at 90 % of VDDH"),
+                                         (0.1, "X low"), (0.101, "X at 10 % of VDDH")])
+def test_output_level_edges(tmp_path, level, says):
+    lines = vdd_off_rows(tmp_path, {("dcvsl_high", "tt"): {"h_level": level}})
+    assert says in lines[("LS_DCVSL_X1", "tt")]
+
+
+def test_output_that_has_not_settled_is_named(tmp_path):
+    lines = vdd_off_rows(tmp_path, {("cm_high", "ss"): {"settled": 0, "length_us": 200000}})
+    assert lines[("LS_CM_X1", "ss")].split()[2:6] == ["not", "settled", "200", "ms"]
+    assert "not settled" not in lines[("LS_CM_X1", "tt")]
+
+
+@pytest.mark.parametrize("changes, says", [
+    ({("cm_high", "tt"): {"settled": 0.5}}, "cm_high settled reads 0.5 at tt, neither 0 nor 1"),
+    ({("dcvsl_low", "ss"): {"h_level": 3.3}}, "dcvsl_low h_level reads 3.3 at ss, not a share of VDDH"),
+    ({("cm_low", "tt"): {"length_us": 0}}, "cm_low length_us reads 0.0 at tt"),
+])
+def test_garbled_isolation_figure_fails(tmp_path, changes, says):
+    with pytest.raises(ReportError, match=re.escape(says)) as caught:
+        vdd_off_rows(tmp_path, changes)
+    print(caught.value)
+
+
+def test_isolation_figure_that_is_not_a_number_fails(tmp_path):
+    data = with_isolation(fixture())
+    rows(data)["spec.isolation_cm_high_h_level_ss"]["value"] = "low"
+    with pytest.raises(ReportError, match="spec.isolation_cm_high_h_level_ss has no numeric value"):
+        report.load_report(write(tmp_path, data))
+
+
+def test_missing_isolation_figure_fails(tmp_path):
+    data = with_isolation(fixture())
+    del rows(data)["spec.isolation_dcvsl_low_settled_ss"]
+    with pytest.raises(ReportError, match="lacks the isolation record rows spec.isolation_dcvsl_low_settled_ss$"):
+        report.vdd_off(report.load_report(write(tmp_path, data)))
+
+
+def test_isolation_figure_of_a_schematic_fails(tmp_path):
+    data = with_isolation(fixture())
+    rows(data)["spec.isolation_cm_low_h_level_tt.schematic"] = rows(data).pop("spec.isolation_cm_low_h_level_tt")
+    with pytest.raises(ReportError, match="spec.isolation_cm_low_h_level_tt was measured on the schematic"):
+        report.vdd_off(report.load_report(write(tmp_path, data)))
+
+
+def test_document_states_the_outputs_with_vdd_off(tmp_path):
+    loaded = report.load_report(write(tmp_path, with_isolation(fixture())))
+    values = report.signed_off(loaded)
+    text = report.document(loaded, values, schematic_of(values), [], "a622816", True, report.vdd_off(loaded))
+    section = text[text.index("Outputs with VDD off"):]
+    print(section)
+    assert "within 100 mV of the operating point" in section and "from 200 ns up to 200 ms" in section
+    assert section.count("LS_CM_X1 ") == 2 and "X low" in section
+
+
+def test_command_fails_without_the_isolation_rows(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("todo:study:topology   the topology table is not built\n")
+    code = report.main(["--report", str(write(tmp_path, fixture())), "--out", str(tmp_path / "out"),
+                        "--pending", str(pending)])
+    said = capsys.readouterr().out
+    print(said)
+    assert code == 1 and "lacks the isolation record rows spec.isolation_dcvsl_high_settled_tt" in said
+    assert not (tmp_path / "out").exists()

@@ -1,6 +1,7 @@
 * LS_DCVSL_X1 stand-in whose latch node N1 reaches its DC point with VDD off only after milliseconds
-* Levels of N1, which a later .param line can override: with VDD on for A high and for A low, and at DC with VDD off
-.param latch_high=0 latch_low=3.3 latch_settled=1.65
+* Levels of N1, which a later .param line can override: with VDD on for A high and for A low, and at DC with VDD off,
+* and the capacitance into which it drifts toward the last
+.param latch_high=0 latch_low=3.3 latch_settled=1.65 latch_farads=1n
 .subckt LS_DCVSL_X1 A X VDD VDDH VSS
 
 * Make N1 a latch net for the bench generator: a thick drain that stays off and a thick gate
@@ -14,10 +15,10 @@ BON on VSS V={0.5 + 0.5*tanh((V(VDD,VSS) - 0.6)/50m)}
 * Hold N1 through 100 ohm at its level for the state of A while VDD is on
 BSET N1 VSS I={V(on)*(V(N1,VSS) - (V(sense)*latch_high + (1 - V(sense))*latch_low))/100}
 
-* Pull N1 toward its DC point through 1 Mohm into 1 nF, a 1 ms time constant
+* Pull N1 toward its DC point through 1 Mohm, a 1 ms time constant with the default 1 nF
 VSETTLED settled VSS {latch_settled}
 RDRIFT N1 settled 1meg
-CLATCH N1 VSS 1n
+CLATCH N1 VSS {latch_farads}
 
 * Draw N1's voltage over 10 Mohm from VDDH, as an output inverter draws from a latch node off its rail
 BDRAW VDDH VSS I={V(N1,VSS)/10meg}
