@@ -61,16 +61,20 @@ docs: venv block
 
 # Run template first, because it rebuilds build/gds, which the sizing study and signoff run read.
 # The unit tests then run beside the sizing study, and each part finishes even when another fails.
-test: template equivalence
+test: part-template part-equivalence
 	$(MAKE) --no-print-directory --keep-going -j 2 $(PARTS)
 	@$(MAKE) --no-print-directory pending
 
 # Label each line with its part, and run the part under bash with pipefail so that the pipe keeps its failure.
+# bash's time prints the part's wall time and the CPU time of every process that it waited for.
 PARTS := part-unit part-sizing part-signoff part-results
-.PHONY: $(PARTS)
-$(PARTS): SHELL := /bin/bash
-$(PARTS): part-%:
-	@set -o pipefail; $(MAKE) --no-print-directory $* 2>&1 | sed -u 's/^/$* | /'
+FIRST_PARTS := part-template part-equivalence
+.PHONY: $(PARTS) $(FIRST_PARTS)
+$(PARTS) $(FIRST_PARTS): SHELL := /bin/bash
+$(PARTS) $(FIRST_PARTS): part-%:
+	@set -o pipefail; TIMEFORMAT='$* | took %0R s, CPU %0U s user and %0S s system'; \
+	time ($(MAKE) --no-print-directory $* 2>&1 | sed -u 's/^/$* | /')
+part-equivalence: part-template
 
 # signoff run compares the sizing study's doc/sizing.rst with the one just built, and results reads its report
 part-signoff: part-sizing

@@ -157,13 +157,14 @@ Cases of the second review
      - the isolation bench in ``signoff run``, in which LS_DCVSL_X1 and LS_CM_X1 each drive
        ISO_AND_X1 with ISO high from either input state. X stays low in every chain at tt and ss.
        VDDH power comes from an operating point only where each latch node of the chain lies
-       within 0.1 V of the transient's end, which the state rows hold, with a stand-in latch that
-       drifts and must fail them (``tests/test_benches.py``). The landed LS_DCVSL_X1, powered down
+       within 0.1 V of the end of a transient that no longer drifts, which the state, drift and
+       settled rows hold (DR23), with a stand-in latch that drifts and must fail them
+       (``tests/test_benches.py``). The landed LS_DCVSL_X1, powered down
        with A high, settled at 3325 nW (tt) and 30666 nW (ss), because its N1 had nothing driving
        it with VDD off and came to rest near 0.7 V, where XMNO conducts. With its keepers (DR16) it
        settles at 0.003 nW (tt) and 0.29 nW (ss) after extraction, and its latch nodes move less
-       than 0.01 mV from the transient's end. LS_CM_X1 draws 0.003 nW (tt) and 0.24 nW (ss) but
-       does not hold its state (LC4). ISO_OR_X1 and LSEN_X1 are open under
+       than 0.01 mV from the transient's end. LS_CM_X1 draws 0.002 nW (tt) and 0.23 nW (ss), and
+       after A was high it settles with X low (LC4). ISO_OR_X1 and LSEN_X1 are open under
        ``todo:bench:isolation_vdd_off``.
    * - RC4
      - LS_BOOST_X1's cap_cmim sits between Metal5 and TopMetal1, which the template's Metal1 and
@@ -313,6 +314,77 @@ decks.
      - Each capacitor is at least 1.14 by 1.145 um.
      - not built: ``todo:LS_BOOST_X1``.
 
+Findings on the changes after the characteriser
+-----------------------------------------------
+
+The plan changed after the characterised Liberty landed (power tables on the axis that OpenSTA
+accepts, the block's power, a settled VDD-off state for LS_CM_X1, and a CPU budget for CI), and
+the changes were reviewed by reading them against the landed studies, the committed Liberty and
+OpenSTA's power code, and by running the lowest-VDDL search on made-up answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR21
+     - A lane power check was to catch a Liberty with its VDD and VDDH groups swapped, but
+       OpenSTA adds a pin's groups without weighting, so a swap leaves the total unchanged. With
+       ``iso`` toggling, OpenSTA also charges ISO_AND_X1 for its ISO arc, which ngspice with
+       ``iso`` low never sees, and one edge's energy differs from the mean by almost two to one.
+     - serious
+     - ``block/timing.tcl`` holds ``iso`` low by case analysis and also gives it no transitions
+       and a duty of 0, because OpenSTA does not carry case analysis into its activities. The
+       hand check integrates a full period of ``a[0]`` and halves it. The lane check is held to a
+       doubled table, and a swap of the supplies stays with the characteriser's own test of the
+       split between them.
+     - the lane power hand check in ``tests/test_block.py`` at tt and ss, with a Liberty whose
+       every internal-power value is doubled, the other corner's figures and ``iso`` left
+       toggling, each of which must fail it; the characteriser's swapped-supply test
+       (``tests/test_characterize.py``).
+   * - DR22
+     - A lowest-VDDL search with rounds as wide as the free workers found or missed a window in
+       which the shifter stops translating depending on the worker count, so a locked 1000 mV
+       row could pass or fail with the machine's load.
+     - serious
+     - Every search takes one point a round, written in ``hustle/vddl.py``, whatever the number
+       of workers. A window that the search cannot see stays a listed miss until the
+       lowest-VDDL study scans in 5 mV steps.
+     - the search's tests on a planted window at several round widths (``tests/test_vddl.py``);
+       the listed misses under ``todo:test:vddl_narrow_window``.
+   * - DR23
+     - Calling a transient settled when no node moves more than 1 mV over its last tenth scales
+       with its length. LS_CM_X1's N2 drifts about 55 mV a millisecond, so a 100 us run passes
+       with X still high, and the drift current is below ngspice's default abstol.
+     - serious
+     - A run is settled only when every latch node ends within 100 mV of the operating point and
+       moves no more than 1 mV over its last tenth, and does both again in a rerun at half the
+       maximum step. Otherwise it is made ten times longer, six times at most. Every run sets
+       abstol to 1 fA and integrates with Gear's method, because trapezoidal steps far longer than
+       a settled node's time constant ring by tens of mV. The sizing study's forms run only the
+       first 200 ns and its check.
+     - the state, drift and settled rows of both shifters in ``signoff run``; stand-ins that drift
+       slowly, that never settle and that sit just past each limit, and a deck with either
+       condition removed, which must be caught (``tests/test_benches.py``).
+   * - DR24
+     - A 12-minute CI holds 96 CPU minutes on 8 cores, the landed run used more, and the sizing
+       study was its longest part.
+     - serious
+     - The budget is 15 minutes. The load sweep runs a coarse scan every 0.08 um and a bisection
+       on the 0.01 um grid, each with a fixed number of widths a round. Every keeper form runs its
+       benches first, and a form that misses a bench row or is out of balance runs no lowest-VDDL
+       search, nor one at ss when it misses the row at tt. Each search runs its bracket's two ends
+       first and moves the bottom down while it still translates. No check, row or rebuilt
+       comparison is dropped.
+     - ``make test``, which prints each part's wall time and CPU time, and ``.ci/run``, which
+       prints the CI time; the sweep's and the screen's tests (``tests/test_sizing.py``,
+       ``tests/test_keepers.py``), with the two cases that a coarse scan cannot see listed under
+       ``todo:test:sizing_hidden_roots``.
+
 Cases found on the landed cells
 -------------------------------
 
@@ -368,7 +440,29 @@ Cases found on the landed cells
        drifts up (0.11 V after 2 ms in a transient of the schematic at tt), and the operating
        point has N2 at VDDH and X low.
      - minor
-     - None in this change. ISO_AND_X1 keeps its X low and the chain draws 0.003 nW at tt, so
-       only the shifter's own state is lost.
-     - the state row of LS_CM_X1 in the isolation bench, 3377 mV at tt and 3065 mV at ss after
-       extraction, listed in ``signoff/pending``.
+     - The cell is not changed, because ISO_AND_X1 keeps its X low and the chain draws about
+       0.002 nW at tt, so only the shifter's own state is lost. The 200 ns transient read N2 before
+       it had moved, so the isolation bench now runs until every latch node has settled (DR23)
+       and shows the state that the cell reaches. At tt N2 rises about 60 mV a millisecond and
+       flips at about 17.6 ms, after which X is low. The topology table states the settled output
+       of every shifter with VDD off.
+     - the state, drift and settled rows of LS_CM_X1 in the isolation bench, met at tt and ss
+       after extraction in ``signoff run`` (a 20 ms run at tt and a 200 us run at ss, in
+       ``signoff sim`` runs of the same deck); the table of outputs with VDD off in
+       ``doc/results.rst``.
+   * - LC5
+     - ``report_power`` stopped OpenSTA, and OpenROAD on the routed block, with STA-0226
+       (unsupported table axes) on any netlist of the library's cells, because the
+       ``power_lut_template`` named ``input_net_transition``, which OpenSTA's internal-power model
+       does not accept. Timing read the same files without a warning, and the test that OpenSTA
+       reads the Liberty never asked for power.
+     - blocking for a flow that ends in a power report
+     - The power tables take ``input_transition_time`` and ``total_output_net_capacitance`` as
+       their axes, as the kit's sg13g2_stdcell Liberty does. The timing tables keep
+       ``input_net_transition``.
+     - the user's flow in ``tests/test_liberty.py``, which links a netlist of every logic cell
+       against each corner's Liberty and runs ``report_checks``, ``report_check_types`` and
+       ``report_power``, fails on any Critical, Error or Warning line and on a missing power
+       report, and fails on the old axis that ``tests/cases/liberty/old_power_axis.patch`` puts
+       back into the writer; the block's power at tt and ss in ``make block``
+       (``doc/block.rst``).

@@ -6,8 +6,8 @@ import re
 import shutil
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass
+from concurrent.futures import FIRST_COMPLETED, wait
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from hustle import benches, schematic, vddl
@@ -26,9 +26,12 @@ OUTPUT = "XMPO"
 LOADS = ("XMP1", "XMP2")
 KEEPER = "XMK"
 
-# Locked row of the lowest VDDL, and the bottom of every search
+# Locked row of the lowest VDDL, and the bottom of every search's first bracket
 VDDL_ROW = "ls_dcvsl_x1_vddl_min"
-FLOOR_MV = 800
+BOTTOM_MV = 800
+
+# Simulations of one form's benches: the shifter's bench and the isolation bench at each corner
+BENCH_RUNS = 4
 
 # Every form is over the 3.3 V thick-oxide rating on these rows, so they are compared, not held
 STRESS_ROWS = "ls_dcvsl_x1_thick_"
@@ -107,10 +110,13 @@ COMMITTED = "E"
 
 @dataclass(frozen=True)
 class Outcome:
+    """A form's bench verdicts and figures, its lowest VDDL in mV at each corner searched, and why any was not."""
     form: Form
     verdicts: dict
     figures: dict
     lowest: dict
+    not_run: dict = field(default_factory=dict)
+    runs: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -315,7 +321,7 @@ def run_benches(form, folder, cores, rows):
 
 
 def lowest_vddl(form, corner, folder, top):
-    """The form's lowest translating VDDL in mV at the corner, bisected on its schematic with one core."""
+    """(The form's lowest translating VDDL in mV at the corner, simulations run), searched on its schematic."""
     folder = Path(folder)
     runner = vddl.signoff_runner(BENCH, corner, folder / f"vddl_{corner}", 1, schematics=folder / "cells",
                                  benches=folder / "benches")
@@ -327,13 +333,25 @@ def lowest_vddl(form, corner, folder, top):
               + ", ".join(f"{value} mV {words[found.get(value)]}" for value in volts), flush=True)
         return found
 
-    lowest, _ = vddl.search(translates, top, FLOOR_MV, 1)
-    print(f"keepers: form {form.name} translates down to {lowest} mV at {corner}", flush=True)
-    return lowest
+    lowest, results = vddl.search(translates, top, BOTTOM_MV, vddl.POINTS)
+    print(f"keepers: form {form.name} translates down to {lowest} mV at {corner}, {len(results)} runs", flush=True)
+    return lowest, len(results)
 
 
-def screen(workers, root, forms=FORMS, committed=COMMITTED):
-    """Run every form, choose one by the rule of choose(), and return the Screen."""
+def pruned(outcome, limit):
+    """{corner: why} of the searches that can no longer change the choice, from what the form has run so far."""
+    reasons = row_misses(outcome) + unbalanced(outcome)
+    if reasons:
+        return {corner: f"misses {', '.join(reasons)}" for corner in CORNERS if corner not in outcome.lowest}
+    first = CORNERS[0]
+    if outcome.lowest.get(first) is not None and outcome.lowest[first] > limit:
+        return {corner: f"{outcome.lowest[first]} mV at {first}, over the {limit:g} mV row" for corner in CORNERS[1:]
+                if corner not in outcome.lowest}
+    return {}
+
+
+def screen(pool, root, forms=FORMS, committed=COMMITTED):
+    """Run every form on pool, one core a job, choose one by the rule of choose(), and return the Screen."""
     root = Path(root)
     rows = binding_rows()
     tops, limit = limits()
@@ -343,7 +361,7 @@ def screen(workers, root, forms=FORMS, committed=COMMITTED):
     for form in forms:
         folders[form.name] = root / form.name
         cells = variant(form, folders[form.name])
-        benches.write(folders[form.name] / "benches", folder=cells)
+        benches.write(folders[form.name] / "benches", folder=cells, extensions=0)
     named = {form.name: form for form in forms}
     if committed not in named:
         raise KeeperError(f"no form is named {committed}, the committed one")
@@ -351,37 +369,70 @@ def screen(workers, root, forms=FORMS, committed=COMMITTED):
     print(f"keepers: {len(forms)} forms written under {root}, form {committed} equal to the committed {CELL}",
           flush=True)
 
-    # Run both searches and the benches of every form, one core a job
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for form in forms:
-            folder = folders[form.name]
-            for corner in CORNERS:
-                jobs[pool.submit(lowest_vddl, form, corner, folder, tops[corner])] = (form.name, corner)
-            jobs[pool.submit(run_benches, form, folder, 1, rows)] = (form.name, "benches")
-        results = {}
-        try:
-            for future in as_completed(jobs):
-                results[jobs[future]] = future.result()
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
+    # Run every form's benches first, then a form's searches one corner after the other. Every row is a hard
+    # filter, so a search that pruned() names cannot change the choice and is left out.
+    outcomes, pending = {}, {}
+    for form in forms:
+        pending[pool.submit(run_benches, form, folders[form.name], 1, rows)] = (form, "benches")
+    try:
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                form, step = pending.pop(future)
+                if step == "benches":
+                    outcome = Outcome(form, *future.result(), {}, {}, {"benches": BENCH_RUNS})
+                else:
+                    lowest, runs = future.result()
+                    outcome = outcomes[form.name]
+                    outcome = replace(outcome, lowest=outcome.lowest | {step: lowest}, runs=outcome.runs | {step: runs})
+                skipped = pruned(outcome, limit)
+                for corner, reason in skipped.items():
+                    print(f"keepers: form {form.name} runs no search at {corner}: {reason}", flush=True)
+                outcome = replace(outcome, not_run=outcome.not_run | skipped)
+                outcomes[form.name] = outcome
+                following = [corner for corner in CORNERS if corner not in outcome.lowest | outcome.not_run]
+                if following:
+                    job = pool.submit(lowest_vddl, form, following[0], folders[form.name], tops[following[0]])
+                    pending[job] = (form, following[0])
+    except BaseException:
+        for future in pending:
+            future.cancel()
+        raise
 
-    outcomes = tuple(Outcome(form, *results[(form.name, "benches")],
-                             {corner: results[(form.name, corner)] for corner in CORNERS}) for form in forms)
-    chosen = choose(outcomes, limit)
+    ordered = tuple(outcomes[form.name] for form in forms)
+    chosen = choose(ordered, limit)
     print(f"keepers: form {chosen.form.name} is chosen", flush=True)
-    return Screen(outcomes, chosen, limit, committed)
+    return Screen(ordered, chosen, limit, committed)
 
 
 # Choosing a form
 
-def misses(outcome, limit):
-    """What keeps the form from holding every row: each row not met, and each corner over the VDDL row."""
-    found = [f"{row} ({verdict})" for row, verdict in outcome.verdicts.items() if verdict != "met"]
-    found += [f"{VDDL_ROW} at {corner} ({outcome.lowest[corner]} mV)" for corner in CORNERS
-              if outcome.lowest[corner] > limit]
+def row_misses(outcome):
+    """The binding rows of the benches that the form does not meet."""
+    return [f"{row} ({verdict})" for row, verdict in outcome.verdicts.items() if verdict != "met"]
+
+
+def vddl_misses(outcome, limit):
+    """Each corner whose lowest VDDL is over the row or was not searched; a corner with neither fails."""
+    found = []
+    for corner in CORNERS:
+        value = outcome.lowest.get(corner)
+        if corner in outcome.not_run:
+            if value is not None or not isinstance(outcome.not_run[corner], str) or not outcome.not_run[corner]:
+                raise KeeperError(f"form {outcome.form.name} at {corner}: a search that was not run needs a reason "
+                                  f"and no value, not {value!r} and {outcome.not_run[corner]!r}")
+            found.append(f"{VDDL_ROW} at {corner} (not run)")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise KeeperError(f"form {outcome.form.name} has no lowest VDDL at {corner} ({value!r}) and no reason "
+                              f"why its search was not run")
+        elif value > limit:
+            found.append(f"{VDDL_ROW} at {corner} ({value} mV)")
     return found
+
+
+def misses(outcome, limit):
+    """What keeps the form from holding every row: each row not met, and each corner over the VDDL row or not run."""
+    return row_misses(outcome) + vddl_misses(outcome, limit)
 
 
 def imbalance(outcome):
@@ -426,22 +477,21 @@ def choose(outcomes, limit, baseline=BASELINE):
 
 # Extracted cell
 
-def extracted_lowest(workers, root):
-    """{corner: (lowest VDDL mV, {mV: translates} of the rerun)} of the committed cell's extraction."""
+def extracted_lowest(pool, root):
+    """{corner: (lowest VDDL mV, {mV: translates} of the rerun, search runs)} of the committed cell's extraction."""
     root = Path(root)
     tops, _ = limits()
-    cores = max(1, workers // len(CORNERS))
 
     def corner_lowest(corner):
-        translates = vddl.signoff_runner(BENCH, corner, root / f"search_{corner}", cores)
-        found, _ = vddl.search(translates, tops[corner], FLOOR_MV, cores)
-        print(f"keepers: extracted {CELL} translates down to {found} mV at {corner}", flush=True)
-        again = vddl.confirm(vddl.signoff_runner(BENCH, corner, root / f"rerun_{corner}", cores), found)
+        translates = vddl.signoff_runner(BENCH, corner, root / f"search_{corner}", 1)
+        found, results = vddl.search(translates, tops[corner], BOTTOM_MV, vddl.POINTS)
+        print(f"keepers: extracted {CELL} translates down to {found} mV at {corner}, {len(results)} runs", flush=True)
+        again = vddl.confirm(vddl.signoff_runner(BENCH, corner, root / f"rerun_{corner}", 1), found)
         print(f"keepers: the rerun at {corner} gives {found} mV translating and {found - 1} mV not", flush=True)
-        return found, again
+        return found, again, len(results)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(workers, len(CORNERS)))) as pool:
-        return dict(zip(CORNERS, pool.map(corner_lowest, CORNERS)))
+    jobs = {corner: pool.submit(corner_lowest, corner) for corner in CORNERS}
+    return {corner: job.result() for corner, job in jobs.items()}
 
 
 def misfits(result, extracted):
@@ -451,7 +501,7 @@ def misfits(result, extracted):
         lines.append(f"{CELL} draws keeper form {result.committed}, the keeper screen chooses form "
                      f"{result.chosen.form.name}")
     lines += [f"{CELL} extracted translates down to {found} mV at {corner}, over the {VDDL_ROW} row of "
-              f"{result.limit:g} mV" for corner, (found, _) in extracted.items() if found > result.limit]
+              f"{result.limit:g} mV" for corner, (found, *_) in extracted.items() if found > result.limit]
     return lines
 
 
@@ -461,13 +511,18 @@ def write_table(result, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["form", "keeper", "fingers", *FIGURES, *(f"vddl_{corner}_mv" for corner in CORNERS),
-                         "holds", "balanced", "chosen"])
+                         "not_run", "runs", "holds", "balanced", "chosen"])
         for outcome in result.outcomes:
             writer.writerow([outcome.form.name, outcome.form.keeper, outcome.form.fingers,
                              *(outcome.figures[name] for name in FIGURES),
-                             *(outcome.lowest[corner] for corner in CORNERS),
-                             int(not misses(outcome, result.limit)), int(not unbalanced(outcome)),
-                             int(outcome is result.chosen)])
+                             *(lowest_text(outcome, corner) for corner in CORNERS),
+                             "; ".join(f"{corner}: {reason}" for corner, reason in outcome.not_run.items()),
+                             sum(outcome.runs.values()), int(not misses(outcome, result.limit)),
+                             int(not unbalanced(outcome)), int(outcome is result.chosen)])
+
+
+def lowest_text(outcome, corner):
+    return "not run" if corner in outcome.not_run else str(outcome.lowest[corner])
 
 
 def keeper_size(form):
@@ -498,17 +553,21 @@ def screen_rst(result):
         row("VDD off, VDDH ss nW", lambda outcome: significant(outcome.figures["vddh_ss"])),
         row("latch state move mV", lambda outcome: significant(max(outcome.figures["state_tt"],
                                                                    outcome.figures["state_ss"]))),
-        row("lowest VDDL tt mV", lambda outcome: str(outcome.lowest["tt"])),
-        row("lowest VDDL ss mV", lambda outcome: str(outcome.lowest["ss"])),
+        row("lowest VDDL tt mV", lambda outcome: lowest_text(outcome, "tt")),
+        row("lowest VDDL ss mV", lambda outcome: lowest_text(outcome, "ss")),
         row("thick VGS tt V", lambda outcome: f"{outcome.figures['vgs_tt']:.3f}"),
         row("thick VGS ss V", lambda outcome: f"{outcome.figures['vgs_ss']:.3f}"),
         row("tpLH to tpHL, % of tp", lambda outcome: f"{imbalance(outcome) * 100:.1f}"),
         row("holds every row", lambda outcome: "no" if misses(outcome, result.limit) else "yes"),
         row("balanced at its loads", lambda outcome: "no" if unbalanced(outcome) else "yes"),
         row("chosen", lambda outcome: "yes" if outcome is result.chosen else ""),
+        row("simulations", lambda outcome: str(sum(outcome.runs.values()))),
     ]
-    missing = [(outcome.form.name, ", ".join(misses(outcome, result.limit) + unbalanced(outcome)))
-               for outcome in outcomes if misses(outcome, result.limit) + unbalanced(outcome)]
+    missing = [(outcome.form.name, ", ".join(found)) for outcome in outcomes
+               if (found := [item for item in misses(outcome, result.limit) + unbalanced(outcome)
+                             if not item.endswith("(not run)")])]
+    skipped = [(outcome.form.name, corner, reason) for outcome in outcomes
+               for corner, reason in outcome.not_run.items()]
     text = [
         "Keepers of LS_DCVSL_X1",
         "----------------------",
@@ -532,10 +591,20 @@ def screen_rst(result):
         "schematic, and the benches generated from them, into a folder of its own",
         f"(build/sizing/keepers/FORM), where the {BENCH} and {benches.ISOLATION} benches run through",
         "``signoff sim --schematic`` at tt and ss, and every figure is kept in build/sizing/keepers.csv.",
-        f"The lowest VDDL is bisected to 1 mV on the same schematic, from the corner's VDD down to {FLOOR_MV} mV.",
         "The thick-oxide stress rows are left out of the rule, because every form is over the 3.3 V",
         "rating on them, and the table compares the largest VGS instead. The VDDH power is settled with",
         "VDD at 0 V, and the latch state move is the isolation bench's state figure at the worse corner.",
+        "",
+        "The lowest VDDL is searched on the same schematic, at tt first. The search runs the corner's VDD",
+        f"and {BOTTOM_MV} mV first, moves the bottom down by {vddl.EXTEND_MV} mV while it still translates, and then",
+        f"bisects to 1 mV with {vddl.POINTS} point a round. A bottom that still translates at {vddl.FLOOR_MV} mV "
+        "leaves",
+        "the search undecided, which stops the study. The benches of every form run before any search.",
+        "A form that misses a bench row or is out of balance runs no search, and a form over the",
+        f"{VDDL_ROW} row at tt runs none at ss. Every row and the balance are hard filters, so",
+        "a search that is left out cannot change the choice. A search that was not run counts as a miss",
+        "of its row, and the table shows it as not run, with the reason below. The simulations row counts",
+        f"each form's runs, {BENCH_RUNS} for its benches and one for each VDDL of its searches.",
         "",
         table(["form"] + [outcome.form.name for outcome in outcomes], rows),
         "",
@@ -543,23 +612,25 @@ def screen_rst(result):
     if missing:
         text += ["The forms that do not hold every row in balance miss these:", "",
                  table(["form", "missed"], missing), ""]
+    if skipped:
+        text += ["These searches were not run:", "", table(["form", "corner", "why"], skipped), ""]
     return "\n".join(text)
 
 
 def extracted_rst(extracted, limit):
     words = {True: "translates", False: "does not translate"}
     rows = [(corner, str(found), words.get(again.get(found), "no figure"),
-             words.get(again.get(found - 1), "no figure"), f"{limit:g}")
-            for corner, (found, again) in extracted.items()]
+             words.get(again.get(found - 1), "no figure"), f"{limit:g}", str(runs))
+            for corner, (found, again, runs) in extracted.items()]
     text = [
         "Lowest VDDL after extraction",
         "----------------------------",
         "",
-        "The committed LS_DCVSL_X1 is bisected the same way on its extracted netlist, from the corner's VDD",
-        f"down to {FLOOR_MV} mV. The found VDDL and the one 1 mV below it are then run again in fresh",
-        "folders, where the first must translate and the second must not.",
+        "The committed LS_DCVSL_X1 is searched the same way on its extracted netlist, from the corner's VDD",
+        f"and {BOTTOM_MV} mV. The found VDDL and the one 1 mV below it are then run again in fresh folders, where",
+        "the first must translate and the second must not.",
         "",
-        table(["corner", "lowest VDDL mV", "rerun there", "rerun 1 mV below", f"{VDDL_ROW} mV"], rows),
+        table(["corner", "lowest VDDL mV", "rerun there", "rerun 1 mV below", f"{VDDL_ROW} mV", "search runs"], rows),
         "",
     ]
     return "\n".join(text)

@@ -8,7 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +23,12 @@ FIGURES = ("tplh_ps", "tphl_ps", "translates")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 MISSED = re.compile(r"(?m)^row \w+, missed( on the schematic)?:")
+
+# The load sweep scans every COARSE um, then bisects on the STEP grid. Both take a fixed count of widths a
+# round, so the widths that run never follow the free cores.
+COARSE = 0.08
+COARSE_POINTS = 4
+BISECT_POINTS = 1
 
 
 class SizingError(Exception):
@@ -99,6 +105,76 @@ def widths(low, high):
     return [round(low + index * STEP, 3) for index in range(count + 1)]
 
 
+def decides(point, start):
+    """Whether an upward sweep ends at point: it does not translate, or tpLH minus tpHL has left the sign start."""
+    if not point.translates:
+        return True
+    if math.isnan(point.skew):
+        raise SizingError(f"the point at {point.width:.2f} um translates but has no delay")
+    return point.skew == 0 or math.copysign(1, point.skew) != start
+
+
+def find_balance(run, grid):
+    """[(step, point)] run to find the first sign change on grid by a coarse scan and a bisection.
+
+    run(widths, step) returns the widths' Points in order. The coarse scan stops at the first coarse width that
+    decides (see decides()), and the bisection finds the first deciding width above the coarse width below it.
+    This is the width that a sweep of every width would end at, as long as the decision does not change and
+    change back between two neighbouring coarse widths.
+    """
+    points, made = {}, []
+
+    def measure(indices, step):
+        for index, point in zip(indices, run([grid[index] for index in indices], step)):
+            points[index] = point
+            made.append((step, point))
+
+    # coarse scan, every decision measured against the sign at the lowest width
+    every = round(COARSE / STEP)
+    coarse = list(range(0, len(grid), every))
+    if coarse[-1] != len(grid) - 1:
+        coarse.append(len(grid) - 1)
+    above = None
+    for first in range(0, len(coarse), COARSE_POINTS):
+        measure(coarse[first:first + COARSE_POINTS], "coarse")
+        lowest = points[0]
+        if not lowest.translates:
+            return made
+        if math.isnan(lowest.skew):
+            raise SizingError(f"the point at {lowest.width:.2f} um translates but has no delay")
+        start = math.copysign(1, lowest.skew)
+        below = 0
+        for index in coarse[1:first + COARSE_POINTS]:
+            if decides(points[index], start):
+                above = index
+                break
+            below = index
+        if above is not None:
+            break
+    if above is None:
+        return made
+
+    # bisection on the grid between the last two coarse widths
+    while above - below > 1:
+        measure(vddl.inner_points(below, above, BISECT_POINTS), "bisection")
+        above = min(index for index in points if below < index <= above and decides(points[index], start))
+        below = max(index for index in points if below <= index < above
+                    and (index == 0 or not decides(points[index], start)))
+    return made
+
+
+def deciding(made):
+    """The points of find_balance() up to the width where the sweep ends, or all if it does not end."""
+    ordered = sorted((point for _, point in made), key=lambda point: point.width)
+    if not ordered or not ordered[0].translates:
+        return ordered
+    start = math.copysign(1, ordered[0].skew)
+    for count, point in enumerate(ordered[1:], 2):
+        if decides(point, start):
+            return ordered[:count]
+    return ordered
+
+
 # Running one variant
 
 def variant(study, width, folder):
@@ -169,58 +245,55 @@ def simulate(study, width, corner, folder, schematic_run=True):
     return to_point(width, read_figures(folder / "out/spec" / study.bench / corner / "run.log"))
 
 
-# Sweeps
+# Sizing a shifter
 
-def sweep(study, corner, candidates, until, workers, root):
-    """Simulate candidates in order, a batch of workers at a time, until until(points) says stop."""
-    points = []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        for start in range(0, len(candidates), workers):
-            batch = candidates[start:start + workers]
-            print(f"{study.bench} {corner}: {', '.join(f'{width:.2f}' for width in batch)} um", flush=True)
-            points += pool.map(lambda width: simulate(study, width, corner, root / f"{corner}_{width:.2f}"), batch)
-            if until(points):
-                break
-    return points
-
-
-def size(study, workers, root, low, high):
+def size(study, pool, root, low, high):
     """Choose the study's width at tt, check its margin at ss, and rerun its neighbours as a hand check."""
-    def found_or_stuck(points):
-        try:
-            first_sign_change(points)
-            return True
-        except SizingError:
-            return any(not point.translates for point in points)
+    runs = {"tt coarse": 0, "tt bisection": 0, "ss margin": 0, "reruns": 0, "extracted": 0}
 
-    # Batches run past the deciding width, so only the widths up to it are kept, whatever the worker count.
-    typical = sweep(study, "tt", widths(low, high), found_or_stuck, workers, root / "sweep")
-    chosen, swept = first_sign_change(typical)
-    swept = [point for point in swept if point.width <= chosen.width]
+    def submit(part, runs_of):
+        print(f"{study.bench}, {part}: " + ", ".join(f"{width:.2f} um at {corner}" for width, corner, _, _ in runs_of),
+              flush=True)
+        runs[part] += len(runs_of)
+        return [pool.submit(simulate, study, width, corner, root / folder, schematic_run)
+                for width, corner, folder, schematic_run in runs_of]
 
-    # slow corner from the chosen width to the first width at least MARGIN times it
+    def sweep(widths, step):
+        jobs = submit(f"tt {step}", [(width, "tt", f"sweep/tt_{width:.2f}", True) for width in widths])
+        return [job.result() for job in jobs]
+
+    # typical corner: a coarse scan, then a bisection to the first sign change
+    made = find_balance(sweep, widths(low, high))
+    chosen, _ = first_sign_change(deciding(made))
+    how = {point.width: step for step, point in made}
+    typical = sorted((point for _, point in made), key=lambda point: point.width)
+
+    # Slow corner from the chosen width to the first at least MARGIN times it, every width because it is a check.
+    # The reruns of the chosen width and the one below, and the extracted cell, run beside it.
     ceiling = math.ceil(MARGIN * chosen.width / STEP - 1e-9) * STEP
-    slow = sweep(study, "ss", widths(chosen.width, ceiling), lambda points: any(not point.translates for point in points),
-                 workers, root / "sweep")
-    failures = [point.width for point in sorted(slow, key=lambda point: point.width) if not point.translates]
-    first_failure = failures[0] if failures else None
-    slow = [point for point in slow if first_failure is None or point.width <= first_failure]
+    below = round(chosen.width - STEP, 3)
+    slow = submit("ss margin", [(width, "ss", f"sweep/ss_{width:.2f}", True)
+                                for width in widths(chosen.width, ceiling)])
+    again = submit("reruns", [(width, "tt", f"check_{width:.2f}", True) for width in (below, chosen.width)])
+    extracted = submit("extracted", [(chosen.width, corner, f"extracted_{corner}", False) for corner in ("tt", "ss")])
+    slow, again = [job.result() for job in slow], [job.result() for job in again]
+    extracted = dict(zip(("tt", "ss"), (job.result() for job in extracted)))
+
+    failures = [point.width for point in slow if not point.translates]
+    first_failure = min(failures) if failures else None
     if not accepted(chosen.width, first_failure):
         raise SizingError(f"{study.bench}: {chosen.width:.2f} um is refused, because {first_failure:.2f} um does not "
                           f"translate at ss, less than {MARGIN} times it")
 
-    # hand check: the chosen width and the one below it, rerun in fresh folders
-    below = round(chosen.width - STEP, 3)
-    again = [simulate(study, width, "tt", root / f"check_{width:.2f}") for width in (below, chosen.width)]
+    # hand check: tpLH minus tpHL changes sign between the reruns
     if again[0].skew * again[1].skew >= 0 and again[1].skew != 0:
         raise SizingError(f"{study.bench}: tpLH minus tpHL reads {again[0].skew:.1f} ps at {below:.2f} um and "
                           f"{again[1].skew:.1f} ps at {chosen.width:.2f} um on the rerun, the same sign")
 
-    # the committed cell, extracted
-    extracted = {corner: simulate(study, chosen.width, corner, root / f"extracted_{corner}", schematic_run=False)
-                 for corner in ("tt", "ss")}
-    return {"study": study, "chosen": chosen, "typical": swept, "slow": slow, "first_failure": first_failure,
-            "check": again, "extracted": extracted, "runs": len(swept) + len(slow) + 4}
+    print(f"{study.cell}: {chosen.width:.2f} um, tp {chosen.tp:.1f} ps; runs: "
+          + ", ".join(f"{count} {part}" for part, count in runs.items()), flush=True)
+    return {"study": study, "chosen": chosen, "typical": typical, "how": how, "slow": slow,
+            "first_failure": first_failure, "check": again, "extracted": extracted, "runs": runs}
 
 
 # Reports
@@ -228,11 +301,12 @@ def size(study, workers, root, low, high):
 def write_curve(result, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "width_um", "tplh_ps", "tphl_ps", "tp_ps", "translates"])
-        for corner, points in (("tt", result["typical"]), ("ss", result["slow"])):
-            for point in sorted(points, key=lambda point: point.width):
-                writer.writerow([corner, f"{point.width:.2f}", f"{point.tplh:.1f}", f"{point.tphl:.1f}",
-                                 f"{point.tp:.1f}", int(point.translates)])
+        writer.writerow(["corner", "run", "width_um", "tplh_ps", "tphl_ps", "tp_ps", "translates"])
+        rows = [("tt", result["how"][point.width], point) for point in result["typical"]]
+        rows += [("ss", "margin", point) for point in sorted(result["slow"], key=lambda point: point.width)]
+        for corner, run, point in rows:
+            writer.writerow([corner, run, f"{point.width:.2f}", f"{point.tplh:.1f}", f"{point.tphl:.1f}",
+                             f"{point.tp:.1f}", int(point.translates)])
 
 
 def held_width(study):
@@ -241,6 +315,21 @@ def held_width(study):
     if len(sizes) != 1:
         raise SizingError(f"{study.cell}'s swept devices {', '.join(study.swept)} differ in width: {sorted(sizes)}")
     return sizes.pop()
+
+
+def simulations(results, screen, lowest):
+    """[(part, simulations)] of the whole study, the keeper screen first."""
+    searched = [(outcome, corner) for outcome in screen.outcomes for corner in keepers.CORNERS
+                if corner not in outcome.not_run]
+    parts = [(f"keeper benches, {len(screen.outcomes)} forms", sum(outcome.runs.get("benches", 0)
+                                                                  for outcome in screen.outcomes)),
+             (f"keeper VDDL searches, {len(searched)} of {len(screen.outcomes) * len(keepers.CORNERS)}",
+              sum(outcome.runs.get(corner, 0) for outcome, corner in searched))]
+    for result in results:
+        parts += [(f"{result['study'].cell} {part}", count) for part, count in result["runs"].items()]
+    parts += [("extracted VDDL searches", sum(runs for _, _, runs in lowest.values())),
+              ("extracted VDDL reruns", sum(len(again) for _, again, _ in lowest.values()))]
+    return parts + [("all", sum(count for _, count in parts))]
 
 
 def document(results, low, screen, lowest):
@@ -253,17 +342,16 @@ def document(results, low, screen, lowest):
         extracted = result["extracted"]
         rows.append((study.cell, ", ".join(study.swept), f"{chosen.width:.2f}", f"{held_width(study):.2f}",
                      f"{chosen.tp:.1f}", margin, f"{extracted['tt'].tp:.1f}", f"{extracted['ss'].tp:.1f}",
-                     result["runs"]))
+                     sum(result["runs"].values())))
         before, at = result["check"]
-        curves += ["", f"{study.cell} at tt on the schematic, every 0.05 um and both sides of the balance "
-                       f"(the whole sweep is in build/sizing/{study.bench}.csv). The rerun of {before.width:.2f} um "
-                       f"and {at.width:.2f} um in fresh folders gave tpLH minus tpHL of {before.skew:.1f} ps and "
-                       f"{at.skew:.1f} ps.", ""]
-        shown = [point for point in result["typical"] if point in (before, at) or point.width == chosen.width
-                 or point.width == round(chosen.width - STEP, 3) or round(point.width / 0.05, 6).is_integer()]
-        curves.append(table(["width um", "tpLH ps", "tpHL ps", "tp ps", "translates"],
-                            [(f"{point.width:.2f}", f"{point.tplh:.1f}", f"{point.tphl:.1f}", f"{point.tp:.1f}",
-                              "yes" if point.translates else "no") for point in shown]))
+        curves += ["", f"{study.cell} at tt on the schematic, every width that the coarse scan and the bisection "
+                       f"ran (also in build/sizing/{study.bench}.csv, with the ss margin). The rerun of "
+                       f"{before.width:.2f} um and {at.width:.2f} um in fresh folders gave tpLH minus tpHL of "
+                       f"{before.skew:.1f} ps and {at.skew:.1f} ps.", ""]
+        curves.append(table(["width um", "run", "tpLH ps", "tpHL ps", "tp ps", "translates"],
+                            [(f"{point.width:.2f}", result["how"][point.width], f"{point.tplh:.1f}",
+                              f"{point.tphl:.1f}", f"{point.tp:.1f}", "yes" if point.translates else "no")
+                             for point in result["typical"]]))
     text = [
         ".. Generated by hustle/sizing.py from its own runs of signoff sim; edit the study, not this file.",
         "",
@@ -275,21 +363,62 @@ def document(results, low, screen, lowest):
         "----------",
         "",
         "Each up-shifter is sized by the thesis' method. Every NMOS is held, and the PMOS that sets the",
-        f"output balance is swept upward from the kit's minimum width ({low:.2f} um) in {STEP:.2f} um steps on",
-        "the schematic at tt. The first width where tpLH minus tpHL changes sign is chosen, and tp is the",
-        "mean of the two. The first width that does not translate ends the sweep. A size is accepted only",
-        f"if every width from it up to {MARGIN} times it still translates at ss. Each run is the cell's own",
-        "bench through ``signoff sim --schematic`` in a folder of its own, and the chosen size is run",
-        "again on the extracted cell.",
+        f"output balance is swept upward on a {STEP:.2f} um grid from the kit's minimum width ({low:.2f} um) on the",
+        "schematic at tt. The first width where tpLH minus tpHL changes sign is chosen, and tp is the mean",
+        "of the two. The first width that does not translate ends the sweep. A size is accepted only if",
+        f"every width of the grid from it up to {MARGIN} times it still translates at ss, and each of those",
+        "widths is run. Each run is the cell's own bench through ``signoff sim --schematic`` in a folder",
+        "of its own. The chosen width and the one below it are run again in fresh folders, where tpLH",
+        "minus tpHL must change sign between them, and the chosen size is run again on the extracted cell.",
+        "",
+        f"The tt sweep does not run every width. A coarse scan runs every {COARSE:.2f} um, {COARSE_POINTS} widths a",
+        "round, up to the first coarse width that does not translate or whose tpLH minus tpHL has left the",
+        f"sign it has at the minimum width. A bisection on the grid, {BISECT_POINTS} width a round, then finds the",
+        "first such width above the coarse width below it. Both counts are fixed, so the widths that run do not",
+        "depend on the number of workers. The result is the width that a sweep of every width gives, as",
+        "long as tpLH minus tpHL does not change sign and change back, and the shifter does not stop",
+        "translating and start again, between two neighbouring coarse widths below the decision. A pair",
+        "of roots or a window that does not translate lying wholly between two coarse widths would end a",
+        "sweep of every width but is not seen here, and neither the ss margin nor the reruns look for it.",
+        "The two balance points that the design review of the HUSTLE architecture found for a plain DCVSL",
+        "at tt (DR8) lie about 0.27 um apart, more than three coarse steps.",
         "",
         table(["cell", "swept", "chosen um", "schematic um", "tp tt ps", "at ss", "extracted tp tt ps",
                "extracted tp ss ps", "runs"], rows),
         "",
-        "The runs column counts the widths up to each decision, the two reruns and the two extracted runs.",
-        "Workers simulate a batch of widths at a time, so a few more widths may run past a decision, and",
-        "they are left out here and in the swept curves.",
-    ] + curves + ["", keepers.extracted_rst(lowest, screen.limit)]
+        "The runs column counts every simulation of the cell's sizing, which the last table splits by part.",
+        "The rest of the coarse round that decides runs past the decision, and those widths are shown in",
+        "the curves below but take no part in the choice.",
+    ] + curves + [
+        "",
+        keepers.extracted_rst(lowest, screen.limit),
+        "Simulations",
+        "-----------",
+        "",
+        "Every count is of simulations, each one bench at one corner and one width or VDDL.",
+        "",
+        table(["part", "simulations"], [(part, str(count)) for part, count in simulations(results, screen, lowest)]),
+    ]
     return "\n".join(text)
+
+
+def run_parts(pool, out, low, high):
+    """(screen, [size() of each study], extracted lowest VDDL), each part beside the others on pool.
+
+    The first part to fail cancels what the others have not started, and its error is raised.
+    """
+    with ThreadPoolExecutor(max_workers=len(STUDIES) + 2) as parts:
+        screen = parts.submit(keepers.screen, pool, out / "keepers")
+        sized = [parts.submit(size, study, pool, out / study.bench, low, high) for study in STUDIES]
+        lowest = parts.submit(keepers.extracted_lowest, pool, out / "ls_dcvsl_x1_vddl")
+        jobs = [screen, *sized, lowest]
+        done, _ = wait(jobs, return_when=FIRST_EXCEPTION)
+        failed = [job for job in jobs if job in done and job.exception() is not None]
+        if failed:
+            pool.shutdown(wait=False, cancel_futures=True)
+            wait(jobs)
+            raise failed[0].exception()
+        return screen.result(), [job.result() for job in sized], lowest.result()
 
 
 def main(argv=None):
@@ -304,16 +433,11 @@ def main(argv=None):
         shutil.rmtree(out)
     try:
         low = rules.get().size("pmosHV_minW")
-        screen = keepers.screen(arguments.workers, out / "keepers")
+        with ThreadPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
+            screen, results, lowest = run_parts(pool, out, low, arguments.high)
         keepers.write_table(screen, out / "keepers.csv")
-        results = []
-        for study in STUDIES:
-            result = size(study, arguments.workers, out / study.bench, low, arguments.high)
-            write_curve(result, out / f"{study.bench}.csv")
-            results.append(result)
-            print(f"{study.cell}: {result['chosen'].width:.2f} um, tp {result['chosen'].tp:.1f} ps, "
-                  f"{result['runs']} runs", flush=True)
-        lowest = keepers.extracted_lowest(arguments.workers, out / "ls_dcvsl_x1_vddl")
+        for result in results:
+            write_curve(result, out / f"{result['study'].bench}.csv")
         text = document(results, low, screen, lowest)
     except (SizingError, keepers.KeeperError, vddl.VddlError, benches.BenchError, rules.RuleError,
             schematic.SchematicError) as error:
@@ -321,6 +445,8 @@ def main(argv=None):
         return 1
     Path(arguments.doc).mkdir(parents=True, exist_ok=True)
     (Path(arguments.doc) / "sizing.rst").write_text(text)
+    for part, count in simulations(results, screen, lowest):
+        print(f"sizing: {count} simulations, {part}", flush=True)
 
     # hold the schematics to the study's choice
     misfits = [f"{result['study'].cell} draws {held_width(result['study']):.2f} um, the study chooses "

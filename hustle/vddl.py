@@ -13,6 +13,15 @@ WHERE = re.compile(r"^(\w+) vdd=(\d+(?:\.\d+)?)$")
 # signoff sim exits 1 when a row misses, which every run below the lowest VDDL does
 ACCEPTED_EXITS = (0, 1)
 
+# Every search runs one point a round, whatever the free cores, because the width of a round decides which
+# narrow window of non-translation the search can see
+POINTS = 1
+
+# A bottom that still translates moves down by a step a round, and a search that still translates at the floor
+# is undecided
+EXTEND_MV = 100
+FLOOR_MV = 400
+
 
 class VddlError(Exception):
     pass
@@ -33,15 +42,18 @@ def inner_points(low, high, points):
     return sorted(volts for volts in spread if low < volts < high)
 
 
-def search(translates, high, low, points):
+def search(translates, high, low, points=POINTS, step=EXTEND_MV, floor=FLOOR_MV):
     """The lowest VDDL in mV, to 1 mV, at which the shifter still translates.
 
-    translates(list of mV) returns {mV: bool}. high must translate and low must not. Each round
-    runs points voltages spread evenly inside the bracket, so the bracket shrinks about points + 1
-    times a round. Returns (lowest mV, {mV: bool} of every run).
+    translates(list of mV) returns {mV: bool}. The bracket's two ends run first, and high must translate.
+    While the bottom still translates it moves down by step, at most to floor, where a bottom that still
+    translates leaves the search undecided. Each round then runs points voltages spread evenly inside the
+    bracket, so the bracket shrinks about points + 1 times a round. Returns (lowest mV, {mV: bool} of every run).
     """
     if points < 1:
         raise VddlError(f"a round needs at least one point, not {points}")
+    if step < 1:
+        raise VddlError(f"the bracket must extend downward by at least 1 mV, not {step}")
     if high - low < 1:
         raise VddlError(f"the bracket from {low} mV to {high} mV is empty")
     results = {}
@@ -57,8 +69,19 @@ def search(translates, high, low, points):
     run([high, low])
     if not results[high]:
         raise VddlError(f"the shifter does not translate at the top of the bracket, {high} mV")
-    if results[low]:
-        raise VddlError(f"the shifter still translates at the bottom of the bracket, {low} mV")
+
+    # extend the bracket downward while its bottom translates
+    while results[low]:
+        if low <= floor:
+            raise VddlError(f"the shifter still translates at {low} mV, the floor of the search, so its lowest "
+                            f"VDDL is undecided")
+        below = sorted({max(floor, low - step * (index + 1)) for index in range(points)}, reverse=True)
+        run(below)
+        low = below[-1]
+    low = max(volts for volts, works in results.items() if not works)
+    high = min(volts for volts, works in results.items() if works)
+
+    # bisect to 1 mV
     while high - low > 1:
         inside = inner_points(low, high, points)
         run(inside)

@@ -1,6 +1,9 @@
 """Keeper screen of LS_DCVSL_X1."""
 
+import csv
+import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -136,7 +139,70 @@ def test_committed_form_that_is_not_the_choice_fails():
     lines = keepers.misfits(result, {"tt": (961, {}), "ss": (950, {})})
     print(lines)
     assert lines == ["LS_DCVSL_X1 draws keeper form E, the keeper screen chooses form D"]
-    assert keepers.misfits(screen_of(BASE, outcome("E", 900.0, 900.0)), {"tt": (961, {})}) == []
+    assert keepers.misfits(screen_of(BASE, outcome("E", 900.0, 900.0)), {"tt": (961, {}, 11)}) == []
+
+
+# searches that were not run
+
+@pytest.mark.parametrize("corner", keepers.CORNERS)
+def test_form_with_a_search_not_run_does_not_hold(corner):
+    best = replace(outcome("B", 800.0, 800.0), lowest={name: 950 for name in keepers.CORNERS if name != corner},
+                   not_run={corner: "misses isolation_ls_dcvsl_x1_state (missed)"})
+    print(f"B without a search at {corner}: misses {keepers.misses(best, LIMIT)}")
+    assert keepers.misses(best, LIMIT) == [f"ls_dcvsl_x1_vddl_min at {corner} (not run)"]
+    assert chosen(best, outcome("C", 900.0, 900.0)) == "C"
+
+
+def test_no_form_that_was_searched_fails():
+    skipped = replace(outcome("B", 800.0, 800.0), lowest={"tt": 1041}, not_run={"ss": "1041 mV at tt, over the row"})
+    base = replace(BASE, lowest={}, not_run={corner: "misses a row" for corner in keepers.CORNERS})
+    with pytest.raises(KeeperError, match="no form holds every row") as caught:
+        keepers.choose([base, skipped], LIMIT)
+    print(caught.value)
+    assert "B misses ls_dcvsl_x1_vddl_min at tt (1041 mV), ls_dcvsl_x1_vddl_min at ss (not run)" in str(caught.value)
+
+
+@pytest.mark.parametrize("lowest, not_run, message", [
+    ({"tt": 950}, {}, "no lowest VDDL at ss"),
+    ({"tt": 950, "ss": "940"}, {}, "no lowest VDDL at ss"),
+    ({"tt": 950, "ss": math.nan}, {}, "no lowest VDDL at ss"),
+    ({"tt": 950, "ss": None}, {}, "no lowest VDDL at ss"),
+    ({"tt": 950}, {"ss": ""}, "needs a reason"),
+    ({"tt": 950}, {"ss": None}, "needs a reason"),
+    ({"tt": 950, "ss": 940}, {"ss": "misses a row"}, "needs a reason and no value"),
+])
+def test_lowest_vddl_that_is_missing_or_garbled_fails(lowest, not_run, message):
+    odd = replace(outcome("B", 800.0, 800.0), lowest=lowest, not_run=not_run)
+    with pytest.raises(KeeperError, match=message) as caught:
+        keepers.choose([BASE, odd], LIMIT)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("found, runs_ss", [(999, True), (1000, True), (1001, False)])
+def test_search_at_ss_runs_only_for_a_form_within_the_row_at_tt(found, runs_ss):
+    searched = replace(outcome("B", 800.0, 800.0), lowest={"tt": found})
+    skipped = keepers.pruned(searched, LIMIT)
+    print(f"{found} mV at tt: {skipped}")
+    assert skipped == ({} if runs_ss else {"ss": f"{found} mV at tt, over the 1000 mV row"})
+
+
+def test_form_that_misses_a_bench_row_runs_no_search():
+    missing = replace(outcome("B", 800.0, 800.0, verdicts={"ls_dcvsl_x1_tp": "missed"}), lowest={})
+    skipped = keepers.pruned(missing, LIMIT)
+    print(skipped)
+    assert skipped == {corner: "misses ls_dcvsl_x1_tp (missed)" for corner in keepers.CORNERS}
+    assert keepers.pruned(replace(outcome("C", 800.0, 800.0), lowest={}), LIMIT) == {}
+
+
+@pytest.mark.parametrize("order", ["tpLH first", "tpHL first"])
+@pytest.mark.parametrize("apart, searched", [(45.0, True), (45.1, False)])
+def test_form_out_of_balance_runs_no_search(order, apart, searched):
+    low, high = 900.0 - apart / 2, 900.0 + apart / 2
+    form = replace(skewed("B", *((high, low) if order == "tpLH first" else (low, high))), lowest={})
+    skipped = keepers.pruned(form, LIMIT)
+    print(skipped)
+    assert (skipped == {}) == searched
+    assert all(reason.startswith("misses balance (tpLH ") for reason in skipped.values())
 
 
 # variant schematics
@@ -392,10 +458,12 @@ STAND_INS = {"A": (446.9, 191.8, 3.80, 937, 935), "B": (472.8, 205.8, 3.53, 1041
              "G": (386.4, 202.5, 3.56, 900, 891)}
 
 
-def stand_in_benches(rows, missed=None):
+def stand_in_benches(rows, missed=None, skews=None):
     def run(form, folder, cores, wanted):
         tp, energy, vgs, _, _ = STAND_INS[form.name]
         figures = {name: 1.0 for name in keepers.FIGURES} | {"tp_tt": tp, "energy_tt": energy, "vgs_tt": vgs}
+        if form.name in (skews or {}):
+            figures |= {"tplh_tt": tp + skews[form.name] / 2, "tphl_tt": tp - skews[form.name] / 2}
         verdicts = {row: "missed" if (form.name, row) == missed else "met" for row in wanted}
         print(f"stand-in benches of form {form.name} in {folder.name}, {cores} core")
         return verdicts, figures
@@ -424,26 +492,108 @@ def stand_ins(monkeypatch):
     monkeypatch.setattr(vddl, "signoff_runner", stand_in_runner(form_thresholds))
 
 
+def screen(workers, root, **arguments):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return keepers.screen(pool, root, **arguments)
+
+
+def full_choice():
+    """The form that choose() picks when every form runs both searches."""
+    outcomes = []
+    for form in keepers.FORMS:
+        tp, energy, vgs, tt, ss = STAND_INS[form.name]
+        figures = {name: 1.0 for name in keepers.FIGURES} | {"tp_tt": tp, "energy_tt": energy, "vgs_tt": vgs}
+        outcomes.append(Outcome(form, {row: "met" for row in ROWS}, figures, {"tt": tt, "ss": ss}))
+    return keepers.choose(outcomes, LIMIT).form.name
+
+
 @pytest.mark.parametrize("workers", [1, 4])
 def test_screen_chooses_the_committed_form(tmp_path, stand_ins, workers):
-    result = keepers.screen(workers, tmp_path)
+    result = screen(workers, tmp_path)
     for item in result.outcomes:
-        print(f"{item.form.name}: lowest {item.lowest}, misses {keepers.misses(item, result.limit)}")
-    assert result.chosen.form.name == "E"
+        print(f"{item.form.name}: lowest {item.lowest}, not run {item.not_run}, runs {item.runs}")
+    assert result.chosen.form.name == "E" == full_choice()
     assert {item.form.name: item.lowest["tt"] for item in result.outcomes} == {
         name: values[3] for name, values in STAND_INS.items()}
+    assert {item.form.name: item.lowest.get("ss") for item in result.outcomes} == {
+        name: None if values[3] > LIMIT else values[4] for name, values in STAND_INS.items()}
+    assert {item.form.name: item.not_run for item in result.outcomes if item.not_run} == {
+        "B": {"ss": "1041 mV at tt, over the 1000 mV row"}}
     assert (tmp_path / "C/benches/isolation.sp").is_file()
     assert keepers.misfits(result, {}) == []
+
+
+def searched_thresholds(searched):
+    def thresholds(folder, corner, schematics, benches):
+        searched.append((folder.parent.name, corner))
+        return form_thresholds(folder, corner, schematics, benches)
+    return thresholds
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_screen_runs_no_search_that_cannot_change_the_choice(tmp_path, monkeypatch, workers):
+    # A misses an isolation row, D and G are out of balance, B lands over the row at tt
+    searched = []
+    monkeypatch.setattr(keepers, "run_benches", stand_in_benches(ROWS, ("A", "isolation_ls_dcvsl_x1_state"),
+                                                                 {"D": -97.4, "G": 37.2}))
+    monkeypatch.setattr(vddl, "signoff_runner", stand_in_runner(searched_thresholds(searched)))
+    result = screen(workers, tmp_path)
+    outcomes = {item.form.name: item for item in result.outcomes}
+    for item in result.outcomes:
+        print(f"{item.form.name}: lowest {item.lowest}, not run {item.not_run}, runs {item.runs}")
+    assert sorted(searched) == [("B", "tt"), ("C", "ss"), ("C", "tt"), ("E", "ss"), ("E", "tt"), ("F", "ss"),
+                                ("F", "tt")]
+    assert outcomes["A"].not_run == {corner: "misses isolation_ls_dcvsl_x1_state (missed)"
+                                     for corner in keepers.CORNERS}
+    assert outcomes["D"].not_run["tt"].startswith("misses balance (tpLH 349.4 ps and tpHL 446.8 ps at tt")
+    assert outcomes["B"].not_run == {"ss": "1041 mV at tt, over the 1000 mV row"}
+    assert outcomes["A"].lowest == {} and outcomes["B"].lowest == {"tt": 1041}
+    assert outcomes["A"].runs == {"benches": 4} and outcomes["B"].runs["benches"] == 4
+    assert result.chosen.form.name == "E" == full_choice()
+
+    # the table and the csv say which searches were not run, and why
+    text = keepers.screen_rst(result)
+    print(text)
+    lowest = next(line for line in text.split("\n") if line.startswith("lowest VDDL ss mV")).split()
+    assert lowest[4:] == ["not", "run", "not", "run", "982", "not", "run", "950", "960", "not", "run"]
+    assert "A     tt      misses isolation_ls_dcvsl_x1_state (missed)" in text
+    assert "B     ss      1041 mV at tt, over the 1000 mV row" in text
+    missed = text[text.index("miss these:"):text.index("were not run:")]
+    assert "(not run)" not in missed and "D     balance (tpLH 349.4 ps" in missed
+    keepers.write_table(result, tmp_path / "keepers.csv")
+    with open(tmp_path / "keepers.csv", newline="") as handle:
+        lines = {line["form"]: line for line in csv.DictReader(handle)}
+    print(lines)
+    assert [lines["A"][name] for name in ("vddl_tt_mv", "vddl_ss_mv", "runs", "holds")] == ["not run", "not run",
+                                                                                            "4", "0"]
+    assert lines["A"]["not_run"] == ("tt: misses isolation_ls_dcvsl_x1_state (missed); "
+                                     "ss: misses isolation_ls_dcvsl_x1_state (missed)")
+    assert [lines["B"][name] for name in ("vddl_tt_mv", "vddl_ss_mv", "not_run", "runs")] == [
+        "1041", "not run", "ss: 1041 mV at tt, over the 1000 mV row", str(4 + outcomes["B"].runs["tt"])]
+    assert [lines["E"][name] for name in ("vddl_tt_mv", "vddl_ss_mv", "not_run", "chosen")] == ["961", "950", "", "1"]
+
+
+def test_screen_stops_at_a_failed_search(tmp_path, monkeypatch):
+    def failing(folder, corner, schematics, benches):
+        if folder.parent.name == "F":
+            raise vddl.VddlError("signoff sim failed on ls_dcvsl_x1 at tt (exit 2)")
+        return form_thresholds(folder, corner, schematics, benches)
+
+    monkeypatch.setattr(keepers, "run_benches", stand_in_benches(ROWS))
+    monkeypatch.setattr(vddl, "signoff_runner", stand_in_runner(failing))
+    with pytest.raises(vddl.VddlError, match="exit 2") as caught:
+        screen(2, tmp_path)
+    print(caught.value)
 
 
 def test_screen_stops_at_a_committed_form_that_differs(tmp_path, stand_ins):
     forms = tuple(replace(form, fingers=2) if form.name == "E" else form for form in keepers.FORMS)
     with pytest.raises(KeeperError, match="form E does not reproduce"):
-        keepers.screen(4, tmp_path, forms=forms)
+        screen(4, tmp_path, forms=forms)
 
 
 def test_rst_is_the_same_for_any_worker_count(tmp_path, stand_ins):
-    texts = [keepers.screen_rst(keepers.screen(workers, tmp_path / str(workers))) for workers in (1, 3)]
+    texts = [keepers.screen_rst(screen(workers, tmp_path / str(workers))) for workers in (1, 3)]
     print(texts[0])
     assert texts[0] == texts[1]
     assert str(tmp_path) not in texts[0]
@@ -459,19 +609,51 @@ def extracted_thresholds(search, rerun):
     return thresholds
 
 
+def extracted_lowest(workers, root):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return keepers.extracted_lowest(pool, root)
+
+
 def test_extracted_lowest_is_found_and_rerun(tmp_path, monkeypatch):
     found = {"tt": 961, "ss": 1000}
     monkeypatch.setattr(vddl, "signoff_runner", stand_in_runner(extracted_thresholds(found, found)))
-    extracted = keepers.extracted_lowest(4, tmp_path)
+    extracted = extracted_lowest(4, tmp_path)
     print(extracted)
-    assert extracted == {"tt": (961, {961: True, 960: False}), "ss": (1000, {1000: True, 999: False})}
+    assert {corner: found[:2] for corner, found in extracted.items()} == {
+        "tt": (961, {961: True, 960: False}), "ss": (1000, {1000: True, 999: False})}
     assert keepers.misfits(screen_of(BASE, outcome("E", 900.0, 900.0)), extracted) == []
+
+
+def window_runner(rounds):
+    """A runner of the design review's case: translates down to 961 mV, but not from 1040 to 1059 mV."""
+    def runner(bench, corner, folder, cores, schematics=None, benches=None):
+        assert cores == 1
+
+        def translates(volts):
+            rounds.append((corner, Path(folder).name, tuple(volts)))
+            return {value: value >= 961 and not 1040 <= value <= 1059 for value in volts}
+        return translates
+    return runner
+
+
+@pytest.mark.parametrize("workers", [2, 8])
+def test_extracted_search_does_not_follow_the_worker_count(tmp_path, monkeypatch, workers):
+    rounds, reference = [], []
+    monkeypatch.setattr(vddl, "signoff_runner", window_runner(reference))
+    one = extracted_lowest(1, tmp_path / "one")
+    monkeypatch.setattr(vddl, "signoff_runner", window_runner(rounds))
+    found = extracted_lowest(workers, tmp_path / "many")
+    print(f"{workers} workers: {found}, {len(rounds)} rounds")
+    assert found == one and found["tt"][0] == 961
+    assert sorted(rounds) == sorted(reference)
+    assert all(len(volts) <= vddl.POINTS for _, folder, volts in rounds[1:] if folder.startswith("search_")
+               and volts not in ((1200, 800), (1080, 800)))
 
 
 def test_extracted_corner_past_the_row_fails(tmp_path, monkeypatch):
     found = {"tt": 961, "ss": 1001}
     monkeypatch.setattr(vddl, "signoff_runner", stand_in_runner(extracted_thresholds(found, found)))
-    lines = keepers.misfits(screen_of(BASE, outcome("E", 900.0, 900.0)), keepers.extracted_lowest(2, tmp_path))
+    lines = keepers.misfits(screen_of(BASE, outcome("E", 900.0, 900.0)), extracted_lowest(2, tmp_path))
     print(lines)
     assert lines == ["LS_DCVSL_X1 extracted translates down to 1001 mV at ss, over the ls_dcvsl_x1_vddl_min row of "
                      "1000 mV"]
@@ -481,7 +663,7 @@ def test_rerun_that_disagrees_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(vddl, "signoff_runner", stand_in_runner(
         extracted_thresholds({"tt": 961, "ss": 950}, {"tt": 962, "ss": 950})))
     with pytest.raises(vddl.VddlError, match="does not confirm 961 mV") as caught:
-        keepers.extracted_lowest(2, tmp_path)
+        extracted_lowest(2, tmp_path)
     print(caught.value)
 
 
@@ -526,4 +708,18 @@ def test_study_fails_when_no_form_holds(tmp_path, monkeypatch, capsys):
     fails = [line for line in capsys.readouterr().out.split("\n") if "FAIL" in line]
     print(fails)
     assert result == 1 and fails[0].startswith("sizing: FAIL no form holds every row")
+    assert not (tmp_path / "doc/sizing.rst").exists()
+
+
+def test_study_fails_at_the_first_part_that_fails(tmp_path, monkeypatch, capsys):
+    def broken(study, width, corner, folder, schematic_run=True):
+        raise sizing.SizingError(f"signoff sim failed on {study.bench} at {width:.2f} um, {corner}")
+
+    monkeypatch.setattr(sizing, "simulate", broken)
+    monkeypatch.setattr(keepers, "run_benches", stand_in_benches(ROWS))
+    monkeypatch.setattr(vddl, "signoff_runner", stand_in_runner(all_thresholds))
+    result = sizing.main(["--out", str(tmp_path / "out"), "--doc", str(tmp_path / "doc"), "--workers", "3"])
+    fails = [line for line in capsys.readouterr().out.split("\n") if "FAIL" in line]
+    print(fails)
+    assert result == 1 and len(fails) == 1 and fails[0].startswith("sizing: FAIL signoff sim failed on ls_")
     assert not (tmp_path / "doc/sizing.rst").exists()

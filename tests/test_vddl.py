@@ -44,10 +44,83 @@ def test_bracket_top_just_below_the_threshold_fails():
     print(caught.value)
 
 
-def test_bracket_bottom_at_the_threshold_fails():
-    with pytest.raises(VddlError, match="still translates at the bottom of the bracket, 800 mV") as caught:
-        vddl.search(threshold(800), 1200, 800, 7)
-    print(caught.value)
+# downward extension of a bottom that still translates
+
+
+@pytest.mark.parametrize("lowest, extensions", [(937, 0), (801, 0), (800, 1), (750, 1), (701, 1), (700, 2),
+                                                (650, 2), (401, 4)])
+def test_bottom_that_translates_extends_the_bracket(lowest, extensions):
+    calls = []
+    found, results = vddl.search(threshold(lowest, calls), 1200, 800, 1)
+    print(f"threshold {lowest} mV: found {found} mV in rounds {calls}")
+    assert found == lowest
+    assert calls[0] == [1200, 800]
+    assert calls[1:1 + extensions] == [[800 - vddl.EXTEND_MV * (index + 1)] for index in range(extensions)]
+    bottom = 800 - vddl.EXTEND_MV * extensions
+    assert all(bottom < value < 1200 for call in calls[1 + extensions:] for value in call)
+
+
+def test_extension_takes_the_points_of_a_round():
+    calls = []
+    found, _ = vddl.search(threshold(650, calls), 1200, 800, 3)
+    print(calls)
+    assert found == 650 and calls[1] == [700, 600, 500]
+    assert all(600 < value < 700 for call in calls[2:] for value in call)
+
+
+def test_bracket_is_never_extended_when_its_bottom_fails():
+    calls = []
+    vddl.search(threshold(801, calls), 1200, 800, 1)
+    print(calls)
+    assert min(value for call in calls for value in call) == 800
+
+
+@pytest.mark.parametrize("lowest", [400, 300])
+def test_bottom_that_translates_at_the_floor_is_undecided(lowest):
+    calls = []
+    with pytest.raises(VddlError, match="still translates at 400 mV, the floor of the search") as caught:
+        vddl.search(threshold(lowest, calls), 1200, 800, 1)
+    print(caught.value, calls)
+    assert [call for call in calls if min(call) < 400] == []
+
+
+def test_extension_never_goes_below_the_floor():
+    calls = []
+    found, _ = vddl.search(threshold(401, calls), 1200, 800, 3, step=150)
+    print(calls)
+    assert found == 401 and calls[1] == [650, 500, 400]
+
+
+@pytest.mark.parametrize("step", [0, -100])
+def test_extension_without_a_step_fails(step):
+    with pytest.raises(VddlError, match="at least 1 mV"):
+        vddl.search(threshold(937), 1200, 800, 1, step=step)
+
+
+# fixed points a round
+
+
+def test_every_round_takes_the_fixed_count_of_points():
+    calls = []
+    found, _ = vddl.search(threshold(961, calls), 1200, 800)
+    print(f"{vddl.POINTS} points a round: {calls}")
+    assert found == 961
+    assert calls[0] == [1200, 800] and all(len(call) <= vddl.POINTS for call in calls[1:])
+
+
+def window_over(start, end, lowest):
+    """A stand-in that translates at lowest mV and above, except from start to end mV."""
+    def translates(volts):
+        return {value: value >= lowest and not start <= value <= end for value in volts}
+    return translates
+
+
+def test_answer_does_not_follow_the_rounds_of_the_caller():
+    # the case of the design review: translates down to 961 mV but not from 1040 to 1059 mV
+    answers = {points: vddl.search(window_over(1040, 1059, 961), 1200, 800, points)[0] for points in (1, 4, 8)}
+    print(answers)
+    assert vddl.POINTS == 1 and answers[vddl.POINTS] == 961
+    assert len(set(answers.values())) > 1
 
 
 def hole(start, end):
