@@ -116,17 +116,19 @@ class FiguresError(Exception):
 BLOCK_FIGURES = ("core_um", "rows", "core_area_um2", "utilisation_pct", "wire_length_um", "vias", "violations")
 
 
-def read_block_figures(path):
-    """The block flow's figures file as {name: words}, with cells as {cell: count}; fails on anything odd."""
+def figure_lines(path, what):
+    """(line number, line, words) of every line of a figures file that holds any; an unreadable file fails."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
-        raise FiguresError(f"cannot read the block figures {path}: {error.strerror}") from error
+        raise FiguresError(f"cannot read the {what} {path}: {error.strerror}") from error
+    return [(number, line, line.split()) for number, line in enumerate(lines, start=1) if line.split()]
+
+
+def read_block_figures(path):
+    """The block flow's figures file as {name: words}, with cells as {cell: count}; fails on anything odd."""
     figures, cells = {}, {}
-    for number, line in enumerate(lines, start=1):
-        words = line.split()
-        if not words:
-            continue
+    for number, line, words in figure_lines(path, "block figures"):
         try:
             if words[0] == "cell" and len(words) == 3:
                 cells[words[1]] = int(words[2])
@@ -183,15 +185,8 @@ def corner_figures(figures_path, kind, reader):
 
 def read_block_timing(path):
     """block/timing.tcl's figures of one corner, with every lane's delays and stages; fails on anything odd."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise FiguresError(f"cannot read the block timing {path}: {error.strerror}") from error
     corner, lanes, paths, current = None, {}, {}, None
-    for number, line in enumerate(lines, start=1):
-        words = line.split()
-        if not words:
-            continue
+    for number, line, words in figure_lines(path, "block timing"):
         try:
             if words[0] == "corner" and len(words) == 2 and corner is None:
                 corner = words[1]
@@ -337,15 +332,8 @@ def close(value, expected):
 
 def read_block_power(path):
     """block/timing.tcl's power figures of one corner, in W, per instance and in total; fails on anything odd."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise FiguresError(f"cannot read the block power {path}: {error.strerror}") from error
     corner, stated, held, instances, total = None, None, {}, {}, None
-    for number, line in enumerate(lines, start=1):
-        words = line.split()
-        if not words:
-            continue
+    for number, line, words in figure_lines(path, "block power"):
         try:
             if words[0] == "corner" and len(words) == 2 and corner is None:
                 corner = words[1]
