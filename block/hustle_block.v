@@ -25,7 +25,7 @@ module hustle_block (a, iso, x);
   BUF_HV_X1 drive_2 (.A(held[2]), .X(x[2]));
 
   INV_LV_X1 invert_3 (.A(a[3]), .Y(low[3]));
-  LS_DCVSL_X1 shift_3 (.A(low[3]), .X(high[3]));
+  LS_CM_X1 shift_3 (.A(low[3]), .X(high[3]));
   ISO_AND_X1 isolate_3 (.A(high[3]), .ISO(iso), .X(held[3]));
   BUF_HV_X1 drive_3 (.A(held[3]), .X(x[3]));
 
@@ -40,12 +40,12 @@ module hustle_block (a, iso, x);
   BUF_HV_X1 drive_5 (.A(held[5]), .X(x[5]));
 
   INV_LV_X1 invert_6 (.A(a[6]), .Y(low[6]));
-  LS_CM_X1 shift_6 (.A(low[6]), .X(high[6]));
+  LS_BOOST_X1 shift_6 (.A(low[6]), .X(high[6]));
   ISO_AND_X1 isolate_6 (.A(high[6]), .ISO(iso), .X(held[6]));
   BUF_HV_X1 drive_6 (.A(held[6]), .X(x[6]));
 
   INV_LV_X1 invert_7 (.A(a[7]), .Y(low[7]));
-  LS_CM_X1 shift_7 (.A(low[7]), .X(high[7]));
+  LS_BOOST_X1 shift_7 (.A(low[7]), .X(high[7]));
   ISO_AND_X1 isolate_7 (.A(high[7]), .ISO(iso), .X(held[7]));
   BUF_HV_X1 drive_7 (.A(held[7]), .X(x[7]));
 

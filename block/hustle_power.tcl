@@ -278,3 +278,212 @@ proc hustle::check_grid {{nets {VSS VDD VDDH}}} {
     }
   }
 }
+
+# Give the space classes of a layer, each {width space} in um
+proc hustle::layer_spaces {spaces layer} {
+  if {[catch {dict exists $spaces $layer} known]} {
+    error "the spaces '$spaces' are no list of layers and their classes"
+  }
+  if {!$known} {
+    error "no space is given for $layer"
+  }
+  set classes [dict get $spaces $layer]
+  set widest -1
+  foreach class $classes {
+    if {[catch {llength $class} count] || $count != 2
+        || ![string is double -strict [lindex $class 0]] || ![string is double -strict [lindex $class 1]]
+        || [lindex $class 0] <= $widest || [lindex $class 1] <= 0} {
+      error "the spaces of $layer are '$classes', not classes of rising width and positive space in um"
+    }
+    set widest [lindex $class 0]
+  }
+  if {$widest < 0} {
+    error "the spaces of $layer are '$classes', not classes of rising width and positive space in um"
+  }
+  return $classes
+}
+
+# Give the space that two shapes on one layer ask, in um
+# A pair asks the space of the widest class that either shape is wider than. The
+# parallel run is left out, so a short run beside a wide shape asks the wide
+# space too, which is stricter than the kit's Mn.e.
+proc hustle::required_space {classes first second} {
+  set width 0
+  foreach shape [list $first $second] {
+    lassign $shape - left bottom right top
+    set width [expr {max($width, min($right - $left, $top - $bottom))}]
+  }
+  set space {}
+  foreach class $classes {
+    lassign $class class_width class_space
+    if {$space eq "" || $width > [dbu $class_width]} {
+      set space $class_space
+    }
+  }
+  return $space
+}
+
+# Give the distance between two shapes, in database units, 0 where they touch or overlap
+proc hustle::gap {first second} {
+  lassign $first - left1 bottom1 right1 top1
+  lassign $second - left2 bottom2 right2 top2
+  set dx [expr {max(0, $left2 - $right1, $left1 - $right2)}]
+  set dy [expr {max(0, $bottom2 - $top1, $bottom1 - $top2)}]
+  return [expr {hypot($dx, $dy)}]
+}
+
+# Check that two shapes on one layer keep the layer's space, and give their gap in um
+proc hustle::keep_space {spaces first second} {
+  set layer [lindex $first 0]
+  set space [required_space [layer_spaces $spaces $layer] $first $second]
+  lassign $first - left1 bottom1 right1 top1
+  lassign $second - left2 bottom2 right2 top2
+  if {min($right1, $right2) > max($left1, $left2) && min($top1, $top2) > max($bottom1, $bottom2)} {
+    error "overlaps it on $layer"
+  }
+  set gap [gap $first $second]
+  if {$gap < [dbu $space]} {
+    error [format "is %.3f um from it on %s, where %s asks %.3f um" [um $gap] $layer $layer $space]
+  }
+  return [um $gap]
+}
+
+# Give the straps and every shape of their via stacks, each {net layer left bottom right top}
+proc hustle::strap_shapes {{nets {VSS VDD VDDH}}} {
+  set block [ord::get_db_block]
+  set shapes {}
+  foreach net_name $nets {
+    set net [$block findNet $net_name]
+    if {$net eq "NULL"} {
+      continue
+    }
+    foreach wire [$net getSWires] {
+      foreach box [$wire getWires] {
+        if {[$box getWireShapeType] ne "STRIPE"} {
+          continue
+        }
+        if {[$box isVia]} {
+          set via [$box getBlockVia]
+          if {$via eq "NULL"} {
+            set via [$box getTechVia]
+          }
+          lassign [$box getViaXY] x y
+          foreach part [$via getBoxes] {
+            lappend shapes [list $net_name [[$part getTechLayer] getName] [expr {$x + [$part xMin]}] \
+              [expr {$y + [$part yMin]}] [expr {$x + [$part xMax]}] [expr {$y + [$part yMax]}]]
+          }
+        } else {
+          lappend shapes [list $net_name [[$box getTechLayer] getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+        }
+      }
+    }
+  }
+  return $shapes
+}
+
+# Give an instance's obstructions where it is placed, each {layer left bottom right top}
+proc hustle::obstructions {inst} {
+  set master [$inst getMaster]
+  set box [$inst getBBox]
+  set x [$box xMin]
+  set y [$box yMin]
+  set width [$master getWidth]
+  set height [$master getHeight]
+  set orient [$inst getOrient]
+  if {$orient ni {R0 MX MY R180}} {
+    error "[$inst getName] is turned $orient, where cells stand R0, MX, MY or R180"
+  }
+  set shapes {}
+  foreach obstruction [$master getObstructions] {
+    if {[$obstruction isVia]} {
+      error "[$master getName] has a via among its obstructions, which the clearance check cannot read"
+    }
+    set left [$obstruction xMin]
+    set right [$obstruction xMax]
+    set bottom [$obstruction yMin]
+    set top [$obstruction yMax]
+    if {$orient in {MY R180}} {
+      lassign [list [expr {$width - $right}] [expr {$width - $left}]] left right
+    }
+    if {$orient in {MX R180}} {
+      lassign [list [expr {$height - $top}] [expr {$height - $bottom}]] bottom top
+    }
+    lappend shapes [list [[$obstruction getTechLayer] getName] \
+      [expr {$x + $left}] [expr {$y + $bottom}] [expr {$x + $right}] [expr {$y + $top}]]
+  }
+  return $shapes
+}
+
+# Check that every strap shape keeps clear of the cells
+# Every strap shape keeps its layer's space from every obstruction of every
+# cell, TAP included, and overlaps no cell but a TAP. spaces gives each layer's
+# classes, {width space} in um, from the kit's rules.
+proc hustle::check_clearance {spaces {tap_master TAP}} {
+  set block [ord::get_db_block]
+  set shapes [strap_shapes]
+  if {[llength $shapes] == 0} {
+    error "the block has no strap shapes"
+  }
+
+  # Sort the strap shapes and obstructions by layer
+  set straps [dict create]
+  foreach shape $shapes {
+    layer_spaces $spaces [lindex $shape 1]
+    dict lappend straps [lrange $shape 0 1] $shape
+  }
+  set blocked [dict create]
+  foreach inst [$block getInsts] {
+    foreach obstruction [obstructions $inst] {
+      layer_spaces $spaces [lindex $obstruction 0]
+      dict lappend blocked [lindex $obstruction 0] [list $obstruction [[$inst getMaster] getName] [$inst getName]]
+    }
+  }
+
+  # Keep each layer's space from the obstructions
+  foreach key [lsort -index 1 [lsort [dict keys $straps]]] {
+    lassign $key net_name layer
+    set nearest {}
+    set layer_blocked [expr {[dict exists $blocked $layer] ? [dict get $blocked $layer] : {}}]
+    foreach shape [dict get $straps $key] {
+      set strap [lrange $shape 1 end]
+      foreach entry $layer_blocked {
+        lassign $entry obstruction master_name inst_name
+        if {[catch {keep_space $spaces $strap $obstruction} gap]} {
+          error [format "the %s strap's %s shape at %.3f to %.3f um %s, an obstruction of %s %s" \
+            $net_name $layer [um [lindex $strap 1]] [um [lindex $strap 3]] $gap $master_name $inst_name]
+        }
+        if {$nearest eq "" || $gap < [lindex $nearest 0]} {
+          set nearest [list $gap $master_name $inst_name \
+            [required_space [layer_spaces $spaces $layer] $strap $obstruction]]
+        }
+      }
+    }
+    set count [llength [dict get $straps $key]]
+    if {$nearest eq ""} {
+      puts "clearance: $net_name on $layer, $count shapes, no obstruction"
+    } else {
+      lassign $nearest gap master_name inst_name space
+      puts [format "clearance: %s on %s, %d shapes against %d obstructions, nearest %.3f um from %s %s, asks %.3f um" \
+        $net_name $layer $count [llength $layer_blocked] $gap $master_name $inst_name $space]
+    }
+  }
+
+  # Keep every strap shape off the cells but the TAPs
+  set cells 0
+  foreach inst [$block getInsts] {
+    set master_name [[$inst getMaster] getName]
+    if {$master_name eq $tap_master} {
+      continue
+    }
+    incr cells
+    set box [$inst getBBox]
+    foreach shape $shapes {
+      lassign $shape net_name layer left bottom right top
+      if {min($right, [$box xMax]) > max($left, [$box xMin]) && min($top, [$box yMax]) > max($bottom, [$box yMin])} {
+        error [format "the %s strap's %s shape at %.3f to %.3f um overlaps %s %s" \
+          $net_name $layer [um $left] [um $right] $master_name [$inst getName]]
+      }
+    }
+  }
+  puts "clearance: [llength $shapes] strap shapes, none over any of $cells cells but the ${tap_master}s"
+}

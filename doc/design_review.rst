@@ -171,8 +171,17 @@ Cases of the second review
        GatPoly wiring cannot reach, and the block's Metal4 VDDH straps could short a boost node.
      - major for LS_BOOST_X1
      - The template and router draw via stacks from Metal1 to TopMetal1 for this cell, the LEF
-       lists them as obstructions, and the block keeps them clear of the Metal4 straps.
-     - not built: ``todo:LS_BOOST_X1``.
+       lists them as obstructions, and the block keeps them clear of the Metal4 straps. The top
+       plates' stacks stand on the Via1 places that the router leaves on N1's and N2's trunks in
+       C1, and the bottom plates' on spurs of A and AN in the LV bands, each Mn.b clear of the
+       VDDH stripe's y range. The LEF obstructs every Metal1 to Metal5 and TopMetal1 shape.
+     - signoff drc, lvs, abutment and lef on LS_BOOST_X1; the template check's stacks and upper
+       sides items, with a stack piece just inside Mn.b of the stripe on every layer and a plate
+       just inside half its spacing from a side (``tests/test_template_check.py``); the block's
+       strap clearance check with eight LS_BOOST_X1 abutting a TAP column in all four flips, and
+       a strap moved onto the cell (``tests/faults/strap_onto_boost.patch``), which it must refuse
+       (``tests/test_block.py``); signoff's routed check on the block, two of whose lanes are
+       LS_BOOST_X1.
 
 Findings on the changes after the first landing
 -----------------------------------------------
@@ -200,8 +209,9 @@ way.
      - The block script places its own TAP columns at the same x in every row and fixes them
        before placement, and the straps run over those columns only.
      - the block flow's check that every strap lies over a TAP in every row, with a strap moved off
-       its TAP (``tests/test_block.py``). The routed check on a block that holds LS_BOOST_X1 is
-       open under ``todo:LS_BOOST_X1``.
+       its TAP, and the strap clearance check with LS_BOOST_X1 beside a TAP column
+       (``tests/test_block.py``); signoff's routed check on the block, which holds two
+       LS_BOOST_X1.
    * - DR13
      - A keeper on LS_CM_X1's mirror gate node holds the output PMOS off once the feedback has cut
        the reference branch, while the input NMOS is off too, so the output node floats. An
@@ -307,12 +317,19 @@ decks.
      - major
      - LS_BOOST_X1 is LS_DCVSL_X1 with its keepers plus the capacitors, and joins the isolation
        bench.
-     - not built: ``todo:LS_BOOST_X1``.
+     - LS_BOOST_X1's isolation rows at tt and ss in ``signoff run``, which the topology table and
+       its datasheet record: X held from both input states at both corners, and 0.003 nW (tt) and
+       0.29 nW (ss) from VDDH after extraction, as LS_DCVSL_X1 draws. The bench runs at 10 fA of
+       abstol for it (DR23).
    * - DR20
      - A 1.14 by 1.14 um cap_cmim is 1.2996 um2, under MIM.f's 1.30 um2.
      - blocking for LS_BOOST_X1
      - Each capacitor is at least 1.14 by 1.145 um.
-     - not built: ``todo:LS_BOOST_X1``.
+     - signoff drc on LS_BOOST_X1, whose capacitors are 1.14 by 1.145 um; the capacitor primitive,
+       which takes MIM.a and MIM.f from the kit's rule table and refuses 1.14 by 1.14 um
+       (``tests/test_cap.py``); the sizing study's least size, 1.14 by 1.145 um, and its refusal of
+       1.14 by 1.140 um (``tests/test_sizing.py``). A run of the kit's DRC by hand on the cell with
+       both MIMs cut to 1.14 by 1.14 um reported MIM.f.
 
 Findings on the changes after the characteriser
 -----------------------------------------------
@@ -364,9 +381,13 @@ OpenSTA's power code, and by running the lowest-VDDL search on made-up answers.
      - A run is settled only when every latch node ends within 100 mV of the operating point and
        moves no more than 1 mV over its last tenth, and does both again in a rerun at half the
        maximum step. Otherwise it is made ten times longer, six times at most. Every run sets
-       abstol to 1 fA and integrates with Gear's method, because trapezoidal steps far longer than
-       a settled node's time constant ring by tens of mV. The sizing study's forms run only the
-       first 200 ns and its check.
+       abstol to 10 fA and integrates with Gear's method, because trapezoidal steps far longer than
+       a settled node's time constant ring by tens of mV. The first landing set 1 fA. With
+       LS_BOOST_X1 in the deck no operating point converged at 1 fA, because the kit's cap_cmim
+       joins its top plate through 55 mOhm, and every chain read about 279 uW from VDDH at tt. At
+       10 fA LS_DCVSL_X1's and LS_CM_X1's VDDH power, run lengths and output levels agree with the
+       1 fA run to four digits at both corners. The sizing study's forms run only the first 200 ns
+       and its check.
      - the state, drift and settled rows of both shifters in ``signoff run``; stand-ins that drift
        slowly, that never settle and that sit just past each limit, and a deck with either
        condition removed, which must be caught (``tests/test_benches.py``).

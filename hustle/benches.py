@@ -46,6 +46,7 @@ BENCHES = (
           (), "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"),
     Bench("ls_dcvsl_x1", "LS_DCVSL_X1", "X", "vddh", False, 10),
     Bench("ls_cm_x1", "LS_CM_X1", "X", "vddh", False, 10),
+    Bench("ls_boost_x1", "LS_BOOST_X1", "X", "vddh", False, 10),
     Bench("ref_levelup", "sg13g2_LevelUp", "X", "vddh", False, 10,
           (("vdd", "VDD"), ("iovdd", "VDDH"), ("vss", "VSS"), ("i", "A"), ("o", "X")), ("i_n", "lvld", "lvld_n"),
           "libs.ref/sg13g2_io/spice/sg13g2_io.spi"),
@@ -251,7 +252,7 @@ def record_rows():
 
 ISOLATION = "isolation"
 ISOLATION_CELL = "ISO_AND_X1"
-ISOLATED = ("LS_DCVSL_X1", "LS_CM_X1")
+ISOLATED = ("LS_DCVSL_X1", "LS_CM_X1", "LS_BOOST_X1")
 
 # VDD and the driver's input fall from 5 ns to 6 ns
 POWER_DOWN = ("5n", "6n")
@@ -272,8 +273,11 @@ STATE_LIMIT_MV = 100
 DRIFT_LIMIT_MV = 1
 TAIL = 0.1
 
-# Current tolerance of every analysis with VDD off, a thousandth of ngspice's default
-ABSTOL = 1e-15
+# Current tolerance of every analysis with VDD off, a hundredth of ngspice's default and about a thirtieth of the
+# drift current of LS_CM_X1's N2. It is no tighter, because the kit's cap_cmim joins its top plate through 55 mOhm:
+# at 1 fA an operating point of a deck that holds LS_BOOST_X1 converges only through the transient fallback, and
+# every chain of the deck then reads hundreds of uW from VDDH.
+ABSTOL = 1e-14
 
 # Figures that the isolation bench prints for every chain and shifter, and for every chain alone
 SHIFTER_FIGURES = ("vddh_nw", "state_mv", "x_low", "drift_mv", "length_us", "settled")
@@ -329,14 +333,14 @@ def worse(first, second):
     return f"({first} + {second} + abs({first} - {second}))/2"
 
 
-def isolation_deck(folder=schematic.SCHEMATICS, extensions=EXTENSIONS):
+def isolation_deck(folder=schematic.SCHEMATICS, extensions=EXTENSIONS, shifters=ISOLATED):
     """Each shifter driving ISO_AND_X1 with ISO high while VDD falls to 0 V, from A high and from A low.
 
     The transient is made up to extensions times ten times longer until every latch node has settled.
     """
     if isinstance(extensions, bool) or not isinstance(extensions, int) or extensions < 0:
         raise BenchError(f"the isolation bench takes a whole number of extensions, not {extensions!r}")
-    for cell in (*ISOLATED, ISOLATION_CELL):
+    for cell in (*shifters, ISOLATION_CELL):
         if not (Path(folder) / f"{cell}.spice").is_file():
             raise BenchError(f"{Path(folder) / cell}.spice does not exist, and the isolation bench instantiates it")
     lines = [
@@ -353,7 +357,7 @@ def isolation_deck(folder=schematic.SCHEMATICS, extensions=EXTENSIONS):
         "Vdriveh vddh_drive 0 {vddh}",
     ]
     chains, probes, latches = [], {}, {}
-    for cell in ISOLATED:
+    for cell in shifters:
         for state in ("high", "low"):
             chain = chain_name(cell, state)
             chains.append((cell, state, chain))
@@ -498,7 +502,7 @@ def isolation_deck(folder=schematic.SCHEMATICS, extensions=EXTENSIONS):
                   f"let {chain}_h_level = v(h_{chain})/v(vddh_{chain})"]
 
     # Take each shifter's figures from the worse of its two chains
-    for cell in ISOLATED:
+    for cell in shifters:
         high, low = (chain_name(cell, state) for state in ("high", "low"))
         name = cell.lower()
         lines += [f"let {name}_{figure} = {worse(f'{high}_{figure}', f'{low}_{figure}')}"
@@ -506,7 +510,7 @@ def isolation_deck(folder=schematic.SCHEMATICS, extensions=EXTENSIONS):
         lines += [f"let {name}_x_low = {high}_x_low * {low}_x_low",
                   f"let {name}_settled = {high}_settled * {low}_settled"]
     printed = [f"{chain}_{figure}" for chain in names for figure in (*SHIFTER_FIGURES, *CHAIN_FIGURES)]
-    printed += [f"{cell.lower()}_{figure}" for cell in ISOLATED for figure in SHIFTER_FIGURES]
+    printed += [f"{cell.lower()}_{figure}" for cell in shifters for figure in SHIFTER_FIGURES]
     lines += ["print " + " ".join(printed), "",
               "* Stop here, because batch mode would otherwise run the last analysis again and print all of it",
               "quit", ".endc", "", ".end", ""]

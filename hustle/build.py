@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from hustle import library, schematic
-from hustle.cells import buf_hv_x1, inv_lv_x1, iso_and_x1, ls_cm_x1, ls_dcvsl_x1, ties
+from hustle.cells import buf_hv_x1, inv_lv_x1, iso_and_x1, ls_boost_x1, ls_cm_x1, ls_dcvsl_x1, ties
 from hustle.cells.common import CellError
 from hustle.router import RouteError
 
@@ -13,6 +13,7 @@ BUILDERS = {
     "INV_LV_X1": inv_lv_x1.build,
     "LS_DCVSL_X1": ls_dcvsl_x1.build,
     "LS_CM_X1": ls_cm_x1.build,
+    "LS_BOOST_X1": ls_boost_x1.build,
     "ISO_AND_X1": iso_and_x1.build,
     "BUF_HV_X1": buf_hv_x1.build,
     "TAP": lambda folder=None: ties.tap(),

@@ -16,6 +16,10 @@ MODELS = ROOT / "verilog"
 OUT = ROOT / "build" / "equivalence"
 
 SWITCHES = {"sg13_lv_nmos": "nmos", "sg13_hv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_pmos": "pmos"}
+
+# A capacitor carries no DC current and switches nothing, so the switch-level model leaves these kinds out.
+# Any other kind that the schematic holds fails.
+LEFT_OUT = {"cap_cmim"}
 LEVELS = {"VDD": 1, "VDDH": 1, "VSS": 0}
 
 # Every switch takes 1 ns, so feedback loops advance time and the run ends at its own count of steps
@@ -72,7 +76,7 @@ def shown(path):
 
 def read_schematic(cell, folder):
     try:
-        ports, devices = schematic.read(cell.name, folder)
+        ports, devices, capacitors = schematic.parse(cell.name, folder)
     except schematic.SchematicError as error:
         raise EquivalenceError(f"{cell.name}: {error}") from error
 
@@ -84,10 +88,12 @@ def read_schematic(cell, folder):
         raise EquivalenceError(f"{cell.name}: {shown(path)} has no devices")
     unknown = sorted(f"{device.name} ({device.model})" for device in devices.values()
                      if device.model not in SWITCHES)
+    unknown += sorted(f"{capacitor.name} ({capacitor.model})" for capacitor in capacitors.values()
+                      if capacitor.model not in LEFT_OUT)
     if unknown:
         raise EquivalenceError(f"{cell.name}: {shown(path)} has devices with no switch-level model: "
                                f"{', '.join(unknown)}")
-    return path, devices
+    return path, devices, list(capacitors.values())
 
 
 def distances(devices, rails):
@@ -151,7 +157,7 @@ def held_nets(cell, switch_list):
     return sorted(gates - inputs - set(LEVELS))
 
 
-def switch_module(cell, source, switch_list):
+def switch_module(cell, source, switch_list, left_out=()):
     pins = [pin.name for pin in cell.pins]
     nets = {end for switch in switch_list for end in (switch.output, switch.data, switch.gate)}
     inner = sorted(nets - set(pins) - set(LEVELS))
@@ -177,6 +183,11 @@ def switch_module(cell, source, switch_list):
         lines.append(f"  wire {', '.join(identifier(net) for net in inner)};")
     if keepers:
         lines.append(f"  wire {', '.join(identifier(names[0]) for names in keepers.values())};")
+
+    if left_out:
+        lines += ["", "  // capacitors left out, since they switch nothing"]
+        lines += [f"  //   {capacitor.name} ({capacitor.model}) from {capacitor.top} to {capacitor.bottom}"
+                  for capacitor in left_out]
 
     lines += ["", "  // devices, ratioed loads as resistive switches"]
     if any(switch.diode for switch in switch_list):
@@ -350,10 +361,10 @@ def check(cell, schematics=schematic.SCHEMATICS, models=MODELS, out=OUT):
     compiler, simulator = tool("iverilog"), tool("vvp")
 
     # write the switch-level model and the testbench
-    source, devices = read_schematic(cell, schematics)
+    source, devices, left_out = read_schematic(cell, schematics)
     model = read_model(cell, models)
     switch_list = switches(cell, devices)
-    text, nets = switch_module(cell, source, switch_list)
+    text, nets = switch_module(cell, source, switch_list, left_out)
     settle = max(SETTLE_NS_MIN, SETTLE_NS_PER_NET * len(nets))
     bench, expected = testbench(cell, nets, settle)
     folder = Path(out) / cell.name
@@ -380,8 +391,10 @@ def check(cell, schematics=schematic.SCHEMATICS, models=MODELS, out=OUT):
     if failures:
         raise EquivalenceError("\n".join(f"{cell.name}: {failure}" for failure in failures))
     ratioed = sum(switch.kind.startswith("r") for switch in switch_list)
+    capacitors = f", {len(left_out)} capacitors left out" if left_out else ""
     return (f"{cell.name}: all {2 ** len(inputs)} vectors, each reached from every other, match {shown(model)} "
-            f"({expected} checks, {len(switch_list)} switches of which {ratioed} ratioed, {settle} ns a vector)")
+            f"({expected} checks, {len(switch_list)} switches of which {ratioed} ratioed{capacitors}, "
+            f"{settle} ns a vector)")
 
 
 def main(argv=None):

@@ -8,7 +8,8 @@ import klayout.db as kdb
 
 from hustle import layers, library, template
 
-METALS = {"Metal1": "Metal1", "Metal2": "Metal2"}
+METALS = {"Metal1": "Metal1", "Metal2": "Metal2", "Metal3": "Metal3", "Metal4": "Metal4", "Metal5": "Metal5",
+          "TopMetal1": "TopMetal1"}
 USES = {"VSS": "GROUND", "VDD": "POWER", "VDDH": "POWER"}
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 ANTENNA_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")

@@ -99,6 +99,7 @@ class Entry:
 ENTRIES = (
     Entry("ls_dcvsl_x1", "LS_DCVSL_X1", "shifter"),
     Entry("ls_cm_x1", "LS_CM_X1", "shifter"),
+    Entry("ls_boost_x1", "LS_BOOST_X1", "shifter"),
     Entry("ref_levelup", "sg13g2_LevelUp", "shifter", reference=True, schematic_only=True,
           lef="libs.ref/sg13g2_io/lef/sg13g2_io.lef", miss_row="topology:{bench}:{corner}"),
     Entry("inv_lv_x1", "INV_LV_X1", "inverter", miss_row="topology:{bench}:{corner}"),
@@ -106,7 +107,13 @@ ENTRIES = (
           lef="libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", miss_row="topology:{bench}:{corner}"),
 )
 SHIFTERS = tuple(entry for entry in ENTRIES if entry.group == "shifter")
-LEVELUP = ENTRIES[2]
+LEVELUP = ENTRIES[3]
+
+
+def listed(names):
+    """Names in running text: 'A', 'A and B', or 'A, B and C'."""
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def entry(bench):
@@ -428,8 +435,7 @@ def stress_text():
     if named:
         lengths = sorted({length for found in short.values() for length in found})
         span = f"{lengths[0]:g} um" if len(lengths) == 1 else f"{lengths[0]:g} to {lengths[-1]:g} um"
-        cells = named[0] if len(named) == 1 else ", ".join(named[:-1]) + " and " + named[-1]
-        text.append(f"Thick-oxide devices in {cells} are drawn at L {span}, shorter than that, so {THICK:g} V is "
+        text.append(f"Thick-oxide devices in {listed(named)} are drawn at L {span}, shorter than that, so {THICK:g} V is "
                     f"the value they are compared with and not a rating that holds for them.")
     text.append("The inverters hold no thick-oxide device, so their tables show the thin-oxide peaks alone.")
     return " ".join(text)
@@ -716,7 +722,8 @@ def document(report, measured, schematic, missed, commit, dirty, states=None):
         "Topology table",
         "==============",
         "",
-        "The study sets the library's up-shifters, LS_DCVSL_X1 and LS_CM_X1, beside the kit's sg13g2_LevelUp, "
+        f"The study sets the library's up-shifters, {listed(entry.cell for entry in SHIFTERS if not entry.reference)}, "
+        "beside the kit's sg13g2_LevelUp, "
         "and INV_LV_X1 beside the kit's sg13g2_inv_1. Every cell is measured by its own bench in the sign-off "
         "run on its extracted netlist at tt and ss. The same bench is then run on the schematic through "
         "``signoff sim --schematic``, in a run folder for each bench and corner, so that you can see what the "

@@ -28,7 +28,7 @@ class Column:
 
 @dataclass(frozen=True)
 class Access:
-    """A pin net that needs a Via1 place at height y, centred on one of the x positions."""
+    """A net that needs a Via1 place at height y, or on its trunk where y is None, centred on one of the x positions."""
     net: str
     y: float
     xs: tuple
@@ -263,14 +263,16 @@ def _pad(channel, items, levels, shapes, access, geometry):
     if not trunks:
         raise RouteError(f"{channel.name}: pin {access.net} has no trunk to carry its Via1")
     for x in sorted(access.xs):
-        x0, y0, x1, y1 = template.via1_enclosure(x, access.y, "x")
         for trunk in trunks:
+            y = (trunk.y0 + trunk.y1) / 2 if access.y is None else access.y
+            x0, y0, x1, y1 = template.via1_enclosure(x, y, "x")
             if x0 < trunk.x0 - 1e-9 or x1 > trunk.x1 + 1e-9:
                 continue
             pad = Rect("Metal1", snap(x0), snap(min(y0, trunk.y0)), snap(x1), snap(max(y1, trunk.y1)), access.net)
-            if not _violations([pad], list(shapes) + list(channel.obstacles), geometry):
+            if not violations([pad], list(shapes) + list(channel.obstacles), geometry):
                 return pad
-    raise RouteError(f"{channel.name}: no Via1 place for pin {access.net} at y = {access.y} on any of "
+    what = f"{access.net} on its trunk" if access.y is None else f"pin {access.net} at y = {access.y}"
+    raise RouteError(f"{channel.name}: no Via1 place for {what} on any of "
                      f"x = {', '.join(str(x) for x in sorted(access.xs))}")
 
 
@@ -320,7 +322,7 @@ def _overlap(channel, item, other, geometry):
 def _clear(channel, item, levels, geometry):
     """Whether the item's trunk and pads at its level keep their spacing to the obstacles."""
     trial = _item_shapes(channel, item, levels, geometry, _pins_of(channel, item))
-    return not _violations(trial, channel.obstacles, geometry)
+    return not violations(trial, channel.obstacles, geometry)
 
 
 def _pins_of(channel, item):
@@ -399,7 +401,7 @@ def _draw(channel, items, levels, geometry):
     return shapes
 
 
-def _violations(shapes, others, geometry):
+def violations(shapes, others, geometry):
     """Pairs of shapes of different nets that break a spacing rule."""
     found = []
     spacing = {
@@ -424,7 +426,7 @@ def _violations(shapes, others, geometry):
 
 
 def _check(channel, shapes, geometry):
-    problems = _violations(shapes, list(shapes) + list(channel.obstacles), geometry)
+    problems = violations(shapes, list(shapes) + list(channel.obstacles), geometry)
     if problems:
         shape, other = problems[0]
         raise RouteError(f"{channel.name}: {shape.layer} of net {shape.net} at ({shape.x0}, {shape.y0}) is too "

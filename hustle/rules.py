@@ -28,6 +28,12 @@ class Rules:
     def __contains__(self, name):
         return name.replace(".", "_") in self._values
 
+    def text(self, key):
+        """A table entry as the kit writes it, such as cmim_caspec's '1.5m'."""
+        if key not in self._values:
+            raise RuleError(f"{key} is not in {self.source}")
+        return str(self._values[key]).strip()
+
     def size(self, key):
         """A device size such as 'pmosHV_minW', which the kit gives with its unit ('0.30u'), in um."""
         if key not in self._values:

@@ -6,6 +6,7 @@ from pathlib import Path
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "cells"
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+CAPACITORS = {"cap_cmim"}
 
 
 class SchematicError(Exception):
@@ -26,6 +27,22 @@ class Device:
     ratioed: bool
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """A MIM capacitor, its top plate first as the kit's cap_cmim takes it."""
+    name: str
+    top: str
+    bottom: str
+    model: str
+    width: float
+    length: float
+    multiplier: int
+
+    @property
+    def area(self):
+        return round(self.width * self.length, 6)
+
+
 def _value(text):
     """Read a SPICE number in metres (with a u or n suffix) and return it in um."""
     match = re.fullmatch(r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([unm]?)", text.lower())
@@ -37,7 +54,18 @@ def _value(text):
 
 
 def read(cell, folder=SCHEMATICS):
-    """Return the ports and devices of cell's subcircuit, checking the file as it goes."""
+    """Return the ports and MOS devices of cell's subcircuit, checking the file as it goes."""
+    ports, devices, _ = parse(cell, folder)
+    return ports, devices
+
+
+def capacitors(cell, folder=SCHEMATICS):
+    """The MIM capacitors of cell's subcircuit, keyed by instance name."""
+    return parse(cell, folder)[2]
+
+
+def parse(cell, folder=SCHEMATICS):
+    """Return the ports, MOS devices and capacitors of cell's subcircuit."""
     path = Path(folder) / f"{cell}.spice"
     try:
         text = path.read_text(encoding="utf-8")
@@ -59,6 +87,7 @@ def read(cell, folder=SCHEMATICS):
 
     ports = None
     devices = {}
+    capacitances = {}
     inside = False
     for line in lines:
         words = line.split()
@@ -72,21 +101,17 @@ def read(cell, folder=SCHEMATICS):
             inside = True
         elif head == ".ends":
             inside = False
+        elif inside and head.startswith("x") and any(word in CAPACITORS for word in words[1:]):
+            model, nodes, parameters = _fields(path, words, CAPACITORS, 2)
+            capacitances[words[0]] = Capacitor(words[0], *nodes, model, _value(parameters["w"]),
+                                               _value(parameters["l"]), _count(path, words[0], parameters))
         elif inside and head.startswith("x"):
-            model = next((word for word in words[1:] if word in MODELS), None)
-            if model is None:
-                raise SchematicError(f"{path}: {words[0]} is not a kit MOS device")
-            nodes = words[1:words.index(model)]
-            if len(nodes) != 4:
-                raise SchematicError(f"{path}: {words[0]} has {len(nodes)} nodes, not 4")
-            parameters = dict(word.split("=", 1) for word in words[words.index(model) + 1:] if "=" in word)
-            if "w" not in parameters or "l" not in parameters:
-                raise SchematicError(f"{path}: {words[0]} has no w or l")
+            model, nodes, parameters = _fields(path, words, MODELS, 4)
             if parameters.get("ng", "1") != "1":
                 raise SchematicError(f"{path}: {words[0]} has ng={parameters['ng']}; the generators draw one "
                                      f"finger a device, so give more fingers as m")
             devices[words[0]] = Device(words[0], *nodes, model, _value(parameters["w"]),
-                                       _value(parameters["l"]), int(parameters.get("m", "1")), False)
+                                       _value(parameters["l"]), _count(path, words[0], parameters), False)
         elif inside:
             raise SchematicError(f"{path}: cannot read the line {line!r}")
     if ports is None:
@@ -97,4 +122,26 @@ def read(cell, folder=SCHEMATICS):
     if unknown:
         raise SchematicError(f"{path}: ratioed names unknown devices {sorted(unknown)}")
     devices = {name: replace(device, ratioed=name in ratioed) for name, device in devices.items()}
-    return ports, devices
+    return ports, devices, capacitances
+
+
+def _fields(path, words, models, terminals):
+    """The model, nodes and parameters of a device line, whose model is one of models."""
+    model = next((word for word in words[1:] if word in models), None)
+    if model is None:
+        raise SchematicError(f"{path}: {words[0]} is not a kit MOS device or MIM capacitor")
+    nodes = words[1:words.index(model)]
+    if len(nodes) != terminals:
+        raise SchematicError(f"{path}: {words[0]} has {len(nodes)} nodes, not {terminals}")
+    parameters = dict(word.split("=", 1) for word in words[words.index(model) + 1:] if "=" in word)
+    if "w" not in parameters or "l" not in parameters:
+        raise SchematicError(f"{path}: {words[0]} has no w or l")
+    return model, nodes, parameters
+
+
+def _count(path, name, parameters):
+    """A device's m, a whole number of at least 1."""
+    text = parameters.get("m", "1")
+    if not text.isdigit() or int(text) < 1:
+        raise SchematicError(f"{path}: {name} has m={text}, not a whole number of at least 1")
+    return int(text)

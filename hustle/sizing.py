@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,6 +31,15 @@ COARSE = 0.08
 COARSE_POINTS = 4
 BISECT_POINTS = 1
 
+# Boost capacitors grow in l on a fixed grid with w held at the kit's least, CAPACITOR_POINTS sizes a round
+GRID = 0.005
+CAPACITOR_STEP = 0.25
+CAPACITOR_SIZES = 20
+CAPACITOR_POINTS = 4
+ENERGY = ("energy_fj",)
+STRESS = ("thick_vgs_v", "thick_vgd_v", "thick_vds_v")
+SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
 
 class SizingError(Exception):
     pass
@@ -37,15 +47,17 @@ class SizingError(Exception):
 
 @dataclass(frozen=True)
 class Study:
-    """A shifter's bench and the PMOS whose width the thesis' method sweeps, all others held."""
+    """A shifter's bench, the PMOS whose width the thesis' method sweeps, and any capacitors searched after it."""
     bench: str
     cell: str
     swept: tuple
+    capacitors: tuple = ()
 
 
 STUDIES = (
     Study("ls_dcvsl_x1", "LS_DCVSL_X1", ("XMP1", "XMP2")),
     Study("ls_cm_x1", "LS_CM_X1", ("XMP2",)),
+    Study("ls_boost_x1", "LS_BOOST_X1", ("XMP1", "XMP2"), ("XCB1", "XCB2")),
 )
 
 
@@ -59,6 +71,35 @@ class Point:
     @property
     def skew(self):
         return self.tplh - self.tphl
+
+    @property
+    def tp(self):
+        return (self.tplh + self.tphl) / 2
+
+
+@dataclass(frozen=True)
+class CapacitorSize:
+    width: float
+    length: float
+
+    @property
+    def area(self):
+        return round(self.width * self.length, 6)
+
+    @property
+    def label(self):
+        return f"{self.width:.3f} x {self.length:.3f} um"
+
+
+@dataclass(frozen=True)
+class Sample:
+    """One capacitor size at the chosen load width: delay, energy and the largest thick-oxide stress."""
+    size: CapacitorSize
+    tplh: float
+    tphl: float
+    translates: bool
+    energy: float
+    stress: tuple
 
     @property
     def tp(self):
@@ -175,25 +216,130 @@ def deciding(made):
     return ordered
 
 
+# Choosing the capacitors
+
+def kit_number(text, what):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([munpf]?)", str(text).strip())
+    if not match:
+        raise SizingError(f"the kit's {what} is not a number: {text!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def least_capacitor(table):
+    """The kit's least cap_cmim: w at cmim_minLW and the least l on the GRID that gives MIM.f's area."""
+    width = table.size("cmim_minLW")
+
+    # The kit's rule table spells MIM.f as Mim_f.
+    area = table["Mim.f"]
+    if not width > 0 or not area > 0:
+        raise SizingError(f"the kit gives cmim_minLW {width} um and MIM.f {area} um2, so no capacitor fits")
+    step = round(GRID * 1000)
+    width_nm, area_nm2 = round(width * 1000), round(area * 1e6)
+    length_nm = -(-area_nm2 // width_nm)
+    length_nm = max(-(-length_nm // step) * step, width_nm)
+    return CapacitorSize(width, length_nm / 1000)
+
+
+def check_capacitor(size, table):
+    """Raise unless size is at least the kit's least width and MIM.f's area, on the GRID."""
+    width, area = table.size("cmim_minLW"), table["Mim.f"]
+    step = round(GRID * 1000)
+    width_nm, length_nm = round(size.width * 1000), round(size.length * 1000)
+    if abs(size.width * 1000 - width_nm) > 1e-6 or abs(size.length * 1000 - length_nm) > 1e-6 \
+            or width_nm % step or length_nm % step:
+        raise SizingError(f"a capacitor of {size.label} is off the {GRID} um grid")
+    if min(width_nm, length_nm) < round(width * 1000):
+        raise SizingError(f"a capacitor of {size.label} is narrower than cmim_minLW, {width:.3f} um")
+    if width_nm * length_nm < round(area * 1e6):
+        raise SizingError(f"a capacitor of {size.label} has {size.area:.4f} um2, below MIM.f's {area:.2f} um2")
+
+
+def capacitor_grid(least):
+    return [CapacitorSize(least.width, round(least.length + index * CAPACITOR_STEP, 3))
+            for index in range(CAPACITOR_SIZES)]
+
+
+def capacitance_ff(size, table):
+    """cap_cmim's capacitance from the kit's area and edge figures, in fF."""
+    # The kit gives these two in F/m2 and F/m with SI suffixes
+    area = kit_number(table.text("cmim_caspec"), "cmim_caspec") * 1e3
+    edge = kit_number(table.text("cmim_cpspec"), "cmim_cpspec") * 1e9
+    return area * size.area + edge * 2 * (size.width + size.length)
+
+
+def last_fall(samples):
+    """(the last size whose tp fell from the one below, the sample that ended the fall or None).
+
+    The samples must run upward from the least size without a gap. A size that does not translate ends
+    the fall as one whose tp is not below the one before.
+    """
+    ordered = sorted(samples, key=lambda sample: (sample.size.area, sample.size.length))
+    if not ordered:
+        raise SizingError("the capacitor search gave no point")
+    for sample in ordered:
+        if sample.translates and math.isnan(sample.tp):
+            raise SizingError(f"capacitors of {sample.size.label} translate but have no delay")
+    chosen = ordered[0]
+    if not chosen.translates:
+        raise SizingError(f"the least capacitors, {chosen.size.label}, do not translate at tt")
+    for sample in ordered[1:]:
+        if not sample.translates or not sample.tp < chosen.tp:
+            return chosen, sample
+        chosen = sample
+    return chosen, None
+
+
+def search_capacitance(run, grid):
+    """(samples run, chosen sample, sample that ended the fall or None if tp fell up to the last size of grid).
+
+    run(sizes) returns the sizes' Samples in order. Rounds of CAPACITOR_POINTS sizes run upward until one
+    holds a size whose tp is not below the one before.
+    """
+    made = []
+    for first in range(0, len(grid), CAPACITOR_POINTS):
+        sizes = grid[first:first + CAPACITOR_POINTS]
+        found = run(sizes)
+        if [sample.size for sample in found] != sizes:
+            raise SizingError("the capacitor runs returned other sizes than were asked for")
+        made += found
+        chosen, ended = last_fall(made)
+        if ended is not None:
+            return made, chosen, ended
+    return made, chosen, None
+
+
 # Running one variant
 
-def variant(study, width, folder):
-    """Write every schematic into folder, with the study's PMOS at width in its own cell."""
+def set_size(line, path, sizes):
+    """line with each of {parameter: value in um} set, each exactly once."""
+    name = line.split()[0]
+    for parameter, value in sizes.items():
+        line, count = re.subn(rf"\b{parameter}=\S+", f"{parameter}={round(value, 3):g}u", line)
+        if count != 1:
+            raise SizingError(f"{path}: {name} has {count} values of {parameter}")
+    return line
+
+
+def variant(study, width, folder, capacitor=None):
+    """Write every schematic into folder, with the study's PMOS at width, and its capacitors at capacitor if given."""
+    if capacitor is not None and not study.capacitors:
+        raise SizingError(f"{study.cell} has no capacitors to size")
     cells = folder / "cells"
     cells.mkdir(parents=True, exist_ok=True)
     for path in sorted(schematic.SCHEMATICS.glob("*.spice")):
         shutil.copy(path, cells)
     path = cells / f"{study.cell}.spice"
     lines = path.read_text().split("\n")
+    changes = {name: {"w": width} for name in study.swept}
+    if capacitor is not None:
+        changes.update({name: {"w": capacitor.width, "l": capacitor.length} for name in study.capacitors})
     found = set()
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0] in study.swept:
-            lines[index], count = re.subn(r"\bw=\S+", f"w={width:.2f}u", line)
-            if count != 1:
-                raise SizingError(f"{path}: {words[0]} has {count} widths")
+        if words and words[0] in changes:
+            lines[index] = set_size(line, path, changes[words[0]])
             found.add(words[0])
-    missing = sorted(set(study.swept) - found)
+    missing = sorted(set(changes) - found)
     if missing:
         raise SizingError(f"{path} has no {', '.join(missing)}")
     path.write_text("\n".join(lines))
@@ -229,12 +375,15 @@ def to_point(width, values):
     return Point(width, values["tplh_ps"], values["tphl_ps"], translates == 1.0)
 
 
-def simulate(study, width, corner, folder, schematic_run=True):
-    """Run the study's bench on one variant at one corner through signoff sim, in its own folder."""
+def run_bench(study, width, corner, folder, schematic_run=True, capacitor=None):
+    """Run the study's bench on one variant at one corner through signoff sim, in its own folder.
+
+    Returns the folder that holds the bench's run.log and post.log.
+    """
     folder = Path(folder)
     command = ["signoff", "sim", str(CONFIG), study.bench, "--corner", corner, "-j", "1", "--out", str(folder / "out")]
     if schematic_run:
-        command += ["--schematic", "-D", f"schematics={variant(study, width, folder)}"]
+        command += ["--schematic", "-D", f"schematics={variant(study, width, folder, capacitor)}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "sim.log").write_text(log)
@@ -242,7 +391,28 @@ def simulate(study, width, corner, folder, schematic_run=True):
     # A run at a corner that a row does not name misses that row and exits 1; anything else is a failure.
     if done.returncode != 0 and not (done.returncode == 1 and MISSED.search(log)):
         raise SizingError(f"signoff sim failed on {study.bench} at {width:.2f} um, {corner}: see {folder / 'sim.log'}")
-    return to_point(width, read_figures(folder / "out/spec" / study.bench / corner / "run.log"))
+    return folder / "out/spec" / study.bench / corner
+
+
+def simulate(study, width, corner, folder, schematic_run=True):
+    return to_point(width, read_figures(run_bench(study, width, corner, folder, schematic_run) / "run.log"))
+
+
+def to_sample(size, values):
+    translates = values["translates"]
+    if translates not in (0.0, 1.0):
+        raise SizingError(f"translates reads {translates} with capacitors of {size.label}, neither 0 nor 1")
+    for name in ENERGY + STRESS:
+        if math.isnan(values[name]):
+            raise SizingError(f"{name} failed with capacitors of {size.label}")
+    return Sample(size, values["tplh_ps"], values["tphl_ps"], translates == 1.0, values["energy_fj"],
+                  tuple(values[name] for name in STRESS))
+
+
+def simulate_capacitor(study, width, size, corner, folder):
+    """One capacitor size at the load width on the schematic: delay and energy from the bench, stress from its post."""
+    where = run_bench(study, width, corner, folder, True, size)
+    return to_sample(size, read_figures(where / "run.log", FIGURES + ENERGY) | read_figures(where / "post.log", STRESS))
 
 
 # Sizing a shifter
@@ -296,6 +466,52 @@ def size(study, pool, root, low, high):
             "first_failure": first_failure, "check": again, "extracted": extracted, "runs": runs}
 
 
+def size_capacitors(study, pool, root, width, table):
+    """Search the study's capacitors at tt at the load width, and check the chosen size at ss."""
+    runs = {"capacitors tt": 0, "capacitors ss": 0}
+    least = least_capacitor(table)
+    grid = capacitor_grid(least)
+    for size in grid:
+        check_capacitor(size, table)
+
+    def submit(corner, sizes):
+        print(f"{study.bench}, capacitors at {corner} with {width:.2f} um loads: "
+              + ", ".join(size.label for size in sizes), flush=True)
+        runs[f"capacitors {corner}"] += len(sizes)
+        return [pool.submit(simulate_capacitor, study, width, size, corner,
+                            root / f"capacitors/{corner}_{size.width:.3f}x{size.length:.3f}") for size in sizes]
+
+    # typical corner: rounds upward from the least size until tp stops falling
+    samples, chosen, ended = search_capacitance(lambda sizes: [job.result() for job in submit("tt", sizes)], grid)
+    if ended is None:
+        print(f"{study.cell}: tp still falls at {chosen.size.label}, the largest size searched, where the search "
+              f"ends", flush=True)
+    else:
+        print(f"{study.cell}: tp stops falling at {ended.size.label}", flush=True)
+
+    # slow corner
+    slow = submit("ss", [chosen.size])[0].result()
+    if not slow.translates:
+        raise SizingError(f"{study.bench}: capacitors of {chosen.size.label} are refused, because they do not "
+                          f"translate at ss with {width:.2f} um loads")
+    if math.isnan(slow.tp):
+        raise SizingError(f"{study.bench}: capacitors of {chosen.size.label} translate at ss but have no delay")
+    print(f"{study.cell}: capacitors of {chosen.size.label}, tp {chosen.tp:.1f} ps at tt and {slow.tp:.1f} ps "
+          f"at ss; runs: " + ", ".join(f"{count} {part}" for part, count in runs.items()), flush=True)
+    return {"least": least, "grid": grid, "samples": samples, "chosen": chosen, "ended": ended, "slow": slow,
+            "runs": runs, "capacitance": {size: capacitance_ff(size, table) for size in grid}}
+
+
+def size_study(study, pool, root, low, high):
+    """size(), and for a study with capacitors their search at the chosen load width."""
+    result = size(study, pool, root, low, high)
+    if study.capacitors:
+        found = size_capacitors(study, pool, root, result["chosen"].width, rules.get())
+        result["capacitors"] = found
+        result["runs"] = result["runs"] | found["runs"]
+    return result
+
+
 # Reports
 
 def write_curve(result, path):
@@ -309,12 +525,58 @@ def write_curve(result, path):
                              f"{point.tp:.1f}", int(point.translates)])
 
 
-def held_width(study):
-    _, devices = schematic.read(study.cell)
+def write_capacitors(found, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "w_um", "l_um", "area_um2", "capacitance_ff", "tplh_ps", "tphl_ps", "tp_ps",
+                         "energy_fj", *STRESS, "translates"])
+        rows = [("tt", sample) for sample in found["samples"]] + [("ss", found["slow"])]
+        for corner, sample in rows:
+            writer.writerow([corner, f"{sample.size.width:.3f}", f"{sample.size.length:.3f}", f"{sample.size.area:.4f}",
+                             f"{found['capacitance'][sample.size]:.2f}", f"{sample.tplh:.1f}", f"{sample.tphl:.1f}",
+                             f"{sample.tp:.1f}", f"{sample.energy:.1f}", *(f"{value:.3f}" for value in sample.stress),
+                             int(sample.translates)])
+
+
+def held_width(study, folder=schematic.SCHEMATICS):
+    _, devices = schematic.read(study.cell, folder)
     sizes = {devices[name].width for name in study.swept}
     if len(sizes) != 1:
         raise SizingError(f"{study.cell}'s swept devices {', '.join(study.swept)} differ in width: {sorted(sizes)}")
     return sizes.pop()
+
+
+def held_capacitor(study, folder=schematic.SCHEMATICS):
+    """The size that every one of the study's capacitors draws, each with m=1."""
+    found = schematic.capacitors(study.cell, folder)
+    missing = [name for name in study.capacitors if name not in found]
+    if missing:
+        raise SizingError(f"{study.cell} draws no {', '.join(missing)}")
+    sizes = {(found[name].width, found[name].length, found[name].multiplier) for name in study.capacitors}
+    if len(sizes) != 1:
+        raise SizingError(f"{study.cell}'s capacitors {', '.join(study.capacitors)} differ in size: {sorted(sizes)}")
+    width, length, multiplier = sizes.pop()
+    if multiplier != 1:
+        raise SizingError(f"{study.cell}'s capacitors draw m={multiplier}, not one capacitor each")
+    return CapacitorSize(width, length)
+
+
+def misfits(results, folder=schematic.SCHEMATICS):
+    """FAIL lines for each committed schematic that does not draw the study's choice."""
+    lines = []
+    for result in results:
+        study = result["study"]
+        try:
+            width = held_width(study, folder)
+            if abs(width - result["chosen"].width) > 1e-9:
+                lines.append(f"{study.cell} draws {width:.2f} um, the study chooses {result['chosen'].width:.2f} um")
+            if study.capacitors:
+                held, chosen = held_capacitor(study, folder), result["capacitors"]["chosen"].size
+                if abs(held.width - chosen.width) > 1e-9 or abs(held.length - chosen.length) > 1e-9:
+                    lines.append(f"{study.cell} draws capacitors of {held.label}, the study chooses {chosen.label}")
+        except (SizingError, schematic.SchematicError) as error:
+            lines.append(str(error))
+    return lines
 
 
 def simulations(results, screen, lowest):
@@ -330,6 +592,74 @@ def simulations(results, screen, lowest):
     parts += [("extracted VDDL searches", sum(runs for _, _, runs in lowest.values())),
               ("extracted VDDL reruns", sum(len(again) for _, again, _ in lowest.values()))]
     return parts + [("all", sum(count for _, count in parts))]
+
+
+def picoseconds(value):
+    return "failed" if math.isnan(value) else f"{value:.1f}"
+
+
+def where_lower(samples, value, reference):
+    """The sizes run whose value is below reference, in words."""
+    lower = [sample.size.label for sample in samples if sample.translates and value(sample) < reference]
+    if not lower:
+        return "at no size run"
+    if len(lower) == len(samples):
+        return "at every size run"
+    return "at " + " and ".join([", ".join(lower[:-1]), lower[-1]] if len(lower) > 1 else lower)
+
+
+def capacitors_rst(result, reference):
+    """The capacitor search of one study, against the committed LS_DCVSL_X1's figures at tt in the keeper screen."""
+    found, study = result["capacitors"], result["study"]
+    least, grid, chosen, ended = found["least"], found["grid"], found["chosen"], found["ended"]
+    capacitance = found["capacitance"]
+    if ended is None:
+        stop = (f"tp still falls at the largest size, {chosen.size.label}, where the search ends, so a larger "
+                f"capacitor may be faster still")
+    elif chosen.size == least:
+        stop = f"tp is already no lower at {ended.size.label}, the first step up, so the least size is kept"
+    else:
+        stop = f"tp stops falling at {ended.size.label}"
+    samples = found["samples"]
+    tp, energy, vgs = reference["tp_tt"], reference["energy_tt"], reference["vgs_tt"]
+    rows = [(f"{sample.size.width:.3f}", f"{sample.size.length:.3f}", f"{sample.size.area:.3f}",
+             f"{capacitance[sample.size]:.2f}", f"{index // CAPACITOR_POINTS + 1}", picoseconds(sample.tplh),
+             picoseconds(sample.tphl), picoseconds(sample.tp), f"{sample.energy:.1f}",
+             *(f"{value:.3f}" for value in sample.stress), "yes" if sample.translates else "no")
+            for index, sample in enumerate(found["samples"])]
+    method = (
+        f"{study.cell}'s two cap_cmim are sized together after its load width, at tt on the schematic with the "
+        f"chosen loads of {result['chosen'].width:.2f} um. The search starts at the kit's least capacitor, w at "
+        f"cmim_minLW ({least.width:.3f} um) and the least l on the {GRID} um grid that gives MIM.f's area "
+        f"({least.length:.3f} um). It grows l in steps of {CAPACITOR_STEP:.2f} um with w held, {CAPACITOR_POINTS} "
+        f"sizes a round, up to {CAPACITOR_SIZES} sizes ({grid[-1].label}). The first size whose tp is not below "
+        "the one before, or which does not translate, ends the search. The last size whose tp fell is chosen, or "
+        "the least one if the first step up is already slower. If tp still falls at the largest size, the search "
+        "ends there. The chosen size must translate at ss with the same loads. The load width is swept with the "
+        "capacitors that the schematic draws, so a change of capacitor is followed by a new load sweep. The "
+        "capacitance is the kit's estimate from area and edge, and the stress figures are the largest over the "
+        "transient of any thick-oxide device.")
+    outcome = (
+        f"The search chooses {chosen.size.label} ({capacitance[chosen.size]:.2f} fF), with tp {chosen.tp:.1f} ps "
+        f"at tt and {found['slow'].tp:.1f} ps at ss, because {stop}. The sizes of the last round above the one "
+        "that ends the search take no part in the choice.")
+    comparison = (
+        f"The committed LS_DCVSL_X1 gives tp {tp:.1f} ps, {energy:.1f} fJ and a thick VGS of {vgs:.3f} V at tt in "
+        f"the keeper screen. {study.cell} is faster {where_lower(samples, lambda sample: sample.tp, tp)}, takes "
+        f"less energy {where_lower(samples, lambda sample: sample.energy, energy)}, and has a lower thick VGS "
+        f"{where_lower(samples, lambda sample: sample.stress[0], vgs)}. Against the least size, a larger capacitor "
+        f"is faster {where_lower(samples[1:], lambda sample: sample.tp, samples[0].tp)}, takes less energy "
+        f"{where_lower(samples[1:], lambda sample: sample.energy, samples[0].energy)}, and has a lower thick VGS "
+        f"{where_lower(samples[1:], lambda sample: sample.stress[0], samples[0].stress[0])}.")
+    return "\n".join([
+        "Boost capacitors",
+        "----------------",
+        "",
+        *(textwrap.fill(paragraph, 100) + "\n" for paragraph in (method, outcome, comparison)),
+        table(["w um", "l um", "area um2", "C fF", "round", "tpLH ps", "tpHL ps", "tp ps", "energy fJ",
+               "thick VGS V", "thick VGD V", "thick VDS V", "translates"], rows),
+        "",
+    ])
 
 
 def document(results, low, screen, lowest):
@@ -362,9 +692,9 @@ def document(results, low, screen, lowest):
         "Load width",
         "----------",
         "",
-        "Each up-shifter is sized by the thesis' method. Every NMOS is held, and the PMOS that sets the",
-        f"output balance is swept upward on a {STEP:.2f} um grid from the kit's minimum width ({low:.2f} um) on the",
-        "schematic at tt. The first width where tpLH minus tpHL changes sign is chosen, and tp is the mean",
+        "Each up-shifter is sized by the thesis' method. Every NMOS and capacitor is held, and the PMOS that",
+        f"sets the output balance is swept upward on a {STEP:.2f} um grid from the kit's minimum width ({low:.2f} um)",
+        "on the schematic at tt. The first width where tpLH minus tpHL changes sign is chosen, and tp is the mean",
         "of the two. The first width that does not translate ends the sweep. A size is accepted only if",
         f"every width of the grid from it up to {MARGIN} times it still translates at ss, and each of those",
         "widths is run. Each run is the cell's own bench through ``signoff sim --schematic`` in a folder",
@@ -389,8 +719,9 @@ def document(results, low, screen, lowest):
         "The runs column counts every simulation of the cell's sizing, which the last table splits by part.",
         "The rest of the coarse round that decides runs past the decision, and those widths are shown in",
         "the curves below but take no part in the choice.",
-    ] + curves + [
-        "",
+    ] + curves + [""] + [
+        capacitors_rst(result, screen.chosen.figures) for result in results if result["study"].capacitors
+    ] + [
         keepers.extracted_rst(lowest, screen.limit),
         "Simulations",
         "-----------",
@@ -409,7 +740,7 @@ def run_parts(pool, out, low, high):
     """
     with ThreadPoolExecutor(max_workers=len(STUDIES) + 2) as parts:
         screen = parts.submit(keepers.screen, pool, out / "keepers")
-        sized = [parts.submit(size, study, pool, out / study.bench, low, high) for study in STUDIES]
+        sized = [parts.submit(size_study, study, pool, out / study.bench, low, high) for study in STUDIES]
         lowest = parts.submit(keepers.extracted_lowest, pool, out / "ls_dcvsl_x1_vddl")
         jobs = [screen, *sized, lowest]
         done, _ = wait(jobs, return_when=FIRST_EXCEPTION)
@@ -438,6 +769,8 @@ def main(argv=None):
         keepers.write_table(screen, out / "keepers.csv")
         for result in results:
             write_curve(result, out / f"{result['study'].bench}.csv")
+            if result["study"].capacitors:
+                write_capacitors(result["capacitors"], out / f"{result['study'].bench}_capacitors.csv")
         text = document(results, low, screen, lowest)
     except (SizingError, keepers.KeeperError, vddl.VddlError, benches.BenchError, rules.RuleError,
             schematic.SchematicError) as error:
@@ -449,13 +782,10 @@ def main(argv=None):
         print(f"sizing: {count} simulations, {part}", flush=True)
 
     # hold the schematics to the study's choice
-    misfits = [f"{result['study'].cell} draws {held_width(result['study']):.2f} um, the study chooses "
-               f"{result['chosen'].width:.2f} um" for result in results
-               if abs(held_width(result["study"]) - result["chosen"].width) > 1e-9]
-    misfits += keepers.misfits(screen, lowest)
-    for line in misfits:
+    lines = misfits(results) + keepers.misfits(screen, lowest)
+    for line in lines:
         print(f"sizing: FAIL {line}")
-    return 1 if misfits else 0
+    return 1 if lines else 0
 
 
 if __name__ == "__main__":

@@ -27,7 +27,12 @@ MODELS = {"sg13_lv_nmos": ("thin", "n"), "sg13_lv_pmos": ("thin", "p"),
           "sg13_hv_nmos": ("thick", "n"), "sg13_hv_pmos": ("thick", "p")}
 
 # Kit devices with no gate that an instance line may name
-PASSIVE = {"cap_cmim", "cap_rfcmim", "rsil", "rppd", "rhigh", "ntap1", "ptap1", "dantenna", "dpantenna"}
+PASSIVE = {"cap_rfcmim", "rsil", "rppd", "rhigh", "ntap1", "ptap1", "dantenna", "dpantenna"}
+
+# MIM capacitors are read with their plates. The process specification gives them no operating rating, only a
+# breakdown voltage of at least 15 V (section 2.12), so their peak is printed as text and is no figure.
+MIM = {"cap_cmim"}
+MIM_BREAKDOWN = 15.0
 
 # Element letters other than M and X, and the commands that a subcircuit may hold
 ELEMENTS = set("bcdefghiklrstvw")
@@ -65,6 +70,26 @@ class Device:
         """Model, gate and the pair of diffusions, which survive extraction and a swap of drain and source."""
         return self.model, self.gate.lower(), frozenset((self.drain.lower(), self.source.lower()))
 
+    @property
+    def terminals(self):
+        return f"drain {self.drain}, gate {self.gate}, source {self.source}"
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    model: str
+
+    @property
+    def key(self):
+        return self.model, self.top.lower(), self.bottom.lower()
+
+    @property
+    def terminals(self):
+        return f"top {self.top}, bottom {self.bottom}"
+
 
 def metres(text, where):
     match = NUMBER.fullmatch(text)
@@ -93,12 +118,14 @@ def logical_lines(path):
 
 
 def device(words, where):
-    """The MOS device of an M or X line, None for a passive kit device, or an error."""
+    """The MOS device or MIM capacitor of an M or X line, None for another passive kit device, or an error."""
     positional = [word for word in words[1:] if "=" not in word]
     parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
     if not positional:
         raise StressError(f"{where}: {words[0]} names no model")
     model, nodes = positional[-1].lower(), positional[:-1]
+    if model in MIM:
+        return capacitor(words[0], model, nodes, parameters, where)
     if model in PASSIVE:
         return None
     if model not in MODELS:
@@ -112,9 +139,27 @@ def device(words, where):
     return Device(words[0], nodes[0], nodes[1], nodes[2], model, length)
 
 
+def capacitor(name, model, nodes, parameters, where):
+    if len(nodes) != 2:
+        raise StressError(f"{where}: {name} has {len(nodes)} terminals, not a top and a bottom plate")
+    if "w" not in parameters or "l" not in parameters:
+        raise StressError(f"{where}: {name} gives no w or l")
+    for size in ("w", "l"):
+        metres(parameters[size], where)
+    if not re.fullmatch(r"[1-9]\d*", parameters.get("m", "1")):
+        raise StressError(f"{where}: {name} has m={parameters['m']}, not a whole number of at least 1")
+    return Capacitor(name, nodes[0], nodes[1], model)
+
+
 def subcircuit(path, cell):
     """The ports and MOS devices of the first .subckt of cell in a netlist, the definition that ngspice keeps."""
-    ports, devices, ended = None, [], False
+    ports, devices, _ = read_subcircuit(path, cell)
+    return ports, devices
+
+
+def read_subcircuit(path, cell):
+    """The ports, MOS devices and MIM capacitors of the first .subckt of cell in a netlist."""
+    ports, devices, capacitors, ended = None, [], [], False
     for number, line in logical_lines(path):
         words = line.split()
         head = words[0].lower()
@@ -131,7 +176,9 @@ def subcircuit(path, cell):
             break
         if head[0] in "mx":
             found = device(words, where)
-            if found:
+            if isinstance(found, Capacitor):
+                capacitors.append(found)
+            elif found:
                 devices.append(found)
         elif head[0] not in ELEMENTS and head not in COMMANDS:
             raise StressError(f"{where}: cannot read {line.strip()!r} inside {cell}")
@@ -141,7 +188,7 @@ def subcircuit(path, cell):
         raise StressError(f"{path}: .subckt {cell} has no .ends")
     if not devices:
         raise StressError(f"{path}: {cell} holds no MOS device")
-    return ports, devices
+    return ports, devices, capacitors
 
 
 def instance_nodes(deck, cell, ports):
@@ -193,16 +240,21 @@ def read_waves(path):
     return {name: data[:, column] for column, name in enumerate(header)}
 
 
+def net_volts(net, owner, nodes, waves, path):
+    """v(net) at every time point, zero on ground; owner is the device named in an error."""
+    net = net.lower()
+    node = nodes.get(net, f"{INSTANCE}.{net}")
+    if net in GROUND or node in GROUND:
+        return numpy.zeros_like(waves["time"])
+    if node not in waves:
+        raise StressError(f"{path} has no v({node}), the net {net} of {owner}")
+    return waves[node]
+
+
 def device_stress(device, nodes, waves, path):
     """{quantity: |volts| at every time point} of one device."""
     def volts(net):
-        net = net.lower()
-        node = nodes.get(net, f"{INSTANCE}.{net}")
-        if net in GROUND or node in GROUND:
-            return numpy.zeros_like(waves["time"])
-        if node not in waves:
-            raise StressError(f"{path} has no v({node}), the net {net} of {device.name}")
-        return waves[node]
+        return net_volts(net, device.name, nodes, waves, path)
 
     gate, drain, source = volts(device.gate), volts(device.drain), volts(device.source)
     low, high = numpy.minimum(drain, source), numpy.maximum(drain, source)
@@ -262,7 +314,8 @@ def reference_names(cell, schematics):
         except kit.KitError as error:
             raise StressError(str(error)) from None
     names = {}
-    for found in subcircuit(path, cell)[1]:
+    _, devices, capacitors = read_subcircuit(path, cell)
+    for found in devices + capacitors:
         names.setdefault(found.key, []).append(found.name)
     return names
 
@@ -271,7 +324,7 @@ def label(device, names):
     """The schematic's name of a device, else its own name and terminals."""
     found = list(dict.fromkeys(names.get(device.key, [])))
     if not found:
-        return f"{device.name} (drain {device.drain}, gate {device.gate}, source {device.source})"
+        return f"{device.name} ({device.terminals})"
     if device.name.lower() in (name.lower() for name in found):
         return device.name
     return f"{' or '.join(found)} ({device.name} in the netlist)"
@@ -288,7 +341,7 @@ def length_note(device):
 
 def measure(cell, netlist, deck, waves_path, schematics=SCHEMATICS):
     """(figures, text lines) of the largest |VGS|, |VGD| and |VDS| of every thin and thick device."""
-    ports, devices = subcircuit(netlist, cell)
+    ports, devices, capacitors = read_subcircuit(netlist, cell)
     nodes = instance_nodes(deck, cell, ports)
     waves = read_waves(waves_path)
 
@@ -301,8 +354,9 @@ def measure(cell, netlist, deck, waves_path, schematics=SCHEMATICS):
 
     counts = {oxide: sum(found.oxide == oxide for found in devices) for oxide in OXIDES}
     figures = {f"{oxide}_devices": counts[oxide] for oxide in OXIDES}
+    held = f", with {len(capacitors)} MIM capacitors" if capacitors else ""
     lines = [f"{cell} from {netlist}: {len(devices)} MOS devices, {counts['thin']} thin-oxide and "
-             f"{counts['thick']} thick-oxide, over {len(time)} time points to {time[-1] * 1e9:.3f} ns"]
+             f"{counts['thick']} thick-oxide{held}, over {len(time)} time points to {time[-1] * 1e9:.3f} ns"]
 
     # Take the largest value of each class, and the time for which any of its devices is above the rating
     peaks = []
@@ -333,6 +387,9 @@ def measure(cell, netlist, deck, waves_path, schematics=SCHEMATICS):
                      f"{peak.time * 1e9:.3f} ns on {label(peak.device, names)}, {peak.device.model}, "
                      f"{length_note(peak.device)}, {verdict}")
 
+    if capacitors:
+        lines.append(mim_line(capacitors, nodes, waves, waves_path, names))
+
     # List every device that goes above its rating
     for found, values in zip(devices, stress):
         for quantity in QUANTITIES:
@@ -343,6 +400,23 @@ def measure(cell, netlist, deck, waves_path, schematics=SCHEMATICS):
                              f"{millivolts(values[quantity][moment]) / 1000:.3f} V at {time[moment] * 1e9:.3f} ns, "
                              f"{picoseconds(width)} ps above {RATINGS[found.oxide]:g} V, {length_note(found)}")
     return figures, lines
+
+
+def plate_volts(capacitor, nodes, waves, path):
+    """|volts| across a capacitor's plates at every time point."""
+    top, bottom = (net_volts(net, capacitor.name, nodes, waves, path) for net in (capacitor.top, capacitor.bottom))
+    return numpy.abs(top - bottom)
+
+
+def mim_line(capacitors, nodes, waves, path, names):
+    """The largest voltage across any MIM capacitor's plates, against the least breakdown voltage."""
+    table = numpy.vstack([plate_volts(found, nodes, waves, path) for found in capacitors])
+    envelope = table.max(axis=0)
+    moment = int(envelope.argmax())
+    worst = capacitors[int(table[:, moment].argmax())]
+    side = "above" if over(envelope[moment], MIM_BREAKDOWN) else "never above"
+    return (f"MIM peak {millivolts(envelope[moment]) / 1000:.3f} V at {waves['time'][moment] * 1e9:.3f} ns on "
+            f"{label(worst, names)}, {worst.model}, {side} the least breakdown voltage of {MIM_BREAKDOWN:g} V")
 
 
 def picoseconds(value):

@@ -82,8 +82,9 @@ def summarise(gds, name):
     lines += [f"{'Activ - GatPoly':<22}{_um(part.bbox().left, dbu)} {_um(part.bbox().bottom, dbu)} "
               f"{_um(part.bbox().right, dbu)} {_um(part.bbox().top, dbu)}  {part.area() * dbu * dbu:.4f}"
               for part in diffusions(layout, top, layer_map)]
+    # keep a space after each column, because TopMetal1.text fills the layer column
     lines += ["", f"{'label':<8}{'layer':<14}at"]
-    lines += [f"{text:<8}{layer:<14}{_um(x, dbu)} {_um(y, dbu)}" for text, layer, x, y in sorted(labels)]
+    lines += [f"{text:<7} {layer:<13} {_um(x, dbu)} {_um(y, dbu)}" for text, layer, x, y in sorted(labels)]
     return "\n".join(lines) + "\n"
 
 

@@ -11,6 +11,7 @@ from hustle import layers, library, rules, template
 LAYER_NAMES = (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2", "Metal2.pin",
     "Metal2.text", "Via1", "NWell", "pSD", "ThickGateOx", "prBoundary.boundary",
+    "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim",
 )
 METAL1_LABEL_LAYERS = ("Metal1", "Metal1.pin", "Metal1.text")
 LABEL_LAYERS = METAL1_LABEL_LAYERS + ("Metal2", "Metal2.pin", "Metal2.text")
@@ -26,8 +27,15 @@ TIE_SUPPLIES = (
     (template.HV_NWELL_TIE, "VDDH", "Metal2"),
 )
 JOIN_CHAIN = ("Activ", "Cont", "Metal1", "Via1", "Metal2")
-RULE_NAMES = ("TGO.d", "Cnt.a", "Mn.b", "Mn.c", "Mn.c1", "V1.a", "V1.c", "V1.c1")
-SIDE_LAYERS = ("Metal1", "Metal2", "Via1", "Cont", "GatPoly", "Activ")
+RULE_NAMES = ("TGO.d", "Cnt.a", "Mn.b", "Mn.c", "Mn.c1", "V1.a", "V1.c", "V1.c1", "TM1.b", "Mim.b", "TV1.b")
+SIDE_LAYERS = ("Metal1", "Metal2", "Via1", "Cont", "GatPoly", "Activ", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+               "Metal5")
+
+# Layers above Metal2 that must keep half their own spacing from a side, so that two cells abut cleanly
+WIDE_SIDE_LAYERS = (("TopMetal1", "TM1.b"), ("MIM", "Mim.b"), ("TopVia1", "TV1.b"), ("Vmim", "TV1.b"))
+
+# Layers of a via stack, which must stay Mn.b clear of the VDDH stripe's y range
+STACK_LAYERS = ("Via2", "Metal3", "Via3", "Metal4", "Via4", "TopVia1")
 
 # device band by (thick oxide, in NWell, under pSD)
 DEVICE_BANDS = {
@@ -352,6 +360,34 @@ class CellCheck:
                                 f"from x = {self.um(side)}, closer than {template.SIDE_CLEARANCE:.3f}")
         return failures
 
+    def upper_sides(self):
+        """Plates and their vias keep half their layer's spacing from each side."""
+        failures = []
+        for name, rule in WIDE_SIDE_LAYERS:
+            clearance = self.kit_rules[rule] / 2
+            reach = self.dbu_of(clearance)
+            for polygon in self.regions[name].each():
+                box = polygon.bbox()
+                for side, distance in ((0, box.left), (self.width, self.width - box.right)):
+                    if distance < reach:
+                        failures.append(f"{name} at {self.span(box)} is {self.um(distance)} from x = {self.um(side)}, "
+                                        f"closer than half of {rule}, {clearance:.3f}")
+        return failures
+
+    def stacks(self):
+        """Via stacks, and Metal2 that is not the VDDH stripe's, keep Mn.b clear of the stripe's y range."""
+        failures = []
+        stripe = template.VDDH_STRIPE
+        space = self.kit_rules["Mn.b"]
+        keep_out = db.Region(db.Box(self.low, self.dbu_of(stripe.y0 - space) + 1, self.high,
+                                    self.dbu_of(stripe.y1 + space) - 1))
+        metal2 = self.regions["Metal2"] - self.regions["Metal2"].interacting(db.Region(self.across(stripe)))
+        for name, region in [("Metal2", metal2)] + [(name, self.regions[name]) for name in STACK_LAYERS]:
+            for polygon in region.interacting(keep_out).each():
+                failures.append(f"{name} at {self.span(polygon.bbox())} is within Mn.b {space:.3f} of the "
+                                f"{stripe.name}'s y range, {stripe.y0:.2f} to {stripe.y1:.2f}")
+        return failures
+
     def labels(self, ports):
         failures = []
         for port in ports:
@@ -545,7 +581,9 @@ def check(path, tap=None):
         return failures + [f"{name}: size: without a boundary width no other item is checked"]
     items = [
         ("rails", cell.rails), ("VDDH", cell.vddh), ("edges", cell.edges), ("ties", cell.ties),
-        ("tie joins", cell.joins), ("tie contacts", cell.strip_contacts), ("sides", cell.sides), ("thick oxide", cell.thick_oxide), ("devices", cell.devices),
+        ("tie joins", cell.joins), ("tie contacts", cell.strip_contacts), ("sides", cell.sides),
+        ("upper sides", cell.upper_sides), ("stacks", cell.stacks), ("thick oxide", cell.thick_oxide),
+        ("devices", cell.devices),
     ]
     if known is not None:
         items += [("labels", lambda: cell.labels(known.ports)),

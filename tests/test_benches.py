@@ -51,12 +51,16 @@ class BenchError(Exception):
     pass
 
 
+# MIM capacitor corner that goes with each process corner, as signoff's corners pair them
+CAP_CORNERS = {"tt": "cap_typ", "ss": "cap_wcs"}
+
+
 def kit_models():
-    """The kit's MOS corner libraries, or an error naming what is missing."""
+    """The kit's MOS and capacitor corner libraries, or an error naming what is missing."""
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set")
     ngspice = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
-    libraries = [ngspice / "models/cornerMOSlv.lib", ngspice / "models/cornerMOShv.lib"]
+    libraries = [ngspice / "models/cornerMOSlv.lib", ngspice / "models/cornerMOShv.lib", ngspice / "models/cornerCAP.lib"]
     missing = [str(path) for path in libraries if not path.is_file()]
     if missing:
         raise BenchError(f"the kit's ngspice models are missing: {missing}")
@@ -85,7 +89,8 @@ def run_deck(deck, folder, cells, process="tt", temp=25, vdd=1.2, vddh=3.3):
 
     # Lay out models, cells, deck and corner parameters; the last .param wins
     text = [f"* {deck.name} at {process}"]
-    text += [f".lib {library} mos_{process}" for library in libraries]
+    sections = {"cornerCAP.lib": CAP_CORNERS[process]}
+    text += [f".lib {library} {sections.get(library.name, f'mos_{process}')}" for library in libraries]
     text += [f".temp {temp}"]
     text += [Path(cell).read_text() for cell in cells]
     text += body + [f".param vdd={vdd} vddh={vddh}", ".end", ""]
@@ -632,8 +637,12 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 
 STAND_IN_CELL = "LS_DCVSL_X1"
+
+# Stand-ins take the places of the first two shifters only, so that the planted patches keep their line numbers;
+# LS_BOOST_X1's own chains run in signoff's isolation bench on its extraction.
+STAND_IN_SHIFTERS = ("LS_DCVSL_X1", "LS_CM_X1")
 ISOLATION_CHAINS = {cell: [generator.chain_name(cell, state) for state in ("high", "low")]
-                    for cell in generator.ISOLATED}
+                    for cell in STAND_IN_SHIFTERS}
 ISOLATION_FIGURES = ("state_mv", "vddh_nw", "x_low", "drift_mv", "length_us", "settled")
 CHAIN_FIGURES = ("h_level",)
 FLAGS = ("x_low", "settled")
@@ -681,7 +690,7 @@ def isolation_with(folder, shifters, levels=None, change=None, extensions=0):
     schematics.mkdir(parents=True, exist_ok=True)
     shutil.copy(ROOT / f"cells/{generator.ISOLATION_CELL}.spice", schematics)
     netlists = []
-    for cell in generator.ISOLATED:
+    for cell in shifters:
         text = re.sub(rf"\b{STAND_IN_CELL}\b", cell, Path(shifters[cell]).read_text())
         (schematics / f"{cell}.spice").write_text(mos_lines(text))
         netlist = folder / f"{cell}.netlist.spice"
@@ -691,7 +700,7 @@ def isolation_with(folder, shifters, levels=None, change=None, extensions=0):
     levels = levels or {}
     settings.write_text("* Stand-in levels\n" + "".join(f".param {name}={value}\n" for name, value in levels.items()))
     deck = folder / "isolation.sp"
-    deck.write_text(generator.isolation_deck(schematics, extensions))
+    deck.write_text(generator.isolation_deck(schematics, extensions, tuple(shifters)))
     return deck, [ROOT / "cells/INV_LV_X1.spice", ROOT / f"cells/{generator.ISOLATION_CELL}.spice", *netlists, settings]
 
 
@@ -735,7 +744,7 @@ def state_misses(figures):
 
 def run_isolation(folder, shifter, levels=None, change=None, patch=None, extensions=0):
     """The isolation figures of one run at tt with a stand-in, the deck patched first where given."""
-    deck, cells = isolation_with(folder, dict.fromkeys(generator.ISOLATED, shifter), levels, change, extensions)
+    deck, cells = isolation_with(folder, dict.fromkeys(STAND_IN_SHIFTERS, shifter), levels, change, extensions)
     if patch:
         apply_patch(deck, CASES / patch, folder / "patched.sp")
         deck = folder / "patched.sp"
@@ -1117,7 +1126,7 @@ def test_isolation_plain_latch_keeps_its_state_and_fails_on_its_drift(tmp_path):
 
 
 # Listed miss (todo:test:isolation_newton_limit in signoff/pending)
-@pytest.mark.xfail(strict=True, reason="with abstol at 1 fA in the operating point, the default limit of 100 Newton "
+@pytest.mark.xfail(strict=True, reason="with abstol at 10 fA in the operating point, the default limit of 100 Newton "
                                        "iterations still falls back on gmin stepping but now settles the plain cell in "
                                        "the state that its transient left, so the planted bug flips no output of "
                                        "LS_DCVSL_X1 at tt; with the default abstol it flipped h_dcvsl_low to 3.28 V")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from hustle import build, characterize, docs, kit, lef, liberty, library
+from hustle import build, characterize, docs, kit, lef, liberty, library, rules
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/block"
@@ -216,7 +216,8 @@ def test_user_block_routes_at_65_percent(tmp_path, views):
     assert "block: every site of every row is covered" in log
     assert {cell: count for cell, count in cells.items() if cell in USER_CELLS} == USER_CELLS
     assert set(cells) - set(USER_CELLS) == {"TAP", "FILL", "FILL3"}
-    with pytest.raises(docs.FiguresError, match="ISO_AND_X1, BUF_HV_X1 are in the library but not in the block"):
+    with pytest.raises(docs.FiguresError,
+                       match="LS_BOOST_X1, ISO_AND_X1, BUF_HV_X1 are in the library but not in the block"):
         docs.check_block_cells(tmp_path / "user_lanes.figures", cells)
 
 
@@ -234,12 +235,206 @@ def test_power_procedures_refuse_missing_inputs(views):
         "refused: the block has no net VSS, so global_connect has not run",
         "refused: no TAP column is given for the straps",
         "refused: ROW_TURNED is flipped R180, where rows are R0 or MX",
+        "refused: the block has no strap shapes",
     ]
 
 
 def test_flow_without_its_views_fails(tmp_path):
     code, log = run_flow(FLOW, tmp_path / "nothing", tmp_path)
     assert code != 0
+
+
+# straps beside LS_BOOST_X1
+
+BESIDE_TAP = CASES / "boost_beside_tap.tcl"
+PAIRS = CASES / "clearance_pairs.tcl"
+STRAP_ONTO_BOOST = ROOT / "tests/faults/strap_onto_boost.patch"
+OPENROAD = ["openroad", "-exit", "-no_init", "-threads", "1"]
+
+
+def kit_spaces():
+    """{layer: [(width, space)]} in um from the kit's rules, with the wide-line classes of each metal."""
+    rule = rules.get()
+
+    def metal(prefix):
+        return [(0.0, rule[f"{prefix}.b"]), (rule[f"{prefix}.e_w"], rule[f"{prefix}.e"]),
+                (rule[f"{prefix}.f_w"], rule[f"{prefix}.f"])]
+
+    return {"Metal1": metal("M1"), **{f"Metal{n}": metal("Mn") for n in range(2, 6)},
+            "TopMetal1": [(0.0, rule["TM1.b"])], "Via1": [(0.0, rule["V1.b"])],
+            **{f"Via{n}": [(0.0, rule["Vn.b"])] for n in range(2, 5)}, "TopVia1": [(0.0, rule["TV1.b"])]}
+
+
+def tcl_list(items):
+    return " ".join(f"{{{item}}}" for item in items)
+
+
+def tcl_spaces(spaces):
+    return " ".join(f"{layer} {{{tcl_list(f'{width} {space}' for width, space in classes)}}}"
+                    for layer, classes in spaces.items())
+
+
+def macro_width(lef_path):
+    return float(re.search(r"SIZE ([0-9.]+) BY", Path(lef_path).read_text())[1])
+
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory, views):
+    """The placed database of a block flow run in its own folder."""
+    folder = tmp_path_factory.mktemp("placed")
+    code, log = run_flow(FLOW, views, folder)
+    if code != 0:
+        raise BlockError(f"the block flow failed in {folder}")
+    return folder / "hustle_block_placed.odb"
+
+
+def run_beside(placed_db, power=POWER, spaces=None):
+    """Place LS_BOOST_X1 beside a TAP column in a copy of the block, draw the grid and check it."""
+    environment = {"HUSTLE_POWER": str(power), "BLOCK_PLACED": str(placed_db),
+                   "HUSTLE_SPACES": tcl_spaces(kit_spaces()) if spaces is None else spaces}
+    code, log = run_script(OPENROAD, BESIDE_TAP, environment, f"on {placed_db} with {power}")
+    lines = [line for line in log.split("\n") if line.startswith(("beside:", "clearance:", "accepted:", "refused:"))]
+    print("\n".join(lines))
+    return code, lines
+
+
+def nearest(lines, net, layer):
+    """(gap, space) in um of a net's strap shapes on a layer, from the check's report."""
+    line = next(line for line in lines if line.startswith(f"clearance: {net} on {layer},"))
+    found = re.search(r"nearest ([0-9.]+) um from LS_BOOST_X1 \S+, asks ([0-9.]+) um$", line)
+    if not found:
+        raise BlockError(f"cannot read {line!r}")
+    return float(found[1]), float(found[2])
+
+
+def test_straps_keep_clear_of_a_boost_beside_a_tap(placed, views):
+    code, lines = run_beside(placed)
+    assert code == 0
+    column = float(re.search(r"TAP column at ([0-9.]+) um", lines[0])[1])
+    placements = [line.split() for line in lines if line.startswith("beside: boost_")]
+    assert sorted(words[2] for words in placements) == sorted(["R0", "MX", "MY", "R180"] * 2)
+    assert {(words[10], float(words[8 if words[10] == "left" else 6])) for words in placements} == {
+        ("left", column), ("right", round(column + macro_width(views / "TAP.lef"), 2))}
+    assert "accepted: hustle::check_clearance" in lines and "accepted: hustle::check_straps" in lines
+    rule = rules.get()
+    for net, space in (("VDDH", rule["Mn.e"]), ("VDD", rule["Mn.b"]), ("VSS", rule["Mn.b"])):
+        gap, asked = nearest(lines, net, "Metal4")
+        assert asked == pytest.approx(space) and gap >= asked
+        for layer in ("Metal2", "Metal3"):
+            gap, asked = nearest(lines, net, layer)
+            assert asked == pytest.approx(rule["Mn.b"]) and gap >= asked
+
+
+def test_clearance_catches_a_strap_moved_onto_the_boost(tmp_path, placed):
+    code, lines = run_beside(placed, patched_copy(tmp_path, POWER, STRAP_ONTO_BOOST))
+    assert code == 0 and "accepted: hustle::check_clearance" not in lines
+    refused = [line for line in lines if line.startswith("refused: the VDDH strap's Metal4 shape")]
+    assert refused and re.search(r"(overlaps it|is [0-9.]+ um from it) on Metal4, .*an obstruction of LS_BOOST_X1 "
+                                 r"boost_ROW_\d_right$", refused[0])
+
+
+def strap_moved(folder, net, right):
+    """A copy of the grid procedures with one strap's right side moved to right um from its TAP column's left."""
+    text = POWER.read_text()
+    found = re.search(rf" {net} \{{([0-9.]+) ([0-9.]+)\}}", text)
+    if not found:
+        raise BlockError(f"{POWER} gives no {net} strap")
+    copy = folder / POWER.name
+    copy.write_text(text.replace(found[0], f" {net} {{{right - float(found[2]) / 2:.3f} {found[2]}}}"))
+    return copy
+
+
+@pytest.mark.parametrize("past, clear", [(0.0, True), (0.005, False)])
+def test_clearance_stops_a_strap_just_past_the_tap(tmp_path, placed, views, past, clear):
+    power = strap_moved(tmp_path, "VDD", macro_width(views / "TAP.lef") + past)
+    code, lines = run_beside(placed, power)
+    assert code == 0
+    if clear:
+        assert "accepted: hustle::check_clearance" in lines
+    else:
+        assert any(re.match(r"refused: the VDD strap's Metal4 shape at [0-9.]+ to [0-9.]+ um overlaps ", line)
+                   for line in lines)
+
+
+@pytest.mark.parametrize("spaces, says", [
+    (lambda spaces: {layer: classes for layer, classes in spaces.items() if layer != "Metal4"},
+     "refused: no space is given for Metal4"),
+    (lambda spaces: {layer: classes for layer, classes in spaces.items() if layer != "TopMetal1"},
+     "refused: no space is given for TopMetal1"),
+    (lambda spaces: {**spaces, "Metal4": [(0, "wide")]}, "refused: the spaces of Metal4 are"),
+], ids=["no Metal4", "no TopMetal1", "garbled Metal4"])
+def test_clearance_refuses_missing_or_garbled_spaces(placed, spaces, says):
+    code, lines = run_beside(placed, spaces=tcl_spaces(spaces(kit_spaces())))
+    assert code == 0 and "accepted: hustle::check_clearance" not in lines
+    assert any(line.startswith(says) for line in lines)
+
+
+def test_clearance_without_a_placed_block_fails(tmp_path):
+    code, lines = run_beside(tmp_path / "absent.odb")
+    assert code != 0 and not any(line.startswith("accepted:") for line in lines)
+
+
+def pair_cases():
+    """(label, spaces, first, second, says) of shape pairs on Metal4 near each limit of the kit's rules."""
+    rule = rules.get()
+    spaces = kit_spaces()
+    narrow, wide, very_wide = rule["Mn.b"], rule["Mn.e"], rule["Mn.f"]
+    wide_width, very_wide_width = rule["Mn.e_w"], rule["Mn.f_w"]
+    strap, pad = 0.72, 0.38
+
+    def beside(width, gap, other_width=pad, first=True):
+        shapes = [("Metal4", 0, 0, width, 10), ("Metal4", width + gap, 4, width + gap + other_width, 4 + other_width)]
+        return shapes if first else shapes[::-1]
+
+    def corner(step):
+        return [("Metal4", 0, 0, 0.24, 10), ("Metal4", 0.24 + step, 10 + step, 0.24 + step + pad, 10 + step + pad)]
+
+    diagonal = narrow / 2 ** 0.5
+    return [
+        ("wide strap at the wide space", spaces, *beside(strap, wide), "clear"),
+        ("wide strap just inside the wide space", spaces, *beside(strap, wide - 0.005), f"asks {wide:.3f} um"),
+        ("wide strap second at the wide space", spaces, *beside(strap, wide, first=False), "clear"),
+        ("wide strap second just inside", spaces, *beside(strap, wide - 0.005, first=False), f"asks {wide:.3f} um"),
+        ("narrow strap at the narrow space", spaces, *beside(0.24, narrow), "clear"),
+        ("narrow strap just inside the narrow space", spaces, *beside(0.24, narrow - 0.005), f"asks {narrow:.3f} um"),
+        ("narrow pair inside the wide space", spaces, *beside(0.24, wide - 0.005), "clear"),
+        ("pad at the wide width", spaces, *beside(0.24, wide - 0.005, wide_width), "clear"),
+        ("pad just past the wide width", spaces, *beside(0.24, wide - 0.005, wide_width + 0.005),
+         f"asks {wide:.3f} um"),
+        ("plate at the widest width", spaces, *beside(0.24, very_wide - 0.005, very_wide_width), "clear"),
+        ("plate just past the widest width", spaces, *beside(0.24, very_wide - 0.005, very_wide_width + 0.005),
+         f"asks {very_wide:.3f} um"),
+        ("corner at the narrow space", spaces, *corner(round(diagonal + 0.0005, 3)), "clear"),
+        ("corner just inside the narrow space", spaces, *corner(round(diagonal - 0.0005, 3)), f"asks {narrow:.3f} um"),
+        ("touching", spaces, *beside(0.24, 0), "is 0.000 um"),
+        ("overlapping", spaces, *beside(0.24, -0.1), "overlaps it on Metal4"),
+        ("no Metal4", {"Metal3": spaces["Metal3"]}, *beside(0.24, 1), "no space is given for Metal4"),
+        ("garbled Metal4", {"Metal4": [(0, "wide")]}, *beside(0.24, 1), "the spaces of Metal4 are"),
+        ("falling classes", {"Metal4": spaces["Metal4"][::-1]}, *beside(0.24, 1), "the spaces of Metal4 are"),
+        ("negative space", {"Metal4": [(0, -narrow)]}, *beside(0.24, 1), "the spaces of Metal4 are"),
+    ]
+
+
+@pytest.fixture(scope="module")
+def pair_answers():
+    cases = pair_cases()
+    text = " ".join("{" + tcl_list([label, tcl_spaces(spaces), " ".join(map(str, first)), " ".join(map(str, second))])
+                    + "}" for label, spaces, first, second, _ in cases)
+    code, log = run_script(OPENROAD, PAIRS, {"HUSTLE_POWER": str(POWER), "HUSTLE_PAIRS": text}, "on pairs of shapes")
+    if code != 0:
+        raise BlockError(f"clearance_pairs.tcl failed: {log}")
+    return dict(line.split(": ", 1) for line in log.split("\n") if line.split(": ", 1)[0] in
+                {label for label, *_ in cases})
+
+
+@pytest.mark.parametrize("label, says", [(case[0], case[-1]) for case in pair_cases()])
+def test_clearance_of_a_pair(pair_answers, label, says):
+    answer = pair_answers[label]
+    print(f"{label}: {answer}")
+    if says == "clear":
+        assert answer.startswith("clear at ")
+    else:
+        assert answer.startswith("refused: ") and says in answer
 
 
 # block figures
@@ -333,7 +528,8 @@ def test_worst_lane_is_the_slowest(lanes, worst):
 
 FIGURES_TEXT = ("core_um 41.28 55.44\nrows 6\ncore_area_um2 2288.56\nutilisation_pct 49.6\n"
                 "wire_length_um 553\nvias 118\nviolations 0\ncell BUF_HV_X1 8\ncell FILL 34\ncell FILL3 120\n"
-                "cell INV_LV_X1 8\ncell ISO_AND_X1 8\ncell LS_CM_X1 4\ncell LS_DCVSL_X1 4\ncell TAP 18\n")
+                "cell INV_LV_X1 8\ncell ISO_AND_X1 8\ncell LS_BOOST_X1 2\ncell LS_CM_X1 3\ncell LS_DCVSL_X1 3\n"
+                "cell TAP 18\n")
 
 
 def test_every_cell_of_the_block_is_found(tmp_path):

@@ -26,7 +26,7 @@ HOLD_NS = 10.0
 STEP_PS = 2
 WORKERS = 2
 
-UP_SHIFTERS = ("LS_DCVSL_X1", "LS_CM_X1")
+UP_SHIFTERS = ("LS_DCVSL_X1", "LS_CM_X1", "LS_BOOST_X1")
 ISOLATION = {"ISO_AND_X1": {"enable": "ISO", "data": "A"}}
 
 ENERGY_CELL = "LS_DCVSL_X1"
@@ -41,6 +41,7 @@ ARCS = {
     "INV_LV_X1": [("A", "Y", "negative", {})],
     "LS_DCVSL_X1": [("A", "X", "positive", {})],
     "LS_CM_X1": [("A", "X", "positive", {})],
+    "LS_BOOST_X1": [("A", "X", "positive", {})],
     "ISO_AND_X1": [("A", "X", "positive", {"ISO": 0}), ("ISO", "X", "negative", {"A": 1})],
     "BUF_HV_X1": [("A", "X", "positive", {})],
 }

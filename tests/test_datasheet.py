@@ -13,7 +13,8 @@ import klayout.db as kdb
 import pytest
 
 from conftest import write_cell
-from hustle import datasheet, layers, library, liberty
+from hustle import datasheet, layers, library, liberty, schematic
+from test_summary import MIM_LAYERS, add_mim_stack
 from hustle.datasheet import DatasheetError
 
 CASES = Path(__file__).parent / "cases/datasheet"
@@ -104,7 +105,7 @@ def test_two_builds_are_byte_identical(gds, tmp_path):
 def test_each_figure_names_its_run(built):
     text = built["LS_DCVSL_X1.rst"]
     for source in ("the characterisation in lib/hustle_tt.lib and lib/hustle_ss.lib", "geometry/LS_DCVSL_X1.txt",
-                   "the sign-off run of commit 3dd2294 (verdict OPEN", "sizing study (doc/sizing.rst)",
+                   "the sign-off run of commit ea68b0b (verdict FAIL", "sizing study (doc/sizing.rst)",
                    "drawing layers of"):
         assert source in text.replace("\n", " ").replace("The sign-off", "the sign-off"), source
     assert "the characterisation in lib/hustle_tt.lib and lib/hustle_ss.lib" in built["LS_DCVSL_X1_delay.svg"]
@@ -170,6 +171,82 @@ def test_gds_without_the_cell_fails(gds, tmp_path):
     shutil.copytree(gds, folder)
     shutil.copy(folder / "FILL.gds", folder / "TAP.gds")
     assert "has no cell TAP" in fails(inputs_for(folder), folder / "TAP.gds")
+
+
+def mim_picture(tmp_path):
+    gds = write_cell(tmp_path, "LS_DCVSL_X1", add_mim_stack)
+    styles, patterns = datasheet.read_layer_properties(datasheet.layer_properties_path())
+    return datasheet.layout_svg(gds, library.get("LS_DCVSL_X1"), styles, patterns, datasheet.layer_properties_name())
+
+
+def test_layout_picture_draws_the_mim_layers(tmp_path):
+    svg = mim_picture(tmp_path)
+    drawn = re.findall(r'<path id="(\w+)"', svg)
+    legend = re.findall(r"<text x=\S+ y=\S+>(\w+)</text>", svg)
+    print(f"{len(svg.encode())} bytes, {', '.join(drawn)}")
+    assert len(svg.encode()) < datasheet.SVG_LIMIT
+    for layer in MIM_LAYERS:
+        assert layer in drawn and layer in legend, layer
+        assert f'<pattern id="fill-{layer}" ' in svg, layer
+    assert len(drawn) == len(set(drawn))
+
+    # Draw in the order of the kit's layer properties, as KLayout shows them, which puts MIM and Vmim under Metal4
+    styles, _ = datasheet.read_layer_properties(datasheet.layer_properties_path())
+    order = {style.name.split(".")[0]: style.order for style in styles.values() if style.name.endswith(".drawing")}
+    assert drawn == sorted(drawn, key=order.get)
+    assert drawn.index("MIM") < drawn.index("Metal5") < drawn.index("TopMetal1")
+
+
+def test_mim_layer_colour_is_the_kit_one(tmp_path):
+    # The kit's MIM.drawing, read by hand from its layer properties: frame and fill #268c6b, dither pattern C24
+    svg = mim_picture(tmp_path)
+    assert re.search(r'<path id="MIM" fill="url\(#fill-MIM\)" fill-rule="evenodd" stroke="#268c6b"', svg)
+
+
+# Capacitors
+
+def test_boost_capacitors_are_read_from_the_schematic():
+    cell = library.get("LS_BOOST_X1")
+    text = "\n".join(datasheet.capacitor_section(cell, datasheet.read_capacitors(cell, schematic.SCHEMATICS),
+                                                schematic.SCHEMATICS))
+    print(text)
+    assert text.startswith("Capacitors\n----------\n")
+    assert "read from its schematic cells/LS_BOOST_X1.spice" in text
+    assert row_of(text, "XCB1") == ["cap_cmim", "N1", "AN", "1.14", "x", "1.145", "1.3053", "1"]
+    assert row_of(text, "XCB2") == ["cap_cmim", "N2", "A", "1.14", "x", "1.145", "1.3053", "1"]
+
+
+def test_capacitor_rows_follow_a_changed_schematic(tmp_path):
+    edited(schematic.SCHEMATICS / "LS_BOOST_X1.spice", tmp_path, "LS_BOOST_X1.spice",
+           lambda text: text.replace("XCB2 N2 A cap_cmim w=1.14u l=1.145u m=1", "XCB2 N2 A cap_cmim w=2u l=1.5u m=2"))
+    cell = library.get("LS_BOOST_X1")
+    found = "\n".join(datasheet.capacitor_section(cell, datasheet.read_capacitors(cell, tmp_path), tmp_path))
+    assert row_of(found, "XCB2") == ["cap_cmim", "N2", "A", "2", "x", "1.5", "3", "2"]
+    assert row_of(found, "XCB1") == ["cap_cmim", "N1", "AN", "1.14", "x", "1.145", "1.3053", "1"]
+
+
+def test_cell_without_capacitors_has_no_capacitor_section():
+    cell = library.get("LS_DCVSL_X1")
+    assert datasheet.capacitor_section(cell, datasheet.read_capacitors(cell, schematic.SCHEMATICS),
+                                       schematic.SCHEMATICS) == []
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("XCB1 N1 AN cap_cmim w=1.14u", "XCB1 N1 AN cap_cmim"), "XCB1 has no w or l"),
+    (lambda text: text.replace("XCB2 N2 A cap_cmim", "XCB2 N2 cap_cmim"), "XCB2 has 1 nodes, not 2"),
+])
+def test_garbled_capacitor_fails_naming_the_schematic(tmp_path, change, says):
+    edited(schematic.SCHEMATICS / "LS_BOOST_X1.spice", tmp_path, "LS_BOOST_X1.spice", change)
+    with pytest.raises(DatasheetError) as error:
+        datasheet.read_capacitors(library.get("LS_BOOST_X1"), tmp_path)
+    print(error.value)
+    assert str(error.value).startswith("LS_BOOST_X1: ") and says in str(error.value)
+    assert str(tmp_path / "LS_BOOST_X1.spice") in str(error.value)
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read .*LS_BOOST_X1.spice"):
+        datasheet.read_capacitors(library.get("LS_BOOST_X1"), tmp_path)
 
 
 # Delay plot
@@ -287,7 +364,7 @@ def test_vdd_off_states_are_worded_as_the_topology_table_words_them(built):
 
 
 def test_vddh_power_is_shown_where_the_results_have_it(built, gds, tmp_path):
-    # cases/datasheet/results.csv: LS_CM_X1 vddh_nw 0.0020874949718 nW at tt and 0.2342300656 nW at ss
+    # cases/datasheet/results.csv: LS_CM_X1 vddh_nw 0.0020874196577 nW at tt and 0.23423022182 nW at ss
     assert "draws 0.00209 nW at tt and 0.234 nW at ss from VDDH" in built["LS_CM_X1.rst"].replace("\n", " ")
 
     # Leave out the ss row, which the report need not have

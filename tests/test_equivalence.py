@@ -134,6 +134,44 @@ def test_device_with_no_switch_fails(tmp_path, monkeypatch):
     assert "no switch-level model: XMN (sg13_lv_nmos)" in message
 
 
+def test_boost_capacitors_are_left_out_of_the_switch_model(tmp_path):
+    summary = check(library.get("LS_BOOST_X1"), tmp_path)
+    print(summary)
+    assert "(3 checks, 10 switches of which 2 ratioed, 2 capacitors left out, " in summary
+    text = (tmp_path / "LS_BOOST_X1/LS_BOOST_X1_switch.v").read_text()
+    assert "  //   XCB1 (cap_cmim) from N1 to AN\n  //   XCB2 (cap_cmim) from N2 to A\n" in text
+    assert not re.search(r"(?m)^  \w+ #1 XCB", text)
+
+
+def test_boost_switch_model_equals_the_dcvsl_one(tmp_path):
+    check(library.get("LS_DCVSL_X1"), tmp_path)
+    check(library.get("LS_BOOST_X1"), tmp_path)
+
+    def switches(name):
+        text = (tmp_path / f"{name}/{name}_switch.v").read_text()
+        return [line for line in text.split("\n") if re.match(r"  r?[np]mos #1 ", line)]
+
+    assert len(switches("LS_DCVSL_X1")) == 10
+    assert switches("LS_BOOST_X1") == switches("LS_DCVSL_X1")
+
+
+def test_cell_without_capacitors_says_nothing_of_them(tmp_path):
+    summary = check(library.get("LS_DCVSL_X1"), tmp_path)
+    assert "capacitor" not in summary
+    assert "capacitor" not in (tmp_path / "LS_DCVSL_X1/LS_DCVSL_X1_switch.v").read_text()
+
+
+def test_unknown_capacitor_model_fails(tmp_path):
+    message = fails(library.get("LS_BOOST_X1"), tmp_path, schematics=CASES / "unknown_capacitor")
+    assert "XCB2 is not a kit MOS device or MIM capacitor" in message
+
+
+def test_capacitor_kind_that_is_not_left_out_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(equivalence, "LEFT_OUT", set())
+    message = fails(library.get("LS_BOOST_X1"), tmp_path)
+    assert "has devices with no switch-level model: XCB1 (cap_cmim), XCB2 (cap_cmim)" in message
+
+
 def test_port_list_unlike_the_library_fails(tmp_path):
     message = fails(library.get("INV_LV_X1"), tmp_path, schematics=CASES / "ports")
     assert "has the ports A Y VDD VSS, but the library gives A Y VDD VDDH VSS" in message

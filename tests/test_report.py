@@ -416,6 +416,7 @@ def test_ranking_table_names_the_lower_stress_peak_best(tmp_path, lower):
     higher = "ls_cm_x1" if lower == "ls_dcvsl_x1" else "ls_dcvsl_x1"
     rows(data)[f"spec.{lower}_thick_vgd_v_tt"]["value"] = 3.401
     rows(data)[f"spec.{higher}_thick_vgd_v_tt"]["value"] = 3.402
+    rows(data)["spec.ls_boost_x1_thick_vgd_v_tt"]["value"] = 3.400
     rows(data)["spec.ref_levelup_thick_vgd_v_tt"]["value"] = 3.3
     text = report.ranking_table("tt", measured(tmp_path, data))
     line = next(line for line in text.split("\n") if line.startswith("thick-oxide VGD, peak "))
@@ -444,7 +445,8 @@ def test_document_says_what_the_stress_rows_are_compared_with(tmp_path):
     paragraph = next(part for part in text.split("\n\n") if part.startswith("The stress rows"))
     print(paragraph)
     assert "thin-oxide gate at 1.65 V and a thick-oxide gate at 3.3 V" in paragraph
-    assert "Thick-oxide devices in LS_DCVSL_X1, LS_CM_X1 and sg13g2_LevelUp are drawn at L 0.45 um" in paragraph
+    assert ("Thick-oxide devices in LS_DCVSL_X1, LS_CM_X1, LS_BOOST_X1 and sg13g2_LevelUp are drawn at L 0.45 um"
+            in paragraph)
     assert "not a rating that holds for them" in paragraph
 
 
@@ -499,7 +501,8 @@ def test_hand_check_holds_the_table_to_a_rerun(tmp_path, monkeypatch, energy, pa
 
 # Settled flag and output level as a share of VDDH of each isolation chain, and the run length in us at each corner,
 # as the signoff sim runs of the extracted cells gave them
-ISOLATION_CHAINS = {"dcvsl_high": (1, 1.0), "dcvsl_low": (1, 0.0), "cm_high": (1, 0.0), "cm_low": (1, 0.0)}
+ISOLATION_CHAINS = {"dcvsl_high": (1, 1.0), "dcvsl_low": (1, 0.0), "cm_high": (1, 0.0), "cm_low": (1, 0.0),
+                    "boost_high": (1, 1.0), "boost_low": (1, 0.0)}
 ISOLATION_LENGTHS_US = {"tt": 20000, "ss": 200}
 
 
@@ -524,7 +527,8 @@ def vdd_off_rows(tmp_path, changes=None):
 
 def test_outputs_with_vdd_off_are_stated_for_each_shifter_state_and_corner(tmp_path):
     lines = vdd_off_rows(tmp_path)
-    assert sorted(lines) == [(cell, corner) for cell in ("LS_CM_X1", "LS_DCVSL_X1") for corner in ("ss", "tt")]
+    assert sorted(lines) == [(cell, corner) for cell in ("LS_BOOST_X1", "LS_CM_X1", "LS_DCVSL_X1")
+                             for corner in ("ss", "tt")]
     assert lines[("LS_DCVSL_X1", "tt")].split()[2:] == ["held", "(X", "high)", "20", "ms", "held", "(X", "low)", "20",
                                                         "ms"]
     assert lines[("LS_CM_X1", "ss")].split()[2:] == ["X", "low", "200", "us", "held", "(X", "low)", "200", "us"]
@@ -599,7 +603,7 @@ def test_command_fails_without_the_isolation_rows(tmp_path, capsys):
 # figures for the datasheets
 
 # VDDH power with VDD off of each chain at each corner, in nW, made up so that every one differs
-ISOLATION_POWERS = {"ls_dcvsl_x1": (0.003, 0.29), "ls_cm_x1": (0.002, 0.23)}
+ISOLATION_POWERS = {"ls_dcvsl_x1": (0.003, 0.29), "ls_cm_x1": (0.002, 0.23), "ls_boost_x1": (0.004, 0.31)}
 
 
 def with_powers(data):
@@ -624,7 +628,7 @@ def test_csv_names_its_run_and_holds_each_state_and_power_with_vdd_off(tmp_path)
     assert "LS_DCVSL_X1,isolation,ss,vddh_nw,nW,extracted,0.29,," in lines
     assert "LS_CM_X1,isolation,tt,vddh_nw,nW,extracted,0.002,," in lines
     isolation = [line for line in lines if ",isolation," in line]
-    assert len(isolation) == 2 * 2 * 2 * 3 + 2 * 2
+    assert len(isolation) == 3 * 2 * 2 * 3 + 3 * 2
 
 
 def test_missing_isolation_power_fails(tmp_path):

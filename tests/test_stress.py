@@ -368,3 +368,94 @@ def test_levelup_reference_prints_its_stress(tmp_path, monkeypatch, capsys):
     assert values["thick_vgs_v"] > 3.3
     assert re.search(r"(?m)^stress: thick VGS peak \d\.\d{3} V at \d+\.\d{3} ns on Xp_lvld_n?, sg13_hv_pmos, L 0\.45 um, "
                      r"shorter than the rated length of 0\.5 um, above 3\.3 V for \d+\.\d ps$", text)
+
+
+# MIM capacitors
+
+MIM_CASES = CASES / "mim"
+
+
+def mim_stress(folder):
+    return pair_stress(folder, MIM_CASES)
+
+
+def test_extracted_capacitors_are_read_apart_from_the_mos_devices():
+    ports, devices, capacitors = stress.read_subcircuit(MIM_CASES / "pair_extracted.spice", "PAIR")
+    print(devices, capacitors)
+    assert [device.name for device in devices] == ["X0", "X1", "X2", "X3"]
+    assert capacitors == [stress.Capacitor("X4", "n1", "an", "cap_cmim"), stress.Capacitor("X5", "n2", "A", "cap_cmim")]
+    assert stress.subcircuit(MIM_CASES / "pair_extracted.spice", "PAIR") == (ports, devices)
+    assert stress.subcircuit(CASES / "pair_extracted.spice", "PAIR") == (ports, devices)
+
+
+def test_capacitors_leave_the_mos_figures_as_they_were(tmp_path):
+    changes = [("xdut.n2", -0.2, 1e-9, 1.1e-9), ("a", 3.5, 3e-9, 3.1e-9)]
+    plain, _ = pair_stress(pair_folder(tmp_path / "plain", changes, CASES / "pair_extracted.spice"))
+    boosted, lines = mim_stress(pair_folder(tmp_path / "boosted", changes, MIM_CASES / "pair_extracted.spice"))
+    assert boosted == plain
+    assert ": 4 MOS devices, 1 thin-oxide and 3 thick-oxide, with 2 MIM capacitors, over " in lines[0]
+
+
+def test_resting_capacitor_peak_is_named_from_the_schematic(tmp_path):
+    _, lines = mim_stress(pair_folder(tmp_path, netlist=MIM_CASES / "pair_extracted.spice"))
+    found = [line for line in lines if line.startswith("MIM ")]
+    print(found)
+    assert found == ["MIM peak 2.100 V at 0.000 ns on XCB1 (X4 in the netlist), cap_cmim, never above the least "
+                     "breakdown voltage of 15 V"]
+
+
+@pytest.mark.parametrize("first, second", [(3.6, 3.5), (3.5, 3.6)])
+def test_greater_of_two_capacitors_wins(tmp_path, first, second):
+    # XCB1 spans N1 at VDDH and AN, and XCB2 spans N2 and A, both at 0 V at rest
+    changes = [("xdut.an", 3.3 - first, 1e-9, 1.1e-9), ("xdut.n2", second, 3e-9, 3.1e-9)]
+    _, lines = mim_stress(pair_folder(tmp_path, changes, MIM_CASES / "pair_extracted.spice"))
+    found = next(line for line in lines if line.startswith("MIM "))
+    print(found)
+    winner, at = ("XCB1 (X4", "1.0") if first > second else ("XCB2 (X5", "3.0")
+    assert found.startswith(f"MIM peak {max(first, second):.3f} V at {at}")
+    assert f" on {winner} in the netlist), cap_cmim, never above" in found
+
+
+@pytest.mark.parametrize("past, side", [(0.001, "above"), (0.0, "never above"), (0.00004, "never above")])
+def test_capacitor_breakdown_edge(tmp_path, past, side):
+    volts = stress.MIM_BREAKDOWN + past
+    _, lines = mim_stress(pair_folder(tmp_path, [("xdut.an", 3.3 - volts, 1e-9, 1.1e-9)],
+                                      MIM_CASES / "pair_extracted.spice"))
+    found = next(line for line in lines if line.startswith("MIM "))
+    print(f"{volts:.5f} V: {found}")
+    assert found.startswith(f"MIM peak {round(volts, 3):.3f} V ")
+    assert found.endswith(f", cap_cmim, {side} the least breakdown voltage of 15 V")
+
+
+def test_cell_without_capacitors_prints_no_capacitor_line(tmp_path):
+    _, lines = pair_stress(pair_folder(tmp_path))
+    assert not any("MIM" in line for line in lines)
+
+
+def test_missing_capacitor_plate_wave_fails(tmp_path, capsys):
+    text = (MIM_CASES / "pair_extracted.spice").read_text().replace("X5 n2 A cap_cmim", "X5 n2 boost cap_cmim")
+    (tmp_path / "bad.spice").write_text(text)
+    expect_failure(pair_folder(tmp_path / "run", netlist=tmp_path / "bad.spice"), "has no v(xdut.boost), the net boost of X5",
+                   capsys=capsys)
+
+
+@pytest.mark.parametrize("line, says", [
+    ("X9 n1 cap_cmim l=1.145u w=1.14u", "X9 has 1 terminals, not a top and a bottom plate"),
+    ("X9 n1 an VSS cap_cmim l=1.145u w=1.14u", "X9 has 3 terminals, not a top and a bottom plate"),
+    ("X9 n1 an cap_cmim w=1.14u", "X9 gives no w or l"),
+    ("X9 n1 an cap_cmim l=1.145u", "X9 gives no w or l"),
+    ("X9 n1 an cap_cmim l=1.1.45u w=1.14u", "cannot read the number '1.1.45u'"),
+    ("X9 n1 an cap_cmim l=1.145u w=1.14u m=1.5", "X9 has m=1.5, not a whole number of at least 1"),
+    ("X9 n1 an cap_cmim l=1.145u w=1.14u m=0", "X9 has m=0, not a whole number of at least 1"),
+    ("X9 n1 an nokit_cmim l=1.145u w=1.14u", "neither a MOS model of the kit nor a passive device"),
+])
+def test_unparsed_capacitor_line_fails(tmp_path, capsys, line, says):
+    text = (MIM_CASES / "pair_extracted.spice").read_text().replace(".ends", f"{line}\n.ends")
+    (tmp_path / "bad.spice").write_text(text)
+    expect_failure(pair_folder(tmp_path / "run", netlist=tmp_path / "bad.spice"), says, capsys=capsys)
+
+
+def test_boost_schematic_names_its_capacitors():
+    names = stress.reference_names("LS_BOOST_X1", stress.SCHEMATICS)
+    assert names[("cap_cmim", "n1", "an")] == ["XCB1"] and names[("cap_cmim", "n2", "a")] == ["XCB2"]
+    assert sum(key[0] in stress.MODELS for key in names) == 10

@@ -6,6 +6,25 @@ from conftest import write_cell
 from hustle import layers, summary
 
 
+# Layers of a MIM capacitor and the via stacks that reach its plates from Metal1
+MIM_LAYERS = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "MIM", "Vmim", "TopVia1",
+              "TopMetal1")
+
+
+def add_mim_stack(layout):
+    """Add a cap_cmim with a via stack to each plate, as LS_BOOST_X1 draws them, and label the top plate."""
+    for x in (2.0, 6.0):
+        for cut, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", "Metal4"), ("Via4", "Metal5")):
+            layout.add(cut, x + 0.2, 6.2, x + 0.4, 6.4)
+            layout.add(metal, x, 6.0, x + 0.6, 6.6)
+    layout.add("Metal5", 3.0, 5.4, 5.34, 7.745)
+    layout.add("MIM", 3.6, 6.0, 4.74, 7.145)
+    layout.add("Vmim", 3.96, 6.36, 4.38, 6.78)
+    layout.add("TopVia1", 6.09, 6.09, 6.51, 6.51)
+    layout.add("TopMetal1", 3.5, 5.9, 7.0, 7.5)
+    layout.label("TopMetal1.text", "N1", 4.17, 6.57)
+
+
 def lines_of(text):
     return set(text.split("\n"))
 
@@ -69,3 +88,39 @@ def test_command_writes_nothing_when_a_cell_is_missing(tmp_path, capsys):
     assert summary.main(["--gds", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "INV_LV_X1: FAIL" in capsys.readouterr().out
     assert not (tmp_path / "out").exists()
+
+
+def test_mim_layers_are_summarised(tmp_path):
+    text = summary.summarise(write_cell(tmp_path, "LS_DCVSL_X1", add_mim_stack), "LS_DCVSL_X1")
+    print(text)
+    rows = {line.split()[0]: line.split()[1:] for line in text.split("\n") if line and line[0].isalpha()}
+    for layer in MIM_LAYERS:
+        assert layer in rows, layer
+    assert rows["MIM"][:2] == ["1", "1.3053"]
+    assert rows["Vmim"][:2] == ["1", "0.1764"]
+    assert rows["Metal5"][:1] == ["3"]
+    assert "N1      TopMetal1.text 4.170 6.570" in text
+
+
+def test_a_moved_mim_changes_only_its_layer(tmp_path):
+    def move_mim(layout):
+        add_mim_stack(layout)
+        rect = layout.on("MIM")[0]
+        layout.rects[layout.rects.index(rect)] = type(rect)("MIM", rect.x0 + 0.005, rect.y0, rect.x1 + 0.005, rect.y1)
+
+    (tmp_path / "moved").mkdir()
+    before = summary.summarise(write_cell(tmp_path, "LS_DCVSL_X1", add_mim_stack), "LS_DCVSL_X1")
+    after = summary.summarise(write_cell(tmp_path / "moved", "LS_DCVSL_X1", move_mim), "LS_DCVSL_X1")
+    changed = lines_of(before) ^ lines_of(after)
+    print(changed)
+    assert len(changed) == 2 and all(line.startswith("MIM ") for line in changed)
+
+
+def test_long_label_layer_keeps_its_columns_apart(tmp_path):
+    def label_top_metal(layout):
+        add_mim_stack(layout)
+        layout.label("TopMetal1.text", "BOOSTED", 4.0, 6.5)
+
+    text = summary.summarise(write_cell(tmp_path, "LS_DCVSL_X1", label_top_metal), "LS_DCVSL_X1")
+    assert "BOOSTED TopMetal1.text 4.000 6.500" in text
+    assert "A       Metal1.text   " in text

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hustle import layers, template_check
+from hustle import layers, template, template_check
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "template"))
 import template_cases as cases  # noqa: E402
@@ -370,3 +370,40 @@ def test_command_line_exits_0_when_every_cell_passes(tmp_path, capsys):
     print(output)
     assert status == 0
     assert "2 of 2 cells pass the template" in output
+
+
+# via stacks and plates above Metal2
+
+@pytest.mark.parametrize("above", [False, True])
+@pytest.mark.parametrize("layer", ["Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "TopVia1"])
+def test_stack_just_inside_mn_b_of_the_stripe_fails(tmp_path, layer, above):
+    failures = run(cases.stack_near_stripe(tmp_path, layer, 0.205, above))
+    assert items(failures) == {"stacks"}
+    assert has(failures, "stacks", f"{layer} at", "within Mn.b 0.210 of the VDDH stripe's y range")
+
+
+@pytest.mark.parametrize("above", [False, True])
+def test_stack_at_mn_b_from_the_stripe_passes(tmp_path, above):
+    assert run(cases.stack_near_stripe(tmp_path, "Metal3", 0.21, above)) == []
+
+
+@pytest.mark.parametrize("right", [False, True])
+@pytest.mark.parametrize("layer, limit, size", [("TopMetal1", 0.82, 1.64), ("MIM", 0.30, 1.14),
+                                                ("TopVia1", 0.21, 0.42), ("Vmim", 0.21, 0.42)])
+def test_plate_just_inside_half_its_spacing_from_a_side_fails(tmp_path, layer, limit, size, right):
+    failures = run(cases.plate_near_side(tmp_path, layer, limit - 0.005, right, size))
+    assert items(failures) == {"upper sides"}
+    assert has(failures, "upper sides", f"{layer} at", f"is {limit - 0.005:.3f} from x = {'9.600' if right else '0.000'}")
+
+
+@pytest.mark.parametrize("layer, limit, size", [("TopMetal1", 0.82, 1.64), ("MIM", 0.30, 1.14)])
+def test_plate_at_half_its_spacing_from_a_side_passes(tmp_path, layer, limit, size):
+    assert run(cases.plate_near_side(tmp_path, layer, limit, False, size)) == []
+    assert run(cases.plate_near_side(tmp_path, layer, limit, True, size)) == []
+
+
+@pytest.mark.parametrize("layer", ["Metal3", "Metal4", "Metal5", "Via2", "Via3", "Via4"])
+def test_upper_metal_inside_the_side_clearance_fails(tmp_path, layer):
+    failures = run(cases.plate_near_side(tmp_path, layer, template.SIDE_CLEARANCE - 0.005, False, 0.38))
+    assert items(failures) == {"sides"}
+    assert has(failures, "sides", f"{layer} at", "is 0.105 from x = 0.000")

@@ -127,10 +127,11 @@ def obstacles(layout):
     return [rect for rect in layout.rects if rect.layer in ("Activ", "Metal1", "GatPoly", "Cont")]
 
 
-def route(layout, name, low, high, columns, pins=()):
+def route(layout, name, low, high, columns, pins=(), places=()):
     """Route one channel over the shapes drawn so far and add its wiring.
 
-    Each net in pins gets a Via1 place on the channel's lowest level that can hold one.
+    Each net in pins gets a Via1 place on the channel's lowest level that can hold one. places are more
+    router.Access entries, such as the foot of a via stack on a net's trunk.
     """
     channel_levels = levels(low, high)
     access = []
@@ -140,7 +141,7 @@ def route(layout, name, low, high, columns, pins=()):
             raise CellError(f"{name}: no level from {low} to {high} can hold a pin's Via1")
         xs = tuple(template.metal2_tracks(layout.width))
         access = [router.Access(net, usable[0], xs) for net in pins]
-    channel = router.Channel(name, channel_levels, columns, obstacles(layout), access)
+    channel = router.Channel(name, channel_levels, columns, obstacles(layout), access + list(places))
     routing = router.route(channel)
     router.draw(layout, routing)
     return routing

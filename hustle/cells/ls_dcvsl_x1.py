@@ -38,6 +38,15 @@ X = {name: round(template.SITE * (index + 1), 3) for index, name in enumerate(CO
 
 def build(folder=None):
     layout, width = common.begin(NAME, folder, FINGERS)
+    draw(layout, width)
+    return layout
+
+
+def draw(layout, width, places=()):
+    """Draw the shifter into layout and return its channels' routings by name.
+
+    places are router.Access entries for C1, each a Via1 place that another cell's via stack stands on.
+    """
 
     # draw the HV NMOS as one chain: output stage, MN1, the keepers and MN2 sharing diffusions
     nmos = common.strip(layout, template.HV_NMOS, [
@@ -85,9 +94,9 @@ def build(folder=None):
 
     # route the latch and the output gate; the other fingers' gates are joined below
     joined = {(X[name], "bottom") for name in ("a_second", "a_third", "an_first", "an_third")}
-    common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]),
-                 common.pair([nmos], [output_high, loads], leave=joined, add=arriving))
+    latch = common.route(layout, "C1", nmos.active[3], min(output_high.active[1], loads.active[1]),
+                         common.pair([nmos], [output_high, loads], leave=joined, add=arriving), places=places)
 
     # route A and AN to the input inverter, with A's Via1 place
-    shifter.input_side(layout, inputs, inverter_low, inverter_high)
-    return layout
+    inputs = shifter.input_side(layout, inputs, inverter_low, inverter_high)
+    return {"C1": latch, "C2": inputs}

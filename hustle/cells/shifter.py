@@ -54,3 +54,4 @@ def input_side(layout, columns, inverter_low, inverter_high):
     trunk = next(shape for shape in routing.shapes if shape.layer == "Metal1" and shape.net == "A"
                  and shape.x1 - shape.x0 > 1.0)
     layout.port("Metal1", "A", (pad.x0, pad.y0, pad.x1, pad.y1), (trunk.x0, trunk.y0, trunk.x1, trunk.y1))
+    return routing

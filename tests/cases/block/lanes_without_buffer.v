@@ -21,7 +21,7 @@ module hustle_block (a, iso, x);
   ISO_AND_X1 isolate_2 (.A(high[2]), .ISO(iso), .X(x[2]));
 
   INV_LV_X1 invert_3 (.A(a[3]), .Y(low[3]));
-  LS_DCVSL_X1 shift_3 (.A(low[3]), .X(high[3]));
+  LS_CM_X1 shift_3 (.A(low[3]), .X(high[3]));
   ISO_AND_X1 isolate_3 (.A(high[3]), .ISO(iso), .X(x[3]));
 
   INV_LV_X1 invert_4 (.A(a[4]), .Y(low[4]));
@@ -33,11 +33,11 @@ module hustle_block (a, iso, x);
   ISO_AND_X1 isolate_5 (.A(high[5]), .ISO(iso), .X(x[5]));
 
   INV_LV_X1 invert_6 (.A(a[6]), .Y(low[6]));
-  LS_CM_X1 shift_6 (.A(low[6]), .X(high[6]));
+  LS_BOOST_X1 shift_6 (.A(low[6]), .X(high[6]));
   ISO_AND_X1 isolate_6 (.A(high[6]), .ISO(iso), .X(x[6]));
 
   INV_LV_X1 invert_7 (.A(a[7]), .Y(low[7]));
-  LS_CM_X1 shift_7 (.A(low[7]), .X(high[7]));
+  LS_BOOST_X1 shift_7 (.A(low[7]), .X(high[7]));
   ISO_AND_X1 isolate_7 (.A(high[7]), .ISO(iso), .X(x[7]));
 
 endmodule

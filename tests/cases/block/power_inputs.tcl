@@ -42,3 +42,6 @@ expect {hustle::straps [hustle::supply_wires] {}}
 set block [ord::get_db_block]
 odb::dbRow_create $block ROW_TURNED [[lindex [$block getRows] 0] getSite] 2400 64680 R180 HORIZONTAL 10 480
 expect hustle::supply_lines
+
+# Check the clearance of a block without straps
+expect {hustle::check_clearance {Metal4 {{0 1}}}}

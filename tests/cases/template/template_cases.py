@@ -375,3 +375,20 @@ def strip_contact_moved(folder, name, band, site, step=None):
         layout.top_cell().shapes(index).insert(db.DBox(x + step - half, middle - half, x + step + half, middle + half))
         layout.write(str(path))
     return path
+
+
+def stack_near_stripe(folder, layer, gap, above=False):
+    """A via stack's piece on layer, gap below (or above) the VDDH stripe's y range."""
+    cell = frame("FILL", 20)
+    stripe = template.VDDH_STRIPE
+    y0 = stripe.y1 + gap if above else stripe.y0 - gap - 0.38
+    cell.add(layer, 3.0, y0, 3.38, y0 + 0.38)
+    return write(cell, folder)
+
+
+def plate_near_side(folder, layer, distance, right=False, size=1.64):
+    """A plate or via on layer, distance from one side of a 20-site cell, in channel C3."""
+    cell = frame("FILL", 20)
+    x0 = cell.width - distance - size if right else distance
+    cell.add(layer, x0, 5.8, x0 + size, 5.8 + size)
+    return write(cell, folder)

@@ -28,17 +28,19 @@ make test   # the template check, the Icarus equivalence, the unit tests, the si
 |---|---|
 | INV_LV_X1 Y, BUF_HV_X1 X | 0.2 pF |
 | ISO_AND_X1 X | 0.1 pF |
-| LS_DCVSL_X1 X, LS_CM_X1 X | 0.05 pF |
+| LS_DCVSL_X1 X, LS_CM_X1 X, LS_BOOST_X1 X | 0.05 pF |
 
 The power tables take `input_transition_time` and `total_output_net_capacitance` as their axes, as the kit's sg13g2_stdcell Liberty does, because OpenSTA's internal-power model accepts no other axis and stops `report_power` on any other (STA-0226). The timing tables keep `input_net_transition`. `tests/test_liberty.py` links a netlist of every logic cell against each corner's Liberty and runs `report_checks`, `report_check_types -max_slew -max_capacitance` and `report_power` with every input at an activity of 0.2 of a 5 ns clock, as the final report of a flow does, and fails on any Critical, Error or Warning line or a missing power report.
 
-Each limit keeps the output's 20 % to 80 % transition at or under 2 ns at the slow corner, from 1.25 ns (LS_CM_X1) to 1.97 ns (LS_DCVSL_X1) in the characterisation that made the committed files. A cell whose output does not reach its levels within the hold at some grid point is left out of that corner's library, and each such point is written to `build/lib/misses.csv` with its cell, arc, slew and load. Every row of that file stands in `signoff/pending`, and a test holds the two to each other. `make` runs one ngspice process for each cell, corner, arc and input slew, on as many workers as the machine has cores (`make WORKERS=4` to use fewer).
+Each limit keeps the output's 20 % to 80 % transition at or under 2 ns at the slow corner, from 1.25 ns (LS_CM_X1) to 1.97 ns (LS_DCVSL_X1 and LS_BOOST_X1) in the characterisation that made the committed files. A cell whose output does not reach its levels within the hold at some grid point is left out of that corner's library, and each such point is written to `build/lib/misses.csv` with its cell, arc, slew and load. Every row of that file stands in `signoff/pending`, and a test holds the two to each other. `make` runs one ngspice process for each cell, corner, arc and input slew, on as many workers as the machine has cores (`make WORKERS=4` to use fewer).
 
 The up-shifters carry `is_level_shifter`, `level_shifter_type : LH`, the data pin, and input and output voltage ranges that span the two corners. ISO_AND_X1 carries `is_isolation_cell` with ISO as its enable and A as its data pin. Each cell's function is written once, in `hustle/library.py`, and both the Liberty and the Verilog are printed from it. The Verilog models in `verilog/` have a `specify` block whose delays are the tt `cell_rise` and `cell_fall` at the third input slew (0.1 ns) and the fourth load of each arc, as the first lines of each file state.
 
 ## LEF
 
-`lef/hustle_site.lef` defines HustleSite, and `lef/CELL.lef` holds one abstract a cell, written by `hustle/lef.py` from the built layout's own shapes. Each macro names its GDS structure with `FOREIGN`, its pins come from the labelled pin shapes, and every other Metal1 and Metal2 shape is an obstruction. As in the kit's sg13g2_stdcell LEF, each signal pin carries `ANTENNAGATEAREA` (model `OXIDE1`) for the gate area that its net reaches inside the cell, GatPoly over Activ, and `ANTENNADIFFAREA` for the source and drain area that it reaches, Activ outside GatPoly, both on the pin's own metal. An input always has a gate area and an output always has a diffusion area, and LS_CM_X1's X has both, because X also drives a gate inside the cell. Thick-oxide gates are counted under `OXIDE1` as well, because the kit's technology LEF defines no other antenna model. `block/flow.tcl` runs `check_antennas` on the routed block and stops on any net over the antenna ratios.
+`lef/hustle_site.lef` defines HustleSite, and `lef/CELL.lef` holds one abstract a cell, written by `hustle/lef.py` from the built layout's own shapes. Each macro names its GDS structure with `FOREIGN`, its pins come from the labelled pin shapes, and every other shape on Metal1 to Metal5 and TopMetal1 is an obstruction. As in the kit's sg13g2_stdcell LEF, each signal pin carries `ANTENNAGATEAREA` (model `OXIDE1`) for the gate area that its net reaches inside the cell, GatPoly over Activ, and `ANTENNADIFFAREA` for the source and drain area that it reaches, Activ outside GatPoly, both on the pin's own metal. An input always has a gate area and an output always has a diffusion area, and LS_CM_X1's X has both, because X also drives a gate inside the cell. Thick-oxide gates are counted under `OXIDE1` as well, because the kit's technology LEF defines no other antenna model. `block/flow.tcl` runs `check_antennas` on the routed block and stops on any net over the antenna ratios.
+
+LS_BOOST_X1 is the only cell that draws above Metal2. Its two cap_cmim lie between Metal5 (bottom plate, on A or AN) and TopMetal1 (top plate, on N2 or N1), and each plate reaches Metal1 through a via stack of Via1 to Via4, with a TopVia1 on a Metal5 island for the top plate. The stacks stand at least Mn.b clear of the VDDH stripe's y range, and the template check holds every cell to that and to half of TM1.b and MIM.b from its sides. The macro obstructs the stacks' Metal2 to Metal4 pads, both Metal5 plates and islands, and both TopMetal1 plates, so a router keeps its Metal2 to Metal5 wires clear of them. The block's Metal4 VDDH straps stand over TAP columns only, and a unit test places LS_BOOST_X1 against a TAP column in every flip and holds each strap and via of the grid to its layer's spacing from the cell's obstructions.
 
 For INV_LV_X1 the gate area is 0.74 x 0.13 + 1.00 x 0.13 = 0.2262 um2 from the W and L in `cells/INV_LV_X1.spice`, and the drain area is 0.34 x 0.74 + 0.34 x 1.00 = 0.5916 um2 from the two drain boxes in the diffusion section of `geometry/INV_LV_X1.txt`. `tests/test_lef.py` holds the written LEF to these two numbers, and a copy of the writer that counts one gate twice (`tests/faults/lef_gate_counted_twice.patch`) fails it.
 
@@ -48,9 +50,9 @@ For INV_LV_X1 the gate area is 0.74 x 0.13 + 1.00 x 0.13 = 0.2262 um2 from the W
 
 ## Netlist for the kit's LVS deck
 
-`cdl/hustle.cdl` is the netlist to give the kit's own KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py --netlist cdl/hustle.cdl`) when you check a layout that holds HUSTLE cells. It is generated by `hustle/cdl.py` from the schematics in `cells/`, with M-prefixed MOS devices as in the kit's own CDL, and CI compares the committed file with a fresh one. Every port is labelled on the text purpose of its metal (Metal1.text, Metal2.text) over a pin-purpose shape, as in the kit's cells, and on the pin purpose too.
+`cdl/hustle.cdl` is the netlist to give the kit's own KLayout LVS deck (`libs.tech/klayout/tech/lvs/run_lvs.py --netlist cdl/hustle.cdl`) when you check a layout that holds HUSTLE cells. It is generated by `hustle/cdl.py` from the schematics in `cells/`, with M-prefixed MOS devices as in the kit's own CDL and each cap_cmim as a C line with its top plate first (`CB1 N1 AN cap_cmim w=1.14u l=1.145u m=1`), the form that the deck's netlist reader takes, and CI compares the committed file with a fresh one. Every port is labelled on the text purpose of its metal (Metal1.text, Metal2.text) over a pin-purpose shape, as in the kit's cells, and on the pin purpose too.
 
-The deck is not part of CI, and signoff's lvs (Magic and Netgen) is the check that signs off. Run by hand on the cells built at the landing of this view, the deck matched INV_LV_X1 and LS_DCVSL_X1, and it matched LS_DCVSL_X1 again when the cell was redrawn with its keepers. TAP, FILL and FILL3 hold no device, and the deck extracts no circuit from such a cell, so it reports a mismatch for each of them alone, as it does for the kit's own sg13g2_fill_2.
+The deck is not part of CI, and signoff's lvs (Magic and Netgen) is the check that signs off. Run by hand on the cells built at the landing of this view, the deck matched INV_LV_X1 and LS_DCVSL_X1, and it matched LS_DCVSL_X1 again when the cell was redrawn with its keepers. In its default mode it matched LS_BOOST_X1 with both capacitors ("Netlists match") when the cell landed. TAP, FILL and FILL3 hold no device, and the deck extracts no circuit from such a cell, so it reports a mismatch for each of them alone, as it does for the kit's own sg13g2_fill_2.
 
 ## Using HUSTLE in your own OpenROAD flow
 
