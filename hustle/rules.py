@@ -1,8 +1,12 @@
 """Design rule values read from the kit."""
 
 import json
+import re
 
 from hustle import kit
+
+
+PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class RuleError(Exception):
@@ -28,11 +32,15 @@ class Rules:
     def __contains__(self, name):
         return name.replace(".", "_") in self._values
 
-    def text(self, key):
-        """A table entry as the kit writes it, such as cmim_caspec's '1.5m'."""
+    def quantity(self, key):
+        """An entry that the kit gives with an SI prefix, such as cmim_caspec's '1.5m' (F/m2), in base units."""
         if key not in self._values:
             raise RuleError(f"{key} is not in {self.source}")
-        return str(self._values[key]).strip()
+        text = str(self._values[key]).strip()
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([munpf]?)", text)
+        if not match:
+            raise RuleError(f"{key} in {self.source} is not a number: {text!r}")
+        return float(match[1]) * PREFIXES.get(match[2], 1.0)
 
     def size(self, key):
         """A device size such as 'pmosHV_minW', which the kit gives with its unit ('0.30u'), in um."""

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from hustle import benches, keepers, rules, schematic, vddl
 from hustle.docs import table
+from hustle.primitives import cap
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/hustle.toml"
@@ -32,13 +33,11 @@ COARSE_POINTS = 4
 BISECT_POINTS = 1
 
 # Boost capacitors grow in l on a fixed grid with w held at the kit's least, CAPACITOR_POINTS sizes a round
-GRID = 0.005
 CAPACITOR_STEP = 0.25
 CAPACITOR_SIZES = 20
 CAPACITOR_POINTS = 4
 ENERGY = ("energy_fj",)
 STRESS = ("thick_vgs_v", "thick_vgd_v", "thick_vds_v")
-SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class SizingError(Exception):
@@ -218,40 +217,18 @@ def deciding(made):
 
 # Choosing the capacitors
 
-def kit_number(text, what):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([munpf]?)", str(text).strip())
-    if not match:
-        raise SizingError(f"the kit's {what} is not a number: {text!r}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
-
-
 def least_capacitor(table):
-    """The kit's least cap_cmim: w at cmim_minLW and the least l on the GRID that gives MIM.f's area."""
-    width = table.size("cmim_minLW")
-
-    # The kit's rule table spells MIM.f as Mim_f.
-    area = table["Mim.f"]
-    if not width > 0 or not area > 0:
-        raise SizingError(f"the kit gives cmim_minLW {width} um and MIM.f {area} um2, so no capacitor fits")
-    step = round(GRID * 1000)
-    width_nm, area_nm2 = round(width * 1000), round(area * 1e6)
-    length_nm = -(-area_nm2 // width_nm)
-    length_nm = max(-(-length_nm // step) * step, width_nm)
-    return CapacitorSize(width, length_nm / 1000)
+    try:
+        return CapacitorSize(*cap.least_size(table))
+    except cap.CapError as error:
+        raise SizingError(str(error)) from None
 
 
 def check_capacitor(size, table):
-    """Raise unless size is at least the kit's least width and MIM.f's area, on the GRID."""
-    width, area = table.size("cmim_minLW"), table["Mim.f"]
-    step = round(GRID * 1000)
-    width_nm, length_nm = round(size.width * 1000), round(size.length * 1000)
-    if abs(size.width * 1000 - width_nm) > 1e-6 or abs(size.length * 1000 - length_nm) > 1e-6 \
-            or width_nm % step or length_nm % step:
-        raise SizingError(f"a capacitor of {size.label} is off the {GRID} um grid")
-    if min(width_nm, length_nm) < round(width * 1000):
-        raise SizingError(f"a capacitor of {size.label} is narrower than cmim_minLW, {width:.3f} um")
-    if width_nm * length_nm < round(area * 1e6):
-        raise SizingError(f"a capacitor of {size.label} has {size.area:.4f} um2, below MIM.f's {area:.2f} um2")
+    try:
+        cap.check_size(f"a capacitor of {size.label}", size.width, size.length, table)
+    except cap.CapError as error:
+        raise SizingError(str(error)) from None
 
 
 def capacitor_grid(least):
@@ -260,11 +237,7 @@ def capacitor_grid(least):
 
 
 def capacitance_ff(size, table):
-    """cap_cmim's capacitance from the kit's area and edge figures, in fF."""
-    # The kit gives these two in F/m2 and F/m with SI suffixes
-    area = kit_number(table.text("cmim_caspec"), "cmim_caspec") * 1e3
-    edge = kit_number(table.text("cmim_cpspec"), "cmim_cpspec") * 1e9
-    return area * size.area + edge * 2 * (size.width + size.length)
+    return cap.capacitance_ff(size.width, size.length, table)
 
 
 def last_fall(samples):
@@ -630,7 +603,7 @@ def capacitors_rst(result, reference):
     method = (
         f"{study.cell}'s two cap_cmim are sized together after its load width, at tt on the schematic with the "
         f"chosen loads of {result['chosen'].width:.2f} um. The search starts at the kit's least capacitor, w at "
-        f"cmim_minLW ({least.width:.3f} um) and the least l on the {GRID} um grid that gives MIM.f's area "
+        f"cmim_minLW ({least.width:.3f} um) and the least l on the {cap.GRID:g} um grid that gives MIM.f's area "
         f"({least.length:.3f} um). It grows l in steps of {CAPACITOR_STEP:.2f} um with w held, {CAPACITOR_POINTS} "
         f"sizes a round, up to {CAPACITOR_SIZES} sizes ({grid[-1].label}). The first size whose tp is not below "
         "the one before, or which does not translate, ends the search. The last size whose tp fell is chosen, or "

@@ -10,7 +10,6 @@ from hustle.primitives import cap
 
 def test_least_size_meets_mim_a_and_mim_f():
     assert cap.least_size() == (1.14, 1.145)
-    assert cap.least_size(1.2) == (1.2, 1.14)
 
 
 def test_square_of_the_least_width_is_refused_by_mim_f():
@@ -25,9 +24,14 @@ def test_side_under_mim_a_is_refused(width, length):
         cap.check_size("XCB1", width, length)
 
 
-def test_width_under_mim_a_has_no_least_length():
-    with pytest.raises(cap.CapError, match="narrower than MIM.a"):
-        cap.least_size(1.135)
+def test_size_off_the_layout_grid_is_refused():
+    with pytest.raises(cap.CapError, match="off the 0.005 um grid"):
+        cap.check_size("XCB1", 1.14, 1.1475)
+
+
+def test_capacitance_from_area_and_edge():
+    # 1.5 fF/um2 of area and 0.04 fF/um of edge, from the kit's cmim_caspec and cmim_cpspec
+    assert cap.capacitance_ff(1.14, 1.145) == pytest.approx(1.5 * 1.14 * 1.145 + 0.04 * 2 * (1.14 + 1.145))
 
 
 @pytest.mark.parametrize("width, count", [(1.14, 1), (2.39, 1), (2.40, 2), (3.0, 2)])
@@ -97,3 +101,16 @@ def test_built_cell_holds_two_capacitors_on_their_nets():
     assert bottoms == {"A", "AN"}
     for rect in layout.on("TopMetal1"):
         assert rect.x1 - rect.x0 >= 1.64 - 1e-9
+
+
+def test_spur_too_close_to_another_net_is_refused(monkeypatch):
+    # A's Via1 pad at 6.95 um reaches 7.095 um, past the bottom of AN's spur at 7.06 um
+    monkeypatch.setattr(ls_boost_x1, "A_STACK_Y", 6.95)
+    with pytest.raises(common.CellError, match="A's spur at .* is too close to AN"):
+        ls_boost_x1.build()
+
+
+def test_spur_with_no_strap_to_leave_from_is_refused(monkeypatch):
+    monkeypatch.setattr(ls_boost_x1, "AN_SPUR_Y", 8.9)
+    with pytest.raises(common.CellError, match="no vertical Metal1 of AN crosses y = 8.9"):
+        ls_boost_x1.build()

@@ -212,6 +212,21 @@ def test_pin_with_no_clear_place_fails():
         router.route(channel)
 
 
+def test_place_on_the_trunk_sits_on_the_trunk_level():
+    print("routing a net whose Via1 place is asked for on its own trunk")
+    channel = Channel("test", [2.0], [Column(0.48, gate("a", "bottom"), None), Column(2.40, gate("a", "bottom"), None)],
+                      access=[router.Access("a", None, (1.20,))])
+    pad = router.route(channel).pads["a"]
+    assert (pad.x0, pad.y0, pad.x1, pad.y1) == pytest.approx((1.055, 1.895, 1.345, 2.105))
+
+
+def test_place_on_the_trunk_off_its_ends_fails():
+    channel = Channel("test", [2.0], [Column(0.48, gate("a", "bottom"), None), Column(2.40, gate("a", "bottom"), None)],
+                      access=[router.Access("a", None, (3.36,))])
+    with pytest.raises(RouteError, match="no Via1 place for a on its trunk on any of x = 3.36"):
+        router.route(channel)
+
+
 def test_pin_of_a_net_without_a_trunk_fails():
     channel = Channel("test", LEVELS, [Column(0.48, strap("a", "bottom"), strap("a", "top"))],
                       access=[router.Access("a", 3.0, (0.48,))])

@@ -87,3 +87,20 @@ def test_odd_or_missing_size_fails(tmp_path, values, says):
     path.write_text(json.dumps({"techParams": values}))
     with pytest.raises(rules.RuleError, match=says):
         rules.load(path=path).size("pmosHV_minW")
+
+
+@pytest.mark.parametrize("text, value", [("1.5m", 1.5e-3), ("40p", 40e-12), ("2e-3", 2e-3), ("7", 7.0)])
+def test_quantities_take_their_si_prefix(text, value):
+    assert rules.Rules({"cmim_caspec": text}, "stand-in").quantity("cmim_caspec") == pytest.approx(value)
+
+
+def test_kit_capacitance_per_area():
+    assert rules.get().quantity("cmim_caspec") == pytest.approx(1.5e-3)
+
+
+@pytest.mark.parametrize("values, says", [({"cmim_caspec": "1.5 mF"}, "is not a number"),
+                                          ({"cmim_caspec": "1.5x"}, "is not a number"),
+                                          ({}, "cmim_caspec is not in stand-in")])
+def test_odd_or_missing_quantity_fails(values, says):
+    with pytest.raises(rules.RuleError, match=says):
+        rules.Rules(values, "stand-in").quantity("cmim_caspec")

@@ -349,7 +349,7 @@ LEAST = CapacitorSize(1.14, 1.145)
 
 def stand_in_rules(**values):
     """The kit's capacitor entries, each replaced from values, and left out where its value is None."""
-    table = {"cmim_minLW": "1.14u", "Mim_f": 1.3, "cmim_caspec": "1.5m", "cmim_cpspec": "40p"} | values
+    table = {"cmim_minLW": "1.14u", "Mim_a": 1.14, "Mim_f": 1.3, "cmim_caspec": "1.5m", "cmim_cpspec": "40p"} | values
     return rules.Rules({key: value for key, value in table.items() if value is not None}, "stand-in")
 
 
@@ -369,9 +369,9 @@ def test_least_capacitor_takes_the_least_length_on_the_grid(area, length):
 @pytest.mark.parametrize("size, says", [
     (CapacitorSize(1.14, 1.145), None),
     (CapacitorSize(1.145, 1.14), None),
-    (CapacitorSize(1.14, 1.140), "below MIM.f"),
-    (CapacitorSize(1.135, 1.20), "narrower than cmim_minLW"),
-    (CapacitorSize(1.20, 1.135), "narrower than cmim_minLW"),
+    (CapacitorSize(1.14, 1.140), "less than MIM.f"),
+    (CapacitorSize(1.135, 1.20), "narrower than MIM.a"),
+    (CapacitorSize(1.20, 1.135), "narrower than MIM.a"),
     (CapacitorSize(1.14, 1.1475), "off the 0.005 um grid"),
 ])
 def test_capacitor_below_the_kit_minimum_is_refused(size, says):
@@ -395,6 +395,11 @@ def test_missing_or_garbled_capacitor_rule_fails(values, says):
         sizing.least_capacitor(table)
 
 
+def test_least_width_under_mim_a_fails():
+    with pytest.raises(SizingError, match="narrower than MIM.a"):
+        sizing.least_capacitor(stand_in_rules(cmim_minLW="1.135u"))
+
+
 def test_empty_capacitor_rule_fails():
     with pytest.raises(SizingError, match="no capacitor fits"):
         sizing.least_capacitor(stand_in_rules(Mim_f=0.0))
@@ -409,7 +414,7 @@ def test_capacitance_from_the_kit():
 @pytest.mark.parametrize("values", [{"cmim_caspec": "1.5 mF"}, {"cmim_cpspec": "forty"}])
 def test_garbled_capacitance_figure_fails(values):
     table = stand_in_rules(**values)
-    with pytest.raises(SizingError, match="is not a number"):
+    with pytest.raises(rules.RuleError, match="is not a number"):
         sizing.capacitance_ff(LEAST, table)
 
 

@@ -94,8 +94,10 @@ def check_covered(name, plate, foot):
 
 def an_spur(layout):
     """Run AN from the input inverter's drain strap left along C3 to its stack, and return the stack's place."""
-    strap = next(rect for rect in layout.on("Metal1") if rect.net == "AN" and rect.y0 < AN_SPUR_Y < rect.y1
-                 and rect.y1 - rect.y0 > rect.x1 - rect.x0)
+    strap = next((rect for rect in layout.on("Metal1") if rect.net == "AN" and rect.y0 < AN_SPUR_Y < rect.y1
+                  and rect.y1 - rect.y0 > rect.x1 - rect.x0), None)
+    if strap is None:
+        raise common.CellError(f"{NAME}: no vertical Metal1 of AN crosses y = {AN_SPUR_Y} for its spur")
     x = CAPACITORS["XCB1"]["x"] + AN_STACK_OFFSET
     half = rules.get()["M1.a"] / 2
     enclosure = template.via1_enclosure(x, AN_SPUR_Y, "x")
@@ -106,8 +108,10 @@ def an_spur(layout):
 
 def a_spur(layout, routing):
     """Raise A from its trunk in C2 into the LV NMOS band to its stack, and return the stack's place."""
-    trunk = max((shape for shape in routing.shapes if shape.layer == "Metal1" and shape.net == "A"),
-                key=lambda shape: shape.x1 - shape.x0)
+    trunks = [shape for shape in routing.shapes if shape.layer == "Metal1" and shape.net == "A"]
+    if not trunks:
+        raise common.CellError(f"{NAME}: C2 holds no Metal1 of A for its spur")
+    trunk = max(trunks, key=lambda shape: shape.x1 - shape.x0)
     x = CAPACITORS["XCB2"]["x"] + A_STACK_OFFSET
     half = rules.get()["Cnt.a"] / 2
     enclosure = template.via1_enclosure(x, A_STACK_Y, "y")

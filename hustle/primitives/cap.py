@@ -4,10 +4,15 @@ import math
 from dataclasses import dataclass
 
 from hustle import rules
+from hustle.layout import GRID
 
 # metal below and above each via of a stack, from Metal1 up
 STACK = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
          ("Metal4", "Via4", "Metal5"))
+
+
+# layout grid in nm, on which every capacitor size must lie
+GRID_NM = round(GRID * 1000)
 
 
 class CapError(Exception):
@@ -29,24 +34,39 @@ def pad_side():
     return math.ceil(side / 0.01 - 1e-9) * 0.01
 
 
-def least_size(width=None):
-    """The narrowest capacitor and the least length on the 0.005 um grid that together meet MIM.a and MIM.f."""
-    kit_rules = rules.get()
-    least_width = kit_rules["Mim.a"]
-    width = least_width if width is None else width
-    if width < least_width - 1e-9:
-        raise CapError(f"a MIM {width} um wide is narrower than MIM.a, {least_width} um")
-    length = max(least_width, math.ceil(kit_rules["Mim.f"] / width / 0.005 - 1e-6) * 0.005)
-    return round(width, 3), round(length, 3)
+def least_size(table=None):
+    """The kit's least cap_cmim: w at cmim_minLW and the least l on the layout grid that gives MIM.f's area."""
+    table = table or rules.get()
+    width, area = table.size("cmim_minLW"), table["Mim.f"]
+    if not width > 0 or not area > 0:
+        raise CapError(f"the kit gives cmim_minLW {width} um and MIM.f {area} um2, so no capacitor fits")
+    width_nm = -(-round(width * 1000) // GRID_NM) * GRID_NM
+    length_nm = -(-round(area * 1e6) // width_nm)
+    length_nm = max(-(-length_nm // GRID_NM) * GRID_NM, width_nm)
+    check_size("the least capacitor", width_nm / 1000, length_nm / 1000, table)
+    return width_nm / 1000, length_nm / 1000
 
 
-def check_size(name, width, length):
-    kit_rules = rules.get()
-    if min(width, length) < kit_rules["Mim.a"] - 1e-9:
-        raise CapError(f"{name} is {width} by {length} um, narrower than MIM.a, {kit_rules['Mim.a']} um")
-    if width * length < kit_rules["Mim.f"] - 1e-9:
-        raise CapError(f"{name} is {width} by {length} um, {width * length:.4f} um2, less than MIM.f, "
-                       f"{kit_rules['Mim.f']} um2")
+def check_size(name, width, length, table=None):
+    """Refuse a capacitor off the layout grid, narrower than MIM.a or smaller than MIM.f."""
+    table = table or rules.get()
+    width_nm, length_nm = round(width * 1000), round(length * 1000)
+    if abs(width * 1000 - width_nm) > 1e-6 or abs(length * 1000 - length_nm) > 1e-6 \
+            or width_nm % GRID_NM or length_nm % GRID_NM:
+        raise CapError(f"{name} is {width:g} by {length:g} um, off the {GRID:g} um grid")
+    if min(width_nm, length_nm) < round(table["Mim.a"] * 1000):
+        raise CapError(f"{name} is {width:g} by {length:g} um, narrower than MIM.a, {table['Mim.a']:g} um")
+    if width_nm * length_nm < round(table["Mim.f"] * 1e6):
+        raise CapError(f"{name} is {width:g} by {length:g} um, {width * length:.4f} um2, less than MIM.f, "
+                       f"{table['Mim.f']:g} um2")
+
+
+def capacitance_ff(width, length, table=None):
+    """A cap_cmim's capacitance from the kit's area and edge figures, in fF."""
+    table = table or rules.get()
+    area = table.quantity("cmim_caspec") * 1e3
+    edge = table.quantity("cmim_cpspec") * 1e9
+    return area * width * length + edge * 2 * (width + length)
 
 
 def via_stack(layout, net, x, y, top_pad=True):
