@@ -1153,13 +1153,21 @@ def vdd_off_section(cell, results):
     ]
 
 
+# Shifters whose extraction does not translate at a VDDL of 1000 mV at tt or at ss, each listed in signoff/pending
+MISSES_VDDL_ROW = ("LS_CM_X1",)
+
+
 def vddl_section(cell, sizing):
     text = heading("Lowest VDDL") + [
         "The lowest VDDL at which the cell still translates is not given until the lowest-VDDL study is built.",
         "",
     ]
     if cell.name != "LS_DCVSL_X1":
-        return text + ["The sizing study searched LS_DCVSL_X1 alone, so no value is quoted here.", ""]
+        text.append("The sizing study searched LS_DCVSL_X1 alone, so no value is quoted here.")
+        if cell.name in MISSES_VDDL_ROW:
+            text.append("The cell does not translate at a VDDL of 1000 mV at tt or at ss, so it misses the "
+                        "specification's 1000 mV row, which signoff/pending lists as unmet.")
+        return text + [""]
     rows = [[corner, f"{sizing.vddl[corner][0]:.0f}", sizing.vddl[corner][1], sizing.vddl[corner][2]]
             for corner in CORNERS]
     return text + [

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import write_cell
+from conftest import ROOT, write_cell
 from hustle import datasheet, layers, library, liberty, schematic
 from test_summary import MIM_LAYERS, add_mim_stack
 from hustle.datasheet import DatasheetError
@@ -387,6 +387,17 @@ def test_lowest_vddl_waits_for_its_study(built):
     assert "searched LS_DCVSL_X1 alone, so no value is quoted here" in built["LS_CM_X1.rst"]
     assert row_of(dcvsl, "swept PMOS (XMP1, XMP2)") == ["0.36", "um"]
     assert row_of(built["LS_CM_X1.rst"], "swept PMOS (XMP2)") == ["0.78", "um"]
+
+
+def test_a_shifter_that_misses_the_vddl_row_says_so(built):
+    missed = "does not translate at a VDDL of 1000 mV at tt or at ss, so it misses the specification's 1000 mV row"
+    assert missed in built["LS_CM_X1.rst"].replace("\n", " ")
+    assert "does not translate at a VDDL" not in built["LS_DCVSL_X1.rst"]
+
+    # Each such cell keeps its row in the open items
+    pending = (ROOT / "signoff/pending").read_text()
+    for name in datasheet.MISSES_VDDL_ROW:
+        assert re.search(rf"^hustle:spec:{name.lower()}_vddl_min\s", pending, re.M), name
 
 
 # Missing and garbled Liberty
