@@ -13,7 +13,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT, write_cell
-from hustle import datasheet, layers, library, liberty, schematic
+from hustle import datasheet, keepers, layers, library, liberty, schematic
 from test_summary import MIM_LAYERS, add_mim_stack
 from hustle.datasheet import DatasheetError
 
@@ -394,10 +394,12 @@ def test_a_shifter_that_misses_the_vddl_row_says_so(built):
     assert missed in built["LS_CM_X1.rst"].replace("\n", " ")
     assert "does not translate at a VDDL" not in built["LS_DCVSL_X1.rst"]
 
-    # Each such cell keeps its row in the open items
+    # Each such cell keeps its row in the open items, and the row's locked bound is the 1000 mV that the text names
     pending = (ROOT / "signoff/pending").read_text()
+    bounds = {row["name"]: row.get("max") for row in keepers.load(keepers.LIMITS)["spec"]}
     for name in datasheet.MISSES_VDDL_ROW:
         assert re.search(rf"^hustle:spec:{name.lower()}_vddl_min\s", pending, re.M), name
+        assert bounds[f"{name.lower()}_vddl_min"] == 1000, name
 
 
 # Missing and garbled Liberty
